@@ -1,0 +1,15 @@
+"""The cells that are built and signed off, at the sizes that sign-off lists."""
+
+from .primitives import GuardRing, HbtPair, MosMirror
+
+
+def cells() -> list:
+    return [
+        GuardRing(width=None, height=None, kind="p", net="VSS", content=True),
+        GuardRing(width=None, height=None, kind="n", net="B", content=True),
+        HbtPair(emitters=1),
+        HbtPair(emitters=4),
+        MosMirror(kind="p", w=2.0, l=1.0, fingers=2, ratios=(1, 1)),
+        MosMirror(kind="p", w=2.0, l=1.0, fingers=2, ratios=(1, 4)),
+        MosMirror(kind="n", w=1.0, l=1.0, fingers=2, ratios=(1, 2)),
+    ]

@@ -1,0 +1,143 @@
+import dataclasses
+
+from .. import route, tech
+from ..cell import Canvas, Cell, device_shapes
+from ..kit import spice_line
+
+KINDS = ("p", "n")
+CONTENTS = {"p": "npn13G2", "n": "pmos"}  # the kit device that a ring test structure encloses
+GAP = 0.5
+WIRE = 0.3
+
+
+@dataclasses.dataclass(frozen=True)
+class GuardRing(Cell):
+    """A closed tap ring around a box: p+ on the substrate or n+ in an n-well."""
+
+    width: float | None = 6.0  # enclosed box, um
+    height: float | None = 6.0
+    kind: str = "p"
+    ring: float = 0.5  # ring width
+    net: str = "VSS"
+    content: bool = False  # encloses one kit device instead of a given box
+
+    @property
+    def ports(self):
+        if not self.content:
+            return (self.net,)
+        return ("C", "B", "E", self.net) if self.kind == "p" else ("D", "G", "S", self.net)
+
+    @property
+    def name(self) -> str:
+        if self.content:
+            return f"guard_ring_{self.kind}_{CONTENTS[self.kind].lower()}"
+        size = f"{self.width:g}x{self.height:g}".replace(".", "p")
+        return f"guard_ring_{self.kind}_{size}"
+
+    @property
+    def implant(self) -> float:
+        return 0.1 if self.kind == "p" else 0.0
+
+    @property
+    def well(self) -> float:
+        return tech.RULES["NW.e"] if self.kind == "n" else 0.0
+
+    @property
+    def outer(self) -> float:
+        """How far the drawn ring reaches beyond the enclosed box on every side."""
+        return self.ring + max(self.implant, self.well)
+
+    def check(self):
+        smallest = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
+        self.require(self.kind in KINDS, "kind", "must be 'p' (substrate ring) or 'n' (n-well ring)")
+        self.require(self.ring >= smallest - 1e-9, "ring", f"at least Cnt.a + 2 Cnt.c = {smallest:.2f} um, to hold a contact")
+        self.require(abs(tech.snap(self.ring) - self.ring) < 1e-9, "ring", "on the 5 nm grid")
+        for field in ("width", "height"):
+            value = getattr(self, field)
+            if self.content:
+                self.require(value is None, field, "left unset when the ring encloses a device, which sets the box")
+                continue
+            self.require(isinstance(value, (int, float)), field, "a length in um")
+            self.require(value >= 2 * tech.contact_pitch(), field, "at least two contact pitches (0.68 um)")
+            self.require(abs(tech.snap(value) - value) < 1e-9, field, "on the 5 nm grid")
+        self.require(bool(self.net) and self.net.isidentifier(), "net", "a plain net name")
+
+    def netlist(self):
+        if not self.content:
+            return []
+        if self.kind == "p":
+            return [spice_line("Q1", "npn13G2", ["C", "B", "E", self.net], {"Nx": 1})]
+        return [spice_line("M1", "pmos", ["D", "G", "S", self.net], {"w": "1u", "l": "1u", "ng": 1})]
+
+    def draw(self, canvas: Canvas) -> None:
+        if not self.content:
+            self.draw_around(canvas, 0.0, 0.0, self.width, self.height)
+        elif self.kind == "p":
+            self._draw_npn(canvas)
+        else:
+            self._draw_pmos(canvas)
+
+    def _draw_npn(self, canvas: Canvas) -> None:
+        variant = canvas.device("npn13G2", {"Nx": 1}, 0.0, 0.0)
+        outline = device_shapes(variant, "pSD")[0]
+        collector, base = sorted(device_shapes(variant, "Metal1", tech.PIN_DATATYPE), key=lambda box: -box.bottom)[:2]
+        emitter = device_shapes(variant, "Metal2", tech.PIN_DATATYPE)[0]
+        x1, y1, x2, y2 = outline.left - GAP, outline.bottom - GAP, outline.right + GAP, outline.top + GAP
+        self.draw_around(canvas, x1, y1, x2, y2)
+        x = tech.snap(collector.center().x)
+        for port, y, end in (("C", collector.center().y, y2 + self.ring + 1.0), ("B", base.center().y, y1 - self.ring - 1.0)):
+            route.via(canvas, x, y, "Metal1", "Metal2")
+            route.vwire(canvas, "Metal2", x, y, end, WIRE)
+            route.label(canvas, port, "Metal2", x - WIRE / 2, min(end, end - 0.6 * (1 if end > y else -1)), x + WIRE / 2, max(end, end - 0.6 * (1 if end > y else -1)))
+        ye = tech.snap(emitter.center().y)
+        route.via(canvas, x, ye, "Metal2", "Metal3")
+        route.hwire(canvas, "Metal3", x, x2 + self.ring + 1.0, ye, WIRE)
+        route.label(canvas, "E", "Metal3", x2 + self.ring + 0.4, ye - WIRE / 2, x2 + self.ring + 1.0, ye + WIRE / 2)
+
+    def _draw_pmos(self, canvas: Canvas) -> None:
+        from .mos_mirror import finger
+
+        device = finger(canvas, "pmos", 1.0, 1.0, 0.0, 0.0)
+        level = device.activ.bottom - 0.6
+        x1, y1 = device.outline.left - GAP, level - WIRE / 2 - GAP
+        x2, y2 = device.outline.right + GAP, device.outline.top + GAP
+        self.draw_around(canvas, x1, y1, x2, y2)
+        for port, stripe in (("S", device.left), ("D", device.right)):
+            x = tech.snap(stripe.center().x)
+            route.vwire(canvas, "Metal1", x, device.activ.bottom, level, WIRE)
+            route.via(canvas, x, level, "Metal1", "Metal2")
+            route.vwire(canvas, "Metal2", x, level, y1 - self.ring - 1.0, WIRE)
+            route.label(canvas, port, "Metal2", x - WIRE / 2, y1 - self.ring - 1.0, x + WIRE / 2, y1 - self.ring - 0.4)
+        gx, gy = device.gate
+        route.via(canvas, gx, gy, "Metal1", "Metal2")
+        route.vwire(canvas, "Metal2", gx, gy, y2 + self.ring + 1.0, WIRE)
+        route.label(canvas, "G", "Metal2", gx - WIRE / 2, y2 + self.ring + 0.4, gx + WIRE / 2, y2 + self.ring + 1.0)
+
+    def draw_around(self, canvas: Canvas, x1: float, y1: float, x2: float, y2: float) -> None:
+        """The ring on the box (x1, y1, x2, y2) and its label, with the tap diffusion just outside the box."""
+        w = self.ring
+        ox1, oy1, ox2, oy2 = x1 - w, y1 - w, x2 + w, y2 + w
+        sides = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
+        for side in sides:
+            canvas.box("Activ", *side)
+            canvas.box("Metal1", *side)
+        if self.kind == "p":
+            grow = self.implant
+            for sx1, sy1, sx2, sy2 in sides:
+                canvas.box("pSD", sx1 - grow, sy1 - grow, sx2 + grow, sy2 + grow)
+        else:
+            grow = self.well
+            canvas.box("NWell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
+
+        size = tech.RULES["Cnt.a"]
+        pitch = tech.contact_pitch()
+        half = size / 2
+        for y in (oy1 + w / 2, oy2 - w / 2):
+            for x in route.positions(ox1 + w / 2 - half, ox2 - w / 2 + half, size, pitch):
+                canvas.box("Cont", x, y - half, x + size, y + half)
+        for x in (ox1 + w / 2, ox2 - w / 2):
+            for y in route.positions(oy1 + w / 2 - half + pitch, oy2 - w / 2 + half - pitch, size, pitch):
+                canvas.box("Cont", x - half, y, x + half, y + size)
+
+        label = min(1.0, (x2 - x1) / 2)
+        route.label(canvas, self.net, "Metal1", ox1 + w, oy1, ox1 + w + label, y1)

@@ -1,0 +1,98 @@
+import dataclasses
+
+from .. import route, tech
+from ..cell import Canvas, Cell, device_shapes
+from ..kit import spice_line
+from .guard_ring import GuardRing
+
+EMITTERS = (1, 10)  # kit range of Nx for npn13G2
+WIRE = 0.3
+GAP = 0.5  # device p+ outline to the guard ring's diffusion
+
+
+@dataclasses.dataclass(frozen=True)
+class HbtPair(Cell):
+    """npn13G2 pair in ABBA order with dummies at both ends inside a p+ guard ring."""
+
+    emitters: int = 1  # Nx of each device
+    per_side: int = 2  # devices of each side, in ABBA groups
+    dummies: int = 1  # at each end
+    ring: float = 0.5
+
+    ports = ("CA", "CB", "BA", "BB", "E", "VSS")
+
+    @property
+    def name(self) -> str:
+        return f"hbt_pair_nx{self.emitters}" + ("" if self.per_side == 2 else f"_s{self.per_side}") + ("" if self.dummies == 1 else f"_d{self.dummies}")
+
+    def check(self):
+        low, high = EMITTERS
+        self.require(isinstance(self.emitters, int) and low <= self.emitters <= high, "emitters", f"the kit's npn13G2 takes Nx from {low} to {high}")
+        self.require(isinstance(self.per_side, int) and self.per_side >= 2 and self.per_side % 2 == 0, "per_side", "an even count of at least 2, for ABBA order")
+        self.require(isinstance(self.dummies, int) and 1 <= self.dummies <= 2, "dummies", "1 or 2 at each end")
+        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+
+    def order(self) -> list[str]:
+        """Device sides from left to right: D for a dummy, A and B for the pair."""
+        middle = "ABBA" * (self.per_side // 2)
+        return ["D"] * self.dummies + list(middle) + ["D"] * self.dummies
+
+    def netlist(self):
+        nets = {"A": ("CA", "BA", "E", "VSS"), "B": ("CB", "BB", "E", "VSS"), "D": ("VSS",) * 4}
+        params = {"Nx": self.emitters}
+        return [spice_line(f"Q{index}_{side}", "npn13G2", list(nets[side]), params) for index, side in enumerate(self.order())]
+
+    def draw(self, canvas: Canvas) -> None:
+        params = {"Nx": self.emitters}
+        variant = canvas.kit.device(canvas.layout, "npn13G2", params)
+        outline = device_shapes(variant, "pSD")[0]
+        collector, base = sorted(device_shapes(variant, "Metal1", tech.PIN_DATATYPE), key=lambda box: -box.bottom)[:2]
+        emitter = device_shapes(variant, "Metal2", tech.PIN_DATATYPE)[0]
+        pitch = outline.width()
+
+        order = self.order()
+        centres = {}
+        for index, side in enumerate(order):
+            x = tech.snap(index * pitch - outline.left)
+            canvas.device("npn13G2", params, x, 0.0)
+            centres.setdefault(side, []).append(tech.snap(x + emitter.center().x))
+
+        # guard ring
+        ring = GuardRing(width=1.0, height=1.0, kind="p", ring=self.ring, net="VSS")
+        x1 = -GAP
+        x2 = len(order) * pitch + GAP
+        y1 = outline.bottom - GAP
+        y2 = outline.top + GAP
+        ring.draw_around(canvas, x1, y1, x2, y2)
+        ring_top = y2 + self.ring
+        ring_bottom = y1 - self.ring
+
+        # collector and base tracks
+        yc = tech.snap(collector.center().y)
+        yb = tech.snap(base.center().y)
+        track = 0.6
+        levels = {"CB": ring_top + track, "CA": ring_top + 2 * track, "BB": ring_bottom - track, "BA": ring_bottom - 2 * track}
+        for side in "AB":
+            for port, y_device in ((f"C{side}", yc), (f"B{side}", yb)):
+                level = levels[port]
+                for x in centres[side]:
+                    route.via(canvas, x, y_device, "Metal1", "Metal2")
+                    route.vwire(canvas, "Metal2", x, y_device, level, WIRE)
+                    route.via(canvas, x, level, "Metal2", "Metal3")
+                route.hwire(canvas, "Metal3", min(centres[side]), x2 + self.ring + 1.0, level, WIRE)
+                route.label(canvas, port, "Metal3", x2 + self.ring + 0.4, level - WIRE / 2, x2 + self.ring + 1.0, level + WIRE / 2)
+
+        # emitter strap
+        ye = tech.snap(emitter.center().y)
+        active = sorted(centres["A"] + centres["B"])
+        route.hwire(canvas, "Metal2", active[0], active[-1], ye, 0.4)
+        route.via(canvas, active[-1], ye, "Metal2", "Metal3")
+        route.hwire(canvas, "Metal3", active[-1], x2 + self.ring + 1.0, ye, WIRE)
+        route.label(canvas, "E", "Metal3", x2 + self.ring + 0.4, ye - WIRE / 2, x2 + self.ring + 1.0, ye + WIRE / 2)
+
+        # dummies tied to the ring
+        for x in centres["D"]:
+            route.via(canvas, x, yc, "Metal1", "Metal2")
+            route.via(canvas, x, yb, "Metal1", "Metal2")
+            route.vwire(canvas, "Metal2", x, yc, y1 - self.ring / 2, WIRE)
+            route.via(canvas, x, y1 - self.ring / 2, "Metal1", "Metal2")

@@ -1,0 +1,169 @@
+import dataclasses
+
+import klayout.db as db
+
+from .. import route, tech
+from ..cell import Canvas, Cell, device_shapes
+from ..kit import spice_line
+from .guard_ring import GuardRing
+
+KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
+SPACE = 0.36  # Activ to Activ, so that the pSD of neighbours abuts
+GAP = 0.6  # device outline to the guard ring's diffusion
+WIRE = 0.3
+BUS_PITCH = 0.6
+
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    activ: object  # DBox, all in canvas um
+    left: object  # Metal1 stripe on the left diffusion
+    right: object
+    gate: tuple  # centre of the gate contact
+    outline: object
+
+
+def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) -> Finger:
+    """One gate finger of the kit's MOS PCell with a contacted poly head above the channel."""
+    params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}
+    variant = canvas.device(kind, params, x, y)
+    activ = device_shapes(variant, "Activ")[0].moved(x, y)
+    left, right = sorted((box.moved(x, y) for box in device_shapes(variant, "Metal1")), key=lambda box: box.left)
+    poly = device_shapes(variant, "GatPoly")[0].moved(x, y)
+    outline = variant.dbbox().moved(x, y)
+
+    size = tech.RULES["Cnt.a"]
+    enclosure = tech.RULES["Cnt.d"]
+    gx = tech.snap(poly.center().x)
+    bottom = tech.snap(activ.top + 0.25)
+    head = size / 2 + enclosure
+    canvas.box("GatPoly", poly.left, poly.top - 0.01, poly.right, bottom)
+    canvas.box("GatPoly", gx - head, bottom - enclosure, gx + head, bottom + size + enclosure)
+    canvas.box("Cont", gx - size / 2, bottom, gx + size / 2, bottom + size)
+    m1 = 0.155  # a lone head must meet M1.d
+    gy = bottom + size / 2
+    canvas.box("Metal1", gx - m1, gy - m1, gx + m1, gy + m1)
+    top = max(outline.top, gy + m1)
+    outline = outline + db.DBox(outline.left, outline.bottom, outline.right, top)
+    return Finger(activ, left, right, (gx, gy), outline)
+
+
+def finger_pitch(canvas: Canvas, kind: str, w: float, l: float) -> float:
+    variant = canvas.kit.device(canvas.layout, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
+    return tech.snap(device_shapes(variant, "Activ")[0].width() + SPACE)
+
+
+def spread(counts: list[int]) -> list[int]:
+    """Branch indices of a palindromic finger row: every branch's centroid lies on the row's centre."""
+    halves = [count // 2 for count in counts]
+    slots = sorted(((index + 0.5) / half, branch) for branch, half in enumerate(halves) for index in range(half))
+    half = [branch for _, branch in slots]
+    middle = [branch for branch, count in enumerate(counts) if count % 2]
+    return half + middle + half[::-1]
+
+
+@dataclasses.dataclass(frozen=True)
+class MosMirror(Cell):
+    """Current mirror of single-finger devices interdigitated about a common centroid, with dummies and a tap ring."""
+
+    kind: str = "p"  # p: sg13_lv_pmos in an n-well ring, n: sg13_lv_nmos in a p+ ring
+    w: float = 1.0  # finger width, um
+    l: float = 1.0
+    fingers: int = 2  # per unit of the ratio
+    ratios: tuple = (1, 1)
+    dummies: int = 1  # at each end
+    ring: float = 0.5
+
+    @property
+    def name(self) -> str:
+        return f"{self.kind}mos_mirror_" + "_".join(str(ratio) for ratio in self.ratios)
+
+    @property
+    def ports(self):
+        return tuple(f"D{index + 1}" for index in range(len(self.ratios))) + ("G", "S", "B")
+
+    @property
+    def counts(self) -> list[int]:
+        return [ratio * self.fingers for ratio in self.ratios]
+
+    def check(self):
+        self.require(self.kind in KINDS, "kind", "'p' or 'n'")
+        self.require(0.15 <= self.w <= 10.0, "w", "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
+        self.require(0.13 <= self.l <= 10.0, "l", "length from 0.13 to 10 um (kit Lmin 0.13 um)")
+        for field in ("w", "l"):
+            self.require(abs(round(getattr(self, field) / 0.01) * 0.01 - getattr(self, field)) < 1e-9, field, "a multiple of 10 nm, or the PCell draws no contacts")
+        self.require(isinstance(self.fingers, int) and 1 <= self.fingers <= 16, "fingers", "from 1 to 16 per unit")
+        self.require(isinstance(self.ratios, tuple) and len(self.ratios) >= 1 and all(isinstance(ratio, int) and ratio >= 1 for ratio in self.ratios),
+                     "ratios", "a tuple of whole numbers of at least 1")
+        self.require(sum(count % 2 for count in self.counts) <= 1, "ratios", "at most one branch with an odd finger count, for a common centroid")
+        self.require(isinstance(self.dummies, int) and 1 <= self.dummies <= 4, "dummies", "from 1 to 4 at each end")
+        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+
+    def order(self) -> list:
+        """Branch index of each finger from left to right, None for a dummy."""
+        return [None] * self.dummies + spread(self.counts) + [None] * self.dummies
+
+    def netlist(self):
+        model, _ = KINDS[self.kind]
+        base = {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": 1}
+        lines = [spice_line(f"M{index + 1}", model, [f"D{index + 1}", "G", "S", "B"], base | {"m": count})
+                 for index, count in enumerate(self.counts)]
+        lines.append(spice_line("MDUMMY", model, ["B"] * 4, base | {"m": 2 * self.dummies}))
+        return lines
+
+    def draw(self, canvas: Canvas) -> None:
+        model, ring_kind = KINDS[self.kind]
+        pitch = finger_pitch(canvas, model, self.w, self.l)
+        order = self.order()
+        fingers = [finger(canvas, model, self.w, self.l, index * pitch, 0.0) for index in range(len(order))]
+        left = min(item.outline.left for item in fingers)
+        right = max(item.outline.right for item in fingers)
+        top = max(item.outline.top for item in fingers)
+        floor = min(item.activ.bottom for item in fingers)
+
+        # buses below the row: S, then one drain bus per branch
+        first = floor - 0.18 - BUS_PITCH
+        levels = {"S": first} | {f"D{index + 1}": first - (index + 1) * BUS_PITCH for index in range(len(self.ratios))}
+        bottom = min(levels.values()) - WIRE / 2
+        ring = GuardRing(kind=ring_kind, ring=self.ring, net="B")
+        x1, y1, x2, y2 = left - GAP, bottom - GAP, right + GAP, top + GAP
+        ring.draw_around(canvas, x1, y1, x2, y2)
+        outside = x2 + self.ring + 1.0
+        pin = x2 + self.ring + 0.4
+
+        active = [item for item, branch in zip(fingers, order) if branch is not None]
+        for item, branch in zip(fingers, order):
+            if branch is None:
+                continue
+            for stripe, net in ((item.left, "S"), (item.right, f"D{branch + 1}")):
+                x = tech.snap(stripe.center().x)
+                route.vwire(canvas, "Metal1", x, item.activ.bottom, levels[net], WIRE)
+                route.via(canvas, x, levels[net], "Metal1", "Metal2")
+        for net, level in levels.items():
+            xs = [tech.snap((item.left if net == "S" else item.right).center().x) for item, branch in zip(fingers, order)
+                  if branch is not None and (net == "S" or net == f"D{branch + 1}")]
+            route.hwire(canvas, "Metal2", min(xs), outside, level, WIRE)
+            route.label(canvas, net, "Metal2", pin, level - WIRE / 2, outside, level + WIRE / 2)
+
+        # gate bus
+        gy = active[0].gate[1]
+        route.hwire(canvas, "Metal1", active[0].gate[0], active[-1].gate[0], gy, 0.26)
+        route.via(canvas, active[-1].gate[0], gy, "Metal1", "Metal2")
+        route.hwire(canvas, "Metal2", active[-1].gate[0], outside, gy, WIRE)
+        route.label(canvas, "G", "Metal2", pin, gy - WIRE / 2, outside, gy + WIRE / 2)
+
+        # dummies tied to the ring
+        ends = (fingers[:self.dummies], fingers[len(fingers) - self.dummies:])
+        for group, outer in zip(ends, ("left", "right")):
+            edge = getattr(group[0] if outer == "left" else group[-1], outer)
+            xo = tech.snap(edge.center().x)
+            xs = [tech.snap(stripe.center().x) for item in group for stripe in (item.left, item.right)]
+            gates = [item.gate[0] for item in group]
+            below = group[0].activ.bottom - 0.25
+            route.hwire(canvas, "Metal1", min(xs) - 0.08, max(xs) + 0.08, below, 0.26)
+            for x in xs:
+                route.vwire(canvas, "Metal1", x, group[0].activ.bottom, below, 0.16)
+            route.hwire(canvas, "Metal1", min(gates + [xo]) - 0.08, max(gates + [xo]) + 0.08, gy, 0.26)
+            route.vwire(canvas, "Metal1", xo, group[0].activ.top, gy, 0.16)
+            ring_edge = x1 if outer == "left" else x2
+            route.hwire(canvas, "Metal1", xo, ring_edge + (self.ring / 2 if outer == "right" else -self.ring / 2), (group[0].activ.bottom + group[0].activ.top) / 2, 0.3)
