@@ -1,0 +1,38 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/elliptic_lpf.toml
+VIEWS := build/views
+
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all install views gds update test pytest signoff clean
+
+all: install update
+
+# TOOLS
+install:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "no ihp-sg13g2 under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "the signoff command is not installed on this machine" >&2; exit 1; }
+	@$(PYTHON) -c "import klayout.db, numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout numpy pytest
+
+# VIEWS
+# build/views holds fresh SPICE and LEF views; sign-off holds the committed ones in cells/ and lef/ equal to them.
+views:
+	$(PYTHON) -m konbrik.build --cells $(VIEWS)/cells --lef $(VIEWS)/lef --gds build/gds
+
+update: views
+	cp $(VIEWS)/cells/*.spice cells/
+	cp $(VIEWS)/lef/*.lef lef/
+
+# CHECKS
+test: install views pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11) and one later review case (R2-1), each with the test or run that will cover it.
+Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
+No covering test or run is built yet, because the repository holds only the library core and the GuardRing, HbtPair and MosMirror primitives, with their SPICE, GDS and LEF views and the kit's DRC and LVS in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 28 28 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1 Mismatch rows judged at tt only
+     - high
+     - Rows with ``samples`` ran at tt alone, which left bandwidth, gain_max and both attenuation rows unjudged at the fast and slow corners.
+       A half-size MSB still trimmed tt to 589 or 611 kHz and passed.
+     - These rows run at the five corners without samples.
+       Twin rows (bandwidth_mismatch and the others) apply the same limits to 30 samples at tt, and msb_bandwidth targets the corner row.
+     - Not built yet: the row check of the signoff run, which will show a value per corner for every such row and 30 sample values per twin.
+   * - DR-2 Trim range reversed and too narrow
+     - high
+     - An RC product of 0.80 (fast_cold) to 1.22 (slow_hot) calls for 0.82·C to 1.25·C of bank, not 0.81 to 1.21.
+       Finite op-amp bandwidth raises the fast_cold need to about 1.30·C, the last code of the old 4-bit bank, and lowers slow_cold (12 MHz op-amps) to 0.73·C, near the 0.70·C floor.
+     - Each bank is 0.65·C fixed with five binary bits of 0.025·C, covering 0.65·C to 1.425·C at 2.5% per code.
+       The search reports how many codes are left to either end, and landing on an end code is a failure.
+     - Not built yet: the chosen code and its margin to both ends, reported by the ac bench at every corner.
+   * - DR-3 MSB fault not robust
+     - medium
+     - With the MSB of C1 alone at half size, fast_cold still trims to 601.5 kHz (57.7 dB at 2 MHz, 47.2 dB at 3 MHz, 36.0 dB gain) and no row fails.
+       Halving the MSB in every bank limits the range to 1.225·C, which goes unnoticed wherever a corner needs 1.29·C or less.
+     - The planted fault msb_bandwidth doubles the MSB in the common CmimBank design.
+       No code then falls between 1.025·C and 1.45·C, and the fast corners (1.25·C to 1.30·C) miss by 13% or more.
+       The weaker cases msb_half_bandwidth and msb_one_bank are also kept as faults and stay on the list of misses as long as they pass.
+     - Not built yet: ``[[fault]]`` entries for msb_bandwidth, msb_half_bandwidth and msb_one_bank, applied to the CmimBank and the filter.
+   * - DR-4 Op-amp tails short of headroom at slow_cold
+     - high
+     - The input pair has VBE = 0.763 V (npn13G2, Nx = 4, 4 µA, hbt_wcs, -40 °C), which calls for 0.883 V or more at the summing node.
+       The resistor ratio held op-amp 1 at 0.878 V, and the temperature-dependent injection into op-amps 2 and 3 left 0.846 to 0.861 V, so the tail saw only 83 to 115 mV.
+       An injection large enough for the cold case lifts op-amp 3 to 0.987 V at fast_hot, beyond its input range.
+     - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
+       The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
+       The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
+     - Not built yet: the lowest summing-node level and lowest tail voltage reported by the ac bench, for each corner at the lowest and highest gain code.
+   * - DR-5 Output stages sized for too light a load
+     - high
+     - Around crossover, C1 presents about 9 kΩ to AC ground at the output of op-amp 1, whose PMOS at 11.6 µA gets no further than 19 MHz at tt.
+       Return current of 6.1 µA leaves op-amp 2's PMOS with 7.9 µA and 36° to 40° of phase margin.
+       Even the planned current gives only 51° and 52° at the fast corners.
+     - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
+       The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
+     - Not built yet: a loop-gain bench that opens each op-amp's loop inside the filter, run at every corner.
+   * - DR-6 Ambiguous gain row
+     - medium
+     - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
+     - Gain is measured at 10 kHz, and the added locked row passband_peaking caps peaking at 1.0 dB for all corners, so the row holds under either reading.
+     - Not built yet: the peaking figure from the ac bench (ac.peaking_db) at every corner.
+   * - DR-7 Guard-ring check blind to a missing ring
+     - high
+     - The kit's npn13G2 PCell already contains a closed p+ ring (0.5 µm wide, 6.3 by 6.71 µm) with neither contacts nor metal.
+       Looking only for a closed p+ ring around each device therefore succeeds even when the Konbrik ring is absent.
+     - A valid ring sits outside the device's own p+ outline and surrounds the pair including dummies.
+       It is contacted at the kit's pitch, covered by an unbroken Metal1 loop and labelled with the ground net.
+       A bare npn13G2 has to fail.
+     - Not built yet: the KLayout guard-ring check and its tests, plus a fault that deletes one ring.
+   * - DR-8 Start-up time blind to a dead reference
+     - medium
+     - When the reference stays off, the output common mode never moves, so settling to within 10 mV of the final value of that run takes 0 µs.
+     - Start-up time ends once the output common mode has settled to 0.70 V ±10 mV and the reference current to its operating-point value ±10%.
+       It is run for an en edge and for a supply ramp at all corners and limited to 10 µs by a ``[[goal]]``.
+       The bench also gives the supply current while en is low.
+     - Not built yet: the startup bench with its ``[[goal]]``, and the bias and start-up branch it exercises.
+   * - DR-9 CI budget given as wall-clock time
+     - high
+     - Signoff spreads its simulations over all cores, and 30 minutes on 8 cores equals 240 core-minutes or 120 minutes on 2 cores.
+       The planned 70 trim searches (up to 24 sweeps each), the compression benches and the repeated fault runs exceed 60 minutes on 2 cores.
+     - A complete signoff run must take less than 100 core-minutes.
+       The bandwidth search is limited to 6 AC runs (middle code, predicted code, neighbours) and the gain search to 4, and CI is timed once on two cores.
+     - Not built yet: the two-core CI timing, stored with the run.
+   * - DR-10 Noise estimate √2 too optimistic
+     - low (stretch row)
+     - The pair of 9.2 kΩ input resistors contributes 17.4 nV/√Hz differential, not 12.
+       Including all resistors and op-amp 1, the estimate becomes -78 dBm at tt and -76.7 dBm at slow_hot, without flicker noise.
+     - Noise is budgeted at slow_hot with all resistors and confirmed by a .noise analysis.
+       The load devices of op-amp 1 are sized for low noise.
+     - Not built yet: the integrated input noise from the ac bench (ac.noise_in_dbm) at every corner.
+   * - DR-11 Op-amp 3 draws too much at fast_hot
+     - low
+     - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
+     - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
+     - Not built yet: the current of each op-amp, reported at every corner.
+   * - R2-1 Low input common mode starves op-amp 1's tail
+     - high
+     - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
+       The tail is then left with about 96 mV where it needs 120 mV, and the benches only ever drive 0.90 V.
+     - The tail is sized to stay saturated with 90 mV at -40 °C.
+       The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
+     - Not built yet: the op-amp's in-network bench, and the ac and tran benches at both ends of the input common-mode range.

@@ -1,0 +1,42 @@
+# Konbrik
+
+Konbrik is a typed Python library of layout primitives for IHP SG13G2. Each cell is one frozen dataclass, and the same object writes its SPICE subcircuit, draws its GDS through klayout.db and writes its LEF abstract from the drawn pins and outline. Devices are the kit's own PCells (library SG13_dev), and everything above a device is drawn by Konbrik.
+
+We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block is the receiver's channel filter, a fully differential third-order elliptic low-pass (a Fleischer-Tow biquad and a first-order active-RC stage) with npn13G2-input op-amps, trimmed over corners and signed off after extraction.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Installs the Python packages that are missing, builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
+| `make test` | Builds every view afresh into build/, runs pytest and then `signoff run signoff/elliptic_lpf.toml` whole |
+
+CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
+
+## Tools that must be on the machine
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCells and ngspice models.
+- `signoff`, the sign-off command. It runs the kit's DRC and LVS, extracts parasitics and holds every figure of the specification to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+- Python 3.10 or newer with pip. The packages klayout, numpy and pytest are installed by `make` when missing.
+
+## Cells
+
+| Cell | Dataclass | Ports |
+|---|---|---|
+| guard_ring_p_npn13g2 | `GuardRing(kind="p", content=True)` | C B E VSS |
+| guard_ring_n_pmos | `GuardRing(kind="n", net="B", content=True)` | D G S B |
+| hbt_pair_nx1, hbt_pair_nx4 | `HbtPair(emitters=1)`, `HbtPair(emitters=4)` | CA CB BA BB E VSS |
+| pmos_mirror_1_1, pmos_mirror_1_4 | `MosMirror(kind="p", ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
+| nmos_mirror_1_2 | `MosMirror(kind="n", ratios=(1, 2))` | D1 D2 G S B |
+
+The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| konbrik/ | the library: cell base, kit access, routing, writers and primitives |
+| cells/, lef/ | generated SPICE and LEF views, committed |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest files, with cases/, fixtures/ and faults/ |
+| doc/ | design review and notes |
