@@ -11,9 +11,10 @@ CUTS = {
     "Via1": (tech.RULES["V1.a"], tech.RULES["V1.b"], tech.RULES["V1.c1"], tech.RULES["Mn.c1"]),
     "Via2": (tech.RULES["Vn.a"], tech.RULES["Vn.b"], tech.RULES["Vn.c1"], tech.RULES["Mn.c1"]),
     "Via3": (tech.RULES["Vn.a"], tech.RULES["Vn.b"], tech.RULES["Vn.c1"], tech.RULES["Mn.c1"]),
+    "Via4": (tech.RULES["Vn.a"], tech.RULES["Vn.b"], tech.RULES["Vn.c1"], tech.RULES["Mn.c1"]),
 }
-STACK = ("Metal1", "Metal2", "Metal3", "Metal4")
-CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 
 def positions(start: float, stop: float, size: float, pitch: float) -> list[float]:

@@ -17,11 +17,20 @@ LAYERS = {
     "NWell": (31, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 0),
 }
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-CUT_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUT_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -53,6 +62,15 @@ RULES = {
     "Vn.a": 0.19,
     "Vn.b": 0.22,
     "Vn.c1": 0.05,
+    "TV1.a": 0.42,  # TopVia1 size
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,  # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,  # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "Mim.a": 1.14,
+    "Mim.b": 0.60,
+    "Mim.c": 0.60,  # Metal5 enclosure of MIM
     "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c": 0.18,  # enclosure of P+Activ in NWell

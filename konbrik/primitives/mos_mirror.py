@@ -5,6 +5,7 @@ import klayout.db as db
 from .. import route, tech
 from ..cell import Canvas, Cell, device_shapes
 from ..kit import spice_line
+from ..place import spread
 from .guard_ring import GuardRing
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
@@ -51,15 +52,6 @@ def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) ->
 def finger_pitch(canvas: Canvas, kind: str, w: float, l: float) -> float:
     variant = canvas.kit.device(canvas.layout, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
     return tech.snap(device_shapes(variant, "Activ")[0].width() + SPACE)
-
-
-def spread(counts: list[int]) -> list[int]:
-    """Branch indices of a palindromic finger row: every branch's centroid lies on the row's centre."""
-    halves = [count // 2 for count in counts]
-    slots = sorted(((index + 0.5) / half, branch) for branch, half in enumerate(halves) for index in range(half))
-    half = [branch for _, branch in slots]
-    middle = [branch for branch, count in enumerate(counts) if count % 2]
-    return half + middle + half[::-1]
 
 
 @dataclasses.dataclass(frozen=True)
