@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds update test pytest signoff clean
+.PHONY: all install views gds update test check-guard-ring pytest signoff clean
 
 all: install update
 
@@ -19,6 +19,7 @@ install:
 # VIEWS
 # build/views holds fresh SPICE and LEF views; sign-off holds the committed ones in cells/ and lef/ equal to them.
 views:
+	rm -rf build/gds $(VIEWS)
 	$(PYTHON) -m konbrik.build --cells $(VIEWS)/cells --lef $(VIEWS)/lef --gds build/gds
 
 update: views
@@ -26,7 +27,11 @@ update: views
 	cp $(VIEWS)/lef/*.lef lef/
 
 # CHECKS
-test: install views pytest signoff
+test: install views check-guard-ring pytest signoff
+
+# every built layout that holds an npn13G2 needs a contacted p+ ring tied to VSS
+check-guard-ring:
+	$(PYTHON) -m konbrik.checks.guard_ring --all build/gds
 
 pytest:
 	$(PYTHON) -m pytest -q

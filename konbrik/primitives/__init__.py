@@ -1,5 +1,7 @@
+from .cmim_bank import CmimBank
 from .guard_ring import GuardRing
 from .hbt_pair import HbtPair
 from .mos_mirror import MosMirror
+from .rppd_array import RppdArray
 
-__all__ = ["GuardRing", "HbtPair", "MosMirror"]
+__all__ = ["CmimBank", "GuardRing", "HbtPair", "MosMirror", "RppdArray"]

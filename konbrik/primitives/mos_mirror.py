@@ -36,7 +36,7 @@ def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) ->
     size = tech.RULES["Cnt.a"]
     enclosure = tech.RULES["Cnt.d"]
     gx = tech.snap(poly.center().x)
-    bottom = tech.snap(activ.top + 0.25)
+    bottom = tech.snap(activ.top + 0.27)  # keeps the head clear of the drain and source stripes at short lengths
     head = size / 2 + enclosure
     canvas.box("GatPoly", poly.left, poly.top - 0.01, poly.right, bottom)
     canvas.box("GatPoly", gx - head, bottom - enclosure, gx + head, bottom + size + enclosure)
@@ -68,7 +68,11 @@ class MosMirror(Cell):
 
     @property
     def name(self) -> str:
-        return f"{self.kind}mos_mirror_" + "_".join(str(ratio) for ratio in self.ratios)
+        base = f"{self.kind}mos_mirror_" + "_".join(str(ratio) for ratio in self.ratios)
+        extras = [f"w{self.w:g}" if self.w != 1.0 else "", f"l{self.l:g}" if self.l != 1.0 else "",
+                  f"f{self.fingers}" if self.fingers != 2 else "", f"d{self.dummies}" if self.dummies != 1 else "",
+                  f"r{self.ring:g}" if self.ring != 0.5 else ""]
+        return "_".join([base] + [extra for extra in extras if extra]).replace(".", "p")
 
     @property
     def ports(self):
