@@ -23,6 +23,7 @@ views:
 	$(PYTHON) -m konbrik.build --cells $(VIEWS)/cells --lef $(VIEWS)/lef --gds build/gds
 
 update: views
+	rm -f cells/*.spice lef/*.lef
 	cp $(VIEWS)/cells/*.spice cells/
 	cp $(VIEWS)/lef/*.lef lef/
 
