@@ -3,7 +3,7 @@ Design review
 
 The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11) and one later review case (R2-1), each with the test or run that will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
-No covering test or run is built yet, because the repository holds only the library core and the GuardRing, HbtPair and MosMirror primitives, with their SPICE, GDS and LEF views and the kit's DRC and LVS in CI.
+Most covering tests and runs are not built yet, because the repository holds the library core and the primitives (GuardRing, HbtPair, MosMirror, RppdArray and CmimBank) with their views, the kit's DRC and LVS in CI and the guard-ring check, but no op-amp, filter or bench of the filter.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,8 @@ No covering test or run is built yet, because the repository holds only the libr
      - A valid ring sits outside the device's own p+ outline and surrounds the pair including dummies.
        It is contacted at the kit's pitch, covered by an unbroken Metal1 loop and labelled with the ground net.
        A bare npn13G2 has to fail.
-     - Not built yet: the KLayout guard-ring check and its tests, plus a fault that deletes one ring.
+     - The guard-ring check (``make check-guard-ring``, run by ``make test``) and its tests, which include a bare npn13G2, a one-step gap, a ring that leaves out a device, an n+ ring, a ring without contacts and a wrong label.
+       The fault no_guard_ring removes HbtPair's ring, and the faults check of the signoff run shows it caught.
    * - DR-8 Start-up time blind to a dead reference
      - medium
      - When the reference stays off, the output common mode never moves, so settling to within 10 mV of the final value of that run takes 0 µs.
@@ -98,4 +99,5 @@ No covering test or run is built yet, because the repository holds only the libr
        The tail is then left with about 96 mV where it needs 120 mV, and the benches only ever drive 0.90 V.
      - The tail is sized to stay saturated with 90 mV at -40 °C.
        The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
-     - Not built yet: the op-amp's in-network bench, and the ac and tran benches at both ends of the input common-mode range.
+     - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
+       Not built yet: the op-amp's in-network bench, and the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.

@@ -9,7 +9,7 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that are missing, builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
-| `make test` | Builds every view afresh into build/, runs pytest and then `signoff run signoff/elliptic_lpf.toml` whole |
+| `make test` | Builds every view afresh into build/, runs the guard-ring check and pytest, and then `signoff run signoff/elliptic_lpf.toml` whole |
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
 
@@ -26,8 +26,10 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | guard_ring_p_npn13g2 | `GuardRing(kind="p", content=True)` | C B E VSS |
 | guard_ring_n_pmos | `GuardRing(kind="n", net="B", content=True)` | D G S B |
 | hbt_pair_nx1, hbt_pair_nx4 | `HbtPair(emitters=1)`, `HbtPair(emitters=4)` | CA CB BA BB E VSS |
-| pmos_mirror_1_1, pmos_mirror_1_4 | `MosMirror(kind="p", ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
+| pmos_mirror_1_1_w2, pmos_mirror_1_4_w2 | `MosMirror(kind="p", w=2.0, ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
 | nmos_mirror_1_2 | `MosMirror(kind="n", ratios=(1, 2))` | D1 D2 G S B |
+| rppd_array_w0p5_l4_ra4s_rb4s, rppd_array_w1_l2_ra2p_rb3s | `RppdArray(w=0.5, l=4.0, groups=(("RA", 4, "series"), ("RB", 4, "series")))` and a mixed one | RAA RAB RBA RBB VSS |
+| cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 
 The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS.
 
@@ -39,4 +41,5 @@ The guard-ring cells are test structures. A ring is signed off around one kit de
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| doc/ | design review and notes |
+| benches/ | ngspice decks: the trim bank's capacitance bench and the input common-mode study |
+| doc/ | design review, the trim bank's characterisation and notes |
