@@ -120,7 +120,7 @@ class Response:
                 high = middle
             else:
                 low = middle
-        return 0.5 * (low + high)
+        return float(0.5 * (low + high))
 
     def peaking(self, low: float = REFERENCE, high: float = PASSBAND_EDGE, points: int = 4001) -> float:
         """Largest gain from low to high, in dB above the gain at low."""

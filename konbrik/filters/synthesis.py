@@ -7,7 +7,7 @@ from .elliptic import Response, pole_figures, pole_pair, scaled
 # RPPD UNIT
 SHEET = 260.0  # ohm/sq, typical
 WIDTH_BIAS = 0.006  # um added to the drawn width
-HEAD = 35.0  # ohm·um at each end, divided by the width
+HEAD = 35.0  # ohm·um, head resistance times width, at each end
 UNIT_WIDTH = 0.5  # um
 MINIMUM_LENGTH = 0.5  # um
 UNIT_OHMS = 1000.0
