@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from konbrik.cell import RuleError
+from conftest import rejects
 from konbrik.primitives import CmimBank
 from konbrik.primitives.cmim_bank import WEIGHTS
 
@@ -13,12 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cmim_bank.sp"
 STAND_IN = ROOT / "tests" / "cases" / "ideal_bank.spice"
 
-
-def rejects(factory, field, words):
-    with pytest.raises(RuleError) as raised:
-        factory()
-    assert raised.value.field == field
-    assert words in str(raised.value)
 
 
 # VALIDATION

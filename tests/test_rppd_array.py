@@ -3,17 +3,14 @@ import re
 import pytest
 
 from konbrik import tech
-from konbrik.cell import RuleError
+from conftest import rejects as shared_rejects
 from konbrik.primitives.rppd_array import RppdArray
 
 PAIR = (("RA", 2, "series"), ("RB", 6, "series"))
 
 
 def rejects(field, words, **values):
-    with pytest.raises(RuleError) as raised:
-        RppdArray(**values)
-    assert raised.value.field == field
-    assert words in str(raised.value)
+    shared_rejects(lambda: RppdArray(**values), field, words)
 
 
 def unit_centres(cell, layout, kit) -> list[float]:

@@ -1,14 +1,5 @@
-import pytest
-
-from konbrik.cell import RuleError
+from conftest import rejects
 from konbrik.primitives import GuardRing, HbtPair, MosMirror
-
-
-def rejects(factory, field, words):
-    with pytest.raises(RuleError) as raised:
-        factory()
-    assert raised.value.field == field
-    assert words in str(raised.value)
 
 
 # GUARD RING
