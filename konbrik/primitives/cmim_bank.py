@@ -178,15 +178,14 @@ class CmimBank(Cell):
             route.hwire(canvas, "Metal4", 0.3, shields_x[-1], y, 0.2)
 
         # output plate down to Metal3
-        tab = tech.RULES["TM1.a"]
         xo = exit_x["O"]
-        level = top + 0.5 + tab / 2
-        canvas.box("TopMetal1", right + 1.2, top + 0.5, xo + tab / 2, top + 0.5 + tab)
+        level = above + strap / 2
+        canvas.box("TopMetal1", right + 1.2, above, xo + strap / 2, above + strap)
         canvas.box("Metal5", xo - 0.35, level - 0.35, xo + 0.35, level + 0.35)
         canvas.box("TopVia1", xo - 0.21, level - 0.21, xo + 0.21, level + 0.21)
         route.via(canvas, xo, level - 1.0, "Metal3", "Metal5", 0.3, 0.3)
         canvas.box("Metal5", xo - 0.35, level - 1.15, xo + 0.35, level)
-        route.label(canvas, "O", "TopMetal1", right + 1.2, top + 0.5, right + 1.2 + tab, top + 0.5 + tab)
+        route.label(canvas, "O", "TopMetal1", right + 1.2, above, right + 1.2 + strap, above + strap)
 
         # switches
         floor = self._draw_switches(canvas, exit_x, bus, guards[-1] - 1.0, right, top)
@@ -197,7 +196,6 @@ class CmimBank(Cell):
             for y in guards:
                 route.via(canvas, xs, y, "Metal3", "Metal4")
             route.via(canvas, xs, floor, "Metal3", "Metal4")
-        return None
 
     def _draw_switches(self, canvas: Canvas, exit_x: dict, bus: dict, ceiling: float, right: float, array_top: float) -> float:
         devices = []
@@ -224,7 +222,7 @@ class CmimBank(Cell):
         widths = [finger_width(canvas, width, self.length) for _, width, *_ in devices]
         x = tech.snap(right - 1.2 - sum(widths) - SPACE * (len(widths) - 1))
         fingers = []
-        for (name, width, left, right_net, gate), span in zip(devices, widths):
+        for name, width, left, right_net, gate in devices:
             item = finger(canvas, "pmos", width, self.length, x, row_top - 0.6 - width)
             fingers.append((item, left, right_net, gate))
             x = tech.snap(item.activ.right + SPACE)
