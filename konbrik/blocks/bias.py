@@ -1,0 +1,113 @@
+import dataclasses
+import math
+
+from ..cell import Cell
+from ..kit import spice_line
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ROOM = 300.15  # K, the tt corner
+UNIT_OHMS = 5220.0  # rppd unit of 0.5 x 10 um at res_typ and 27 C (runit_tt of benches/bias_startup.sp)
+OUTPUTS = 3
+
+
+def thermal_voltage(kelvin: float = ROOM) -> float:
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def length(value: float) -> str:
+    return f"{value:g}u"
+
+
+@dataclasses.dataclass(frozen=True)
+class Bias(Cell):
+    """Weak-inversion beta multiplier with an enable and a start-up branch, sourcing one copy of its current per op-amp."""
+
+    current: float = 2.5e-6  # reference target, A
+    ratio: int = 8  # K, the degenerated device against the diode
+    slope: float = 1.36  # n of the sg13_lv_nmos pair, fitted to the tt operating point
+    unit_w: float = 0.5  # rppd unit, um
+    unit_l: float = 10.0
+    nmos_w: float = 5.0  # pair finger, um
+    nmos_l: float = 1.0
+    nmos_fingers: int = 4  # of the diode device, the other has ratio times as many
+    pmos_w: float = 4.0  # mirror and output copies, um
+    pmos_l: float = 2.0
+
+    name = "bias"
+    ports = ("VDD", "VSS", "en") + tuple(f"ibp{index + 1}" for index in range(OUTPUTS))
+
+    @property
+    def resistance(self) -> float:
+        return self.slope * thermal_voltage() * math.log(self.ratio) / self.current
+
+    @property
+    def units(self) -> int:
+        """Whole rppd units in series for the reference resistor."""
+        unit = UNIT_OHMS * (self.unit_l / 10.0) * (0.5 / self.unit_w)
+        return max(1, round(self.resistance / unit))
+
+    def check(self):
+        self.require(isinstance(self.current, float) and 0.5e-6 <= self.current <= 10e-6, "current",
+                     "from 0.5 to 10 uA, so that the pair stays in weak inversion")
+        self.require(isinstance(self.ratio, int) and not isinstance(self.ratio, bool) and 2 <= self.ratio <= 32, "ratio",
+                     "a whole number from 2 to 32")
+        self.require(isinstance(self.slope, float) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
+        self.require(self.unit_w >= 0.5 - 1e-9, "unit_w", "at least 0.5 um (Rppd.a)")
+        self.require(self.unit_l >= 0.5 - 1e-9, "unit_l", "at least 0.5 um (the kit's rppd minL)")
+        for field in ("nmos_w", "pmos_w"):
+            self.require(0.15 <= getattr(self, field) <= 10.0, field, "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
+        for field in ("nmos_l", "pmos_l"):
+            self.require(0.13 <= getattr(self, field) <= 10.0, field, "length from 0.13 to 10 um (kit Lmin 0.13 um)")
+        for field in ("unit_w", "unit_l", "nmos_w", "nmos_l", "pmos_w", "pmos_l"):
+            value = getattr(self, field)
+            self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
+        self.require(isinstance(self.nmos_fingers, int) and not isinstance(self.nmos_fingers, bool) and 1 <= self.nmos_fingers <= 16,
+                     "nmos_fingers", "from 1 to 16")
+        self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")
+
+    def netlist(self):
+        nmos = {"w": length(self.nmos_w), "l": length(self.nmos_l), "ng": 1}
+        pmos = {"w": length(self.pmos_w), "l": length(self.pmos_l), "ng": 1}
+        switch = {"w": "0.5u", "l": "0.13u", "ng": 1}
+        foot = {"w": "2u", "l": "0.13u", "ng": 1}
+        pull_up = {"w": "0.15u", "l": "10u", "ng": 1}
+        resistor = {"w": length(self.unit_w), "l": length(self.unit_l), "b": 0}
+
+        # CORE
+        lines = [
+            spice_line("MN1", "nmos", ["nb", "nb", "VSS", "VSS"], nmos | {"m": self.nmos_fingers}),
+            spice_line("MN2", "nmos", ["pb", "nb", "ns", "VSS"], nmos | {"m": self.ratio * self.nmos_fingers}),
+            spice_line("MP1", "pmos", ["nb", "pb", "VDD", "VDD"], pmos),
+            spice_line("MP2", "pmos", ["pb", "pb", "VDD", "VDD"], pmos),
+        ]
+        nodes = ["ns"] + [f"nr{index}" for index in range(1, self.units)] + ["ne"]
+        lines += [spice_line(f"RREF{index + 1}", "rppd", [first, second, "VSS"], resistor)
+                  for index, (first, second) in enumerate(zip(nodes[:-1], nodes[1:]))]
+
+        # OUTPUTS
+        lines += [spice_line(f"MPO{index + 1}", "pmos", [f"ibp{index + 1}", "pb", "VDD", "VDD"], pmos) for index in range(OUTPUTS)]
+
+        # ENABLE
+        lines += [
+            spice_line("MPI", "pmos", ["enb", "en", "VDD", "VDD"], switch),
+            spice_line("MNI", "nmos", ["enb", "en", "VSS", "VSS"], switch),
+            spice_line("MPOFF", "pmos", ["pb", "en", "VDD", "VDD"], switch),
+            spice_line("MNOFF", "nmos", ["nb", "enb", "VSS", "VSS"], switch),
+            # The foot switch opens the degenerated branch while en is low, because the wide
+            # low-Vt pair otherwise leaks about 1 uA at fast_hot with its gates at VSS.
+            spice_line("MNE", "nmos", ["ne", "en", "VSS", "VSS"], foot),
+        ]
+
+        # START-UP
+        # The pull-up is a long, narrow PMOS so that the sense node draws well under a microamp
+        # once the reference runs and the copy in MNS holds it low.
+        lines += [
+            spice_line("MPS1", "pmos", ["st1", "enb", "VDD", "VDD"], pull_up),
+            spice_line("MPS2", "pmos", ["st2", "enb", "st1", "VDD"], pull_up),
+            spice_line("MPS3", "pmos", ["st", "enb", "st2", "VDD"], pull_up),
+            spice_line("MNS", "nmos", ["st", "nb", "VSS", "VSS"], nmos | {"m": self.nmos_fingers}),
+            spice_line("MNK", "nmos", ["st", "enb", "VSS", "VSS"], switch),
+            spice_line("MNST", "nmos", ["pb", "st", "VSS", "VSS"], switch),
+        ]
+        return lines
