@@ -38,7 +38,7 @@ With MNST removed the reference at slow_cold never started after en rose, and th
 
 ## Results
 
-The figures come from `ngspice -b benches/bias_startup.sp`, run from the repository root at commit 4394413 with the bias files not yet committed, on the schematic netlist written by `python3 -c "from konbrik.blocks import Bias; print(Bias().spice())" > build/bias.spice`. No extracted netlist was used. The bench loads each output with 0.7 V. It measures each start-up time as the time until the MN2 current is within 10% of the value from the operating point, for good. The en case is measured from the en edge with the supply settled. The supply case is measured from the start of a 0 to 1.2 V ramp lasting 10 µs, with en tied to VDD.
+The figures come from `ngspice -b benches/bias_startup.sp`, run from the repository root at commit 8a35eaa, on the schematic netlist written by `python3 -c "from konbrik.blocks import Bias; print(Bias().spice())" > build/bias.spice`. No extracted netlist was used. The bench loads each output with 0.7 V. It measures each start-up time as the time until the MN2 current is within 10% of the value from the operating point, for good. The en case is measured from the en edge with the supply settled. The supply case is measured from the start of a 0 to 1.2 V ramp lasting 10 µs, with en tied to VDD.
 
 | Corner | Reference (µA) | Each output (µA) | Supply (µA) | en low (nA) | Start-up, en (µs) | Start-up, supply ramp (µs) |
 |---|---|---|---|---|---|---|
