@@ -98,6 +98,15 @@ class Cell:
         """The body of the SPICE subcircuit."""
         raise NotImplementedError
 
+    def children(self) -> list:
+        """Cells that the netlist instantiates as subcircuits."""
+        return []
+
+    def instance(self, name: str, nets: list[str]) -> str:
+        if len(nets) != len(self.ports):
+            raise ValueError(f"{self.name} takes {len(self.ports)} nets ({' '.join(self.ports)}), got {len(nets)}")
+        return f"X{name} {' '.join(nets)} {self.name}"
+
     def draw(self, canvas: Canvas) -> None:
         raise NotImplementedError
 

@@ -1,3 +1,4 @@
 from .bias import Bias
+from .opamp import HbtOpamp
 
-__all__ = ["Bias"]
+__all__ = ["Bias", "HbtOpamp"]

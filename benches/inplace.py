@@ -1,0 +1,454 @@
+"""In-place op-amp bench: each op-amp in its seat in the filter network, at every corner."""
+
+import argparse
+import cmath
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from konbrik.blocks import Bias, HbtOpamp  # noqa: E402
+from konbrik.filters import synthesize  # noqa: E402
+from konbrik.filters.synthesis import unit_length  # noqa: E402
+from konbrik.blocks.opamp import UNIT_LENGTH, mim  # noqa: E402
+from konbrik.kit import spice_line  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "elliptic_lpf.limits.toml"
+GAIN_STEP_DB = 2.6  # gain bank reach each side of 36 dB
+SUMMING = 0.90
+OUTPUT = 0.70
+VDD = 1.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CORNERS
+def corners() -> list[dict]:
+    table = tomllib.loads(LIMITS.read_text())["corner"]
+    found = []
+    for corner in table:
+        found.append({"name": corner["name"], "temp": corner["temp"], "mos": f"mos_{corner['process']}",
+                      "hbt": f"hbt_{corner.get('hbt', 'typ')}", "res": f"res_{corner.get('res', 'typ')}",
+                      "cap": f"cap_{corner.get('cap', 'typ')}"})
+    return found
+
+
+# SIZING
+def unit_ohms() -> float:
+    """One 0.5 by 10 um rppd unit by the synthesis' resistor model."""
+    from konbrik.filters.synthesis import HEAD, SHEET, WIDTH_BIAS
+    return SHEET * UNIT_LENGTH / (0.5 + WIDTH_BIAS) + 2 * HEAD / 0.5
+
+
+def even(value: float) -> int:
+    return max(2, 2 * round(value / 2))
+
+
+def resistor_values(gain_end: str = "high") -> dict:
+    design = synthesize()
+    ohms = dict(design.ohms)
+    ohms["R2"] = ohms["R3"] = ohms["R"]
+    ohms["R6"] = ohms["R1"]
+    scale = {"high": 10 ** (-GAIN_STEP_DB / 20), "mid": 1.0, "low": 10 ** (GAIN_STEP_DB / 20)}[gain_end]
+    ohms["RX"] = ohms["RX"] * scale
+    ohms["C"] = design.capacitance
+    ohms["CF"] = design.feedback_capacitance
+    return ohms
+
+
+def lift_units(values: dict) -> list[int]:
+    """Units that hold each summing node at 0.90 V against the resistors to op-amp outputs, op-amp 3 at the middle gain code."""
+    pull = (SUMMING - OUTPUT)
+    currents = [pull / values["R1"] + pull / values["R2"], pull / values["R3"], pull / values["RX"] + pull / values["RF"]]
+    return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
+
+
+SIZES = {"sink": (12, 12, 8)}  # per op-amp; other HbtOpamp fields apply to all three
+COMMON = {}
+
+
+def opamps(values: dict | None = None) -> list[HbtOpamp]:
+    lifts = lift_units(values or resistor_values("mid"))
+    return [HbtOpamp(label=f"opamp{index + 1}", lift=lifts[index],
+                     **{field: sizes[index] for field, sizes in SIZES.items()}, **COMMON) for index in range(3)]
+
+
+# DECK
+def rppd(name: str, a: str, b: str, ohms: float) -> str:
+    return spice_line(name, "rppd", [a, b, "0"], {"w": "0.5u", "l": f"{unit_length(ohms):.3f}u", "b": 0})
+
+
+def network(values: dict, x: dict) -> list[str]:
+    """The filter around the three op-amps; x[k] names op-amp k's summing nodes on the network side."""
+    r, r1, r4, rf, rx = values["R"], values["R1"], values["R4"], values["RF"], values["RX"]
+    c, cf = values["C"], values["CF"]
+    lines = []
+    for side, other in (("p", "n"), ("n", "p")):
+        s1, s2, s3 = x[1][other], x[2][other], x[3][other]  # an input on side p feeds the inverting pin
+        lines += [
+            rppd(f"R4{side}", f"in{side}", s1, r4),
+            rppd(f"R2{side}", f"o2{other}", s1, r),
+            rppd(f"R1{side}", f"o1{side}", s1, r1),
+            mim(f"C1{side}", f"o1{side}", s1, c),
+            rppd(f"R3{side}", f"o1{side}", s2, r),
+            rppd(f"R6{side}", f"in{side}", s2, r1),
+            mim(f"C2{side}", f"o2{side}", s2, c),
+            rppd(f"RXI{side}", f"in{side}", s3, rx),
+            rppd(f"RXO{side}", f"o2{side}", s3, rx),
+            rppd(f"RF{side}", f"o3{side}", s3, rf),
+            mim(f"CF{side}", f"o3{side}", s3, cf),
+            f"CL{side} o3{side} 0 1p",
+        ]
+    return lines
+
+
+def subcircuits(cells: list) -> str:
+    """Every subcircuit that these cells need, each once."""
+    from konbrik.write.spice import definition
+
+    ordered = {}
+
+    def visit(cell):
+        for child in cell.children():
+            visit(child)
+        ordered.setdefault(cell.name, cell)
+
+    for cell in cells:
+        visit(cell)
+    return "\n".join(line for cell in ordered.values() for line in definition(cell))
+
+
+def reference(mode: str) -> list[str]:
+    """The 0.70 V CMFB reference: an rppd divider, stepped by 20 mV in the step mode."""
+    lines = [rppd("RCMT", "vdd", "vcmd", 5 * 26.1e3), rppd("RCMB", "vcmd", "0", 7 * 26.1e3)]
+    step = " pulse(0 20m 1u 10n 10n 1 2)" if mode == "step" else ""
+    return lines + [f"VCMSTEP vcm vcmd dc 0{step}"]
+
+
+def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> str:
+    """mode: op, dm (differential loop of op-amp `probe`) or cm (its CMFB loop)."""
+    values = resistor_values(gain_end)
+    cells = opamps()
+    x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
+    y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
+    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}",
+             f".lib cornerMOSlv.lib {corner['mos']}", f".lib cornerHBT.lib {corner['hbt']}",
+             f".lib cornerRES.lib {corner['res']}", f".lib cornerCAP.lib {corner['cap']}",
+             f".temp {corner['temp']}"]
+    text = subcircuits([Bias(), *cells])
+    if mode == "cm":
+        text = text.replace("XMCS vcmfb vsense ct VSS", "VCMPROBE vsg vsense dc 0 ac {cmac}\nXMCS vcmfb vsg ct VSS")
+        text = text.replace("inp inn outp outn vcm ib VDD VSS\n", "inp inn outp outn vcm ib VDD VSS params: cmac=0\n")
+    lines.append(text)
+    lines += ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VCMI cmi 0 dc {input_cm}",
+              "EINP inp cmi vdiff 0 0.5", "EINN inn cmi vdiff 0 -0.5", "VDIFF vdiff 0 dc 0",
+              "XBIAS vdd 0 en ib1 ib2 ib3 bias",
+              *reference(mode)]
+    for k, cell in enumerate(cells, start=1):
+        dm = 0.5 if (mode == "dm" and probe == k) else 0.0
+        lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}"]
+        lines += [f"VDD{k} vdd{k} 0 dc 1.2",
+                  f"VOUP{k} o{k}p_pin o{k}p dc 0", f"VOUN{k} o{k}n_pin o{k}n dc 0",
+                  f"XOP{k} {y[k]['p']} {y[k]['n']} o{k}p_pin o{k}n_pin vcm ib{k} vdd{k} 0 {cell.name}"
+                  + (" cmac=1" if (mode == "cm" and probe == k) else "")]
+    lines += network(values, x)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def loads(values: dict, k: int) -> list[tuple[str, str, float]]:
+    """(kind, name, value) of what op-amp k's outputs drive in the filter; every far end is a summing node."""
+    return {1: [("r", "R1", values["R1"]), ("r", "R3", values["R"]), ("c", "C1", values["C"])],
+            2: [("r", "R2", values["R"]), ("r", "RXO", values["RX"]), ("c", "C2", values["C"])],
+            3: [("r", "RF", values["RF"]), ("c", "CF", values["CF"]), ("g", "CL", 1e-12)]}[k]
+
+
+def open_loop_deck(corner: dict, k: int, gain_end: str) -> str:
+    """Op-amp k alone, its pins at the summing-node level, its outputs loaded as in the filter with the far ends at 0.90 V."""
+    values = resistor_values(gain_end)
+    cell = opamps()[k - 1]
+    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}",
+             f".lib cornerMOSlv.lib {corner['mos']}", f".lib cornerHBT.lib {corner['hbt']}",
+             f".lib cornerRES.lib {corner['res']}", f".lib cornerCAP.lib {corner['cap']}",
+             f".temp {corner['temp']}", subcircuits([Bias(), cell]),
+             "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VSUM sum 0 dc {SUMMING}",
+             "VINP y1p sum dc 0 ac 0.5", "VINN y1n sum dc 0 ac -0.5",
+             "XBIAS vdd 0 en ib1 ib2 ib3 bias",
+             rppd("RCMT", "vdd", "vcm", 5 * 26.1e3), rppd("RCMB", "vcm", "0", 7 * 26.1e3),
+             f"VDD1 vdd1 0 dc 1.2", f"XOP1 y1p y1n o1p o1n vcm ib1 vdd1 0 {cell.name}"]
+    for side in "pn":
+        for kind, name, value in loads(values, k):
+            if kind == "r":
+                lines.append(rppd(f"{name}{side}", f"o1{side}", "sum", value))
+            elif kind == "c":
+                lines.append(mim(f"{name}{side}", f"o1{side}", "sum", value))
+            else:
+                lines.append(f"{name}{side} o1{side} 0 {value}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+CONTROL = """* driver
+.control
+set num_threads=1
+setcs sourcepath = ( $sourcepath {models} )
+osdi {osdi}/psp103.osdi
+osdi {osdi}/r3_cmc.osdi
+source circuit.sp
+{analysis}
+.endc
+"""
+
+
+def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> dict:
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if mode == "op":
+        nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v(o{k}p) v(o{k}n) i(vdd{k}) i(voup{k}) i(voun{k})" for k in (1, 2, 3))
+        analysis = f"op\nprint {nodes} i(vsup)"
+    else:
+        k = probe
+        # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
+        if mode == "dm":
+            loop = f"let loop = -(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))"
+        else:
+            loop = f"let loop = -v(xop{k}.vsense) / v(xop{k}.vsg)"
+        analysis = f"ac dec 40 10 2g\n{loop}\nwrdata loop.txt loop\nwrdata gain.txt loop"
+    if mode == "step":
+        analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
+                              + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
+    if mode == "ol":
+        analysis = "ac dec 40 10 2g\nlet gain = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nlet loop = gain\nwrdata loop.txt loop\nwrdata gain.txt gain"
+    with tempfile.TemporaryDirectory(prefix="inplace_") as folder:
+        text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
+        Path(folder, "circuit.sp").write_text(text)
+        Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        if done.returncode != 0 or "rror" in done.stdout + done.stderr and "Error" in done.stdout + done.stderr:
+            raise BenchError(f"ngspice failed for {corner['name']} {mode} opamp{probe}: {(done.stdout + done.stderr)[-800:]}")
+        if mode == "op":
+            return parse_op(done.stdout)
+        if mode == "step":
+            return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
+        return {"loop": read_complex(Path(folder, "loop.txt")), "gain": read_complex(Path(folder, "gain.txt"))}
+
+
+# MEASUREMENT
+def parse_op(text: str) -> dict:
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() and parts[0].strip()[0] in "vi":
+            try:
+                found[parts[0].strip().lower()] = float(parts[1])
+            except ValueError as error:
+                raise BenchError(f"unreadable operating-point line: {line!r}") from error
+    if not found:
+        raise BenchError("the operating point printed no value")
+    return found
+
+
+def read_complex(path: Path) -> list[tuple[float, complex]]:
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    points = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < 3:
+            raise BenchError(f"unparsed line in {path.name}: {line!r}")
+        points.append((float(fields[0]), complex(float(fields[1]), float(fields[2]))))
+    if len(points) < 2:
+        raise BenchError(f"{path.name} holds {len(points)} points")
+    return points
+
+
+def read_real(path: Path) -> list[tuple[float, float]]:
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    points = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < 2:
+            raise BenchError(f"unparsed line in {path.name}: {line!r}")
+        points.append((float(fields[0]), float(fields[1])))
+    if len(points) < 2:
+        raise BenchError(f"{path.name} holds {len(points)} points")
+    return points
+
+
+def overshoot(points: list[tuple[float, float]], start: float = 1e-6) -> tuple[float, float]:
+    """Overshoot of a step response, as a share of the step, and the step itself; the last point is taken as settled."""
+    before = [value for time, value in points if time < start]
+    after = [value for time, value in points if time >= start]
+    if not before or len(after) < 2:
+        raise BenchError("the step response does not span the step")
+    initial, final = before[-1], after[-1]
+    step = final - initial
+    if abs(step) < 1e-6:
+        raise BenchError("the output did not follow the step")
+    peak = max(after) if step > 0 else min(after)
+    return max(0.0, (peak - final) / step), step
+
+
+def crossover(points: list[tuple[float, complex]]) -> tuple[float, float]:
+    """The last frequency where |T| falls through 1, and the phase margin there in degrees.
+
+    The phase is read at the crossing itself and wrapped into (-360, 0], because a filter loop can sit at
+    -180 degrees far below the op-amp's own crossing while its gain stays above 1.
+    """
+    if abs(points[0][1]) <= 1:
+        raise BenchError("the loop gain is below 1 at the lowest frequency")
+    found = None
+    for index in range(1, len(points)):
+        low, high = abs(points[index - 1][1]), abs(points[index][1])
+        if low > 1 >= high:
+            found = index
+    if found is None:
+        raise BenchError("the loop gain never falls through 1")
+    (f1, t1), (f2, t2) = points[found - 1], points[found]
+    share = math.log(abs(t1)) / (math.log(abs(t1)) - math.log(abs(t2)))
+    frequency = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+    value = t1 * (t2 / t1) ** share
+    phase = math.degrees(cmath.phase(value))
+    phase = phase - 360 if phase > 0 else phase
+    return frequency, 180.0 + phase
+
+
+def floor_below(points: list[tuple[float, complex]], frequency: float) -> float:
+    """The smallest loop gain in dB a decade and more below a frequency."""
+    return min(db(value) for point, value in points if point < frequency / 10)
+
+
+def db(value: complex) -> float:
+    return 20 * math.log10(abs(value))
+
+
+# TARGETS
+TARGETS = {"gain_db": 60.0, "ugb_mhz": 20.0, "pm_deg": 55.0, "summing": (0.87, 0.93), "tail_mv": 120.0, "current_ua": 75.0}
+
+
+def job(task: tuple) -> tuple:
+    corner, probe, mode, gain_end, input_cm = task
+    return task, run(corner, probe, mode, gain_end, input_cm)
+
+
+def tasks() -> list[tuple]:
+    found = []
+    for corner in corners():
+        for gain_end in ("high", "low"):
+            for input_cm in (0.85, 0.90, 0.95):
+                found.append((corner, 0, "op", gain_end, input_cm))
+            for probe in (1, 2, 3):
+                found += [(corner, probe, "dm", gain_end, SUMMING), (corner, probe, "cm", gain_end, SUMMING)]
+        found += [(corner, probe, "ol", "high", SUMMING) for probe in (1, 2, 3)]
+        found.append((corner, 0, "step", "high", SUMMING))
+    return found
+
+
+def figures(results: dict) -> dict:
+    """Per corner and op-amp: every figure of the table, worst over gain ends and input common modes where it applies."""
+    table = {}
+    for corner in corners():
+        name = corner["name"]
+        for k in (1, 2, 3):
+            row = {}
+            ops = {key[2:]: value for key, value in results.items() if len(key) == 4 and key[0] == name and key[1] == "op"}
+            at_nominal = [ops[(end, SUMMING)] for end in ("high", "low")]
+            row["summing_min"] = min(op[f"v(y{k}p)"] for op in at_nominal)
+            row["summing_max"] = max(op[f"v(y{k}p)"] for op in at_nominal)
+            row["tail_mv"] = 1e3 * min(op[f"v(xop{k}.e)"] for op in at_nominal)
+            row["tail_low_cm_mv"] = 1e3 * min(ops[(end, 0.85)][f"v(xop{k}.e)"] for end in ("high", "low"))
+            row["summing_low_cm"] = min(ops[(end, 0.85)][f"v(y{k}p)"] for end in ("high", "low"))
+            row["current_ua"] = 1e6 * max(-op[f"i(vdd{k})"] for op in at_nominal)
+            row["return_ua"] = 1e6 * max(-op[f"i(voup{k})"] for op in at_nominal)
+            for mode in ("dm", "cm"):
+                readings = []
+                for end in ("high", "low"):
+                    points = results[(name, k, mode, end, SUMMING)]["loop"]
+                    frequency, margin = crossover(points)
+                    readings.append((frequency, margin, math.degrees(cmath.phase(points[0][1])), floor_below(points, frequency)))
+                row[f"{mode}_ugb_mhz"] = min(item[0] for item in readings) / 1e6
+                row[f"{mode}_pm_deg"] = min(item[1] for item in readings)
+                row[f"{mode}_low_phase"] = max(abs(item[2]) for item in readings)
+                row[f"{mode}_floor_db"] = min(item[3] for item in readings)
+            row["gain_db"] = db(results[(name, k, "ol", "high", SUMMING)]["gain"][0][1])
+            row["overshoot_pct"] = 100 * overshoot(results[(name, 0, "step", "high", SUMMING)][k])[0]
+            table[(name, k)] = row
+    return table
+
+
+def misses(row: dict) -> list[str]:
+    found = []
+    if row["gain_db"] < TARGETS["gain_db"]:
+        found.append("open-loop gain")
+    if row["dm_ugb_mhz"] < TARGETS["ugb_mhz"]:
+        found.append("bandwidth")
+    for mode, label in (("dm", "differential margin"), ("cm", "CMFB margin")):
+        if row[f"{mode}_pm_deg"] < TARGETS["pm_deg"]:
+            found.append(label)
+    low, high = TARGETS["summing"]
+    if not (low <= row["summing_min"] and row["summing_max"] <= high):
+        found.append("summing node")
+    if row["tail_mv"] < TARGETS["tail_mv"]:
+        found.append("tail")
+    if row["current_ua"] > TARGETS["current_ua"]:
+        found.append("current")
+    return found
+
+
+def report(table: dict, command: str) -> str:
+    lines = [f"<!-- generated by {command}; edit benches/inplace.py, not this file -->",
+             "# Op-amps in place: figures per corner", "",
+             f"Run: `{command}` on the schematic netlists, in the filter network of kit rppd and cap_cmim devices, "
+             "driven by the Bias block, at both ends of the gain code and at 0.85, 0.90 and 0.95 V input common mode.", "",
+             "| Corner | Op-amp | Open-loop gain (dB) | Crossover (MHz) | Margin (deg) | CMFB crossover (MHz) | CMFB margin (deg) | CM step overshoot | "
+             "Summing node (V) | Tail (mV) | At 0.85 V input: node (V), tail (mV) | Current (uA) | Returned (uA) | Missed |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (name, k), row in table.items():
+        cmfb = f"{row['cm_pm_deg']:.1f}" + (f" (-180 at 10 Hz, least {row['cm_floor_db']:.0f} dB below)" if row["cm_low_phase"] > 150 else "")
+        differential = f"{row['dm_pm_deg']:.1f}" + (f" (-180 at 10 Hz, least {row['dm_floor_db']:.0f} dB below)" if row["dm_low_phase"] > 150 else "")
+        lines.append(
+            f"| {name} | {k} | {row['gain_db']:.1f} | {row['dm_ugb_mhz']:.1f} | {differential} | "
+            f"{row['cm_ugb_mhz']:.2f} | {cmfb} | {row['overshoot_pct']:.0f}% | "
+            f"{row['summing_min']:.3f} to {row['summing_max']:.3f} | {row['tail_mv']:.0f} | "
+            f"{row['summing_low_cm']:.3f}, {row['tail_low_cm_mv']:.0f} | {row['current_ua']:.1f} | {row['return_ua']:.1f} | "
+            f"{', '.join(misses(row)) or 'none'} |")
+    lines += ["", "Targets: open-loop gain at least 60 dB, crossover at least 20 MHz, both margins at least 55 degrees, "
+              "summing nodes within 0.87 to 0.93 V, tail at least 120 mV at 0.90 V input, at most 75 uA per op-amp with its lift.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 benches/inplace.py")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--out", default="doc/opamp_figures.md")
+    args = parser.parse_args(argv)
+    results = {}
+    with ProcessPoolExecutor(args.workers) as pool:
+        for (corner, probe, mode, gain_end, input_cm), result in pool.map(job, tasks()):
+            key = (corner["name"], mode, gain_end, input_cm) if mode == "op" else (corner["name"], probe, mode, gain_end, input_cm)
+            results[key] = result
+    table = figures(results)
+    text = report(table, "python3 benches/inplace.py")
+    Path(args.out).write_text(text)
+    print(text)
+    return 1 if any(misses(row) for row in table.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
