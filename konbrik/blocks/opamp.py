@@ -30,7 +30,7 @@ class HbtOpamp(Cell):
     sense: int = 20  # rppd units from each output to the CMFB sense node
     null: int = 2  # rppd units of the nulling resistor
     miller: float = 0.45e-12  # compensation capacitance
-    bypass: float = 1e-12  # across each sense resistor
+    bypass: float = 0.5e-12  # across each sense resistor
     output_w: float = 20.0  # second-stage PMOS width, um
     output_l: float = 0.5
     bias_l: float = 4.0  # bias mirror length; fingers follow it so that W/L stays 10 a unit

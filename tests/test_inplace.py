@@ -1,0 +1,122 @@
+import cmath
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import inplace  # noqa: E402
+from inplace import BenchError, crossover, overshoot, parse_op, read_complex  # noqa: E402
+
+
+def two_pole(gain, first, second, frequencies):
+    return [(f, gain / (1 + 1j * f / first) / (1 + 1j * f / second)) for f in frequencies]
+
+
+def grid(low=10.0, high=2e9, per_decade=40):
+    count = int(math.log10(high / low) * per_decade)
+    return [low * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def hand_crossing(gain, first, second):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = gain / (1 + 1j * middle / first) / (1 + 1j * middle / second)
+        low, high = (middle, high) if abs(value) > 1 else (low, middle)
+    return low, 180 + math.degrees(cmath.phase(gain / (1 + 1j * low / first) / (1 + 1j * low / second)))
+
+
+# CROSSOVER
+@pytest.mark.parametrize("second", [20e6, 60e6])
+def test_crossover_matches_a_two_pole_hand_calculation(second):
+    frequency, margin = crossover(two_pole(1e4, 1e3, second, grid()))
+    expected_frequency, expected_margin = hand_crossing(1e4, 1e3, second)
+    assert frequency == pytest.approx(expected_frequency, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+def test_crossover_reads_the_last_crossing_in_either_order():
+    dip = [(f, value * (0.5 if 1e4 < f < 3e4 else 1.0)) for f, value in two_pole(1e3, 1e3, 50e6, grid())]
+    # a dip below 1 at 10 to 30 kHz is crossed first; the op-amp's own crossing comes later
+    last, _ = crossover(dip)
+    assert last > 1e5
+    single, _ = crossover(two_pole(1e3, 1e3, 50e6, grid()))
+    assert last == pytest.approx(single, rel=1e-6)
+
+
+def test_crossover_wraps_a_phase_that_starts_at_minus_180():
+    inverted = [(f, -value) for f, value in two_pole(1e4, 1e3, 1e9, grid())]
+    frequency, margin = crossover(inverted)
+    # the lag of -180 degrees at low frequency plus about -90 at the crossing wraps to +90, read as -270
+    assert frequency == pytest.approx(hand_crossing(1e4, 1e3, 1e9)[0], rel=0.01)
+    assert margin == pytest.approx(-90, abs=1)
+
+
+def test_crossover_refuses_undecided_loops():
+    with pytest.raises(BenchError, match="below 1 at the lowest"):
+        crossover(two_pole(0.5, 1e3, 1e6, grid()))
+    with pytest.raises(BenchError, match="never falls through 1"):
+        crossover([(f, 10.0 + 0j) for f in grid()])
+
+
+# FILES
+def test_missing_and_garbled_outputs_fail(tmp_path):
+    with pytest.raises(BenchError, match="wrote no"):
+        read_complex(tmp_path / "loop.txt")
+    (tmp_path / "loop.txt").write_text(" 1.0e+01  2.0e+00\n")
+    with pytest.raises(BenchError, match="unparsed"):
+        read_complex(tmp_path / "loop.txt")
+    with pytest.raises(BenchError, match="unreadable"):
+        parse_op("v(y1p) = nonsense\n")
+    with pytest.raises(BenchError, match="printed no value"):
+        parse_op("Doing analysis at TEMP = 27\n")
+
+
+def test_overshoot_of_a_known_step():
+    zeta = 0.5
+    points = [(t * 1e-8, 0.0 if t * 1e-8 < 1e-6 else
+               1 - math.exp(-zeta * 2e7 * (t * 1e-8 - 1e-6)) / math.sqrt(1 - zeta ** 2)
+               * math.sin(2e7 * math.sqrt(1 - zeta ** 2) * (t * 1e-8 - 1e-6) + math.acos(zeta))) for t in range(2000)]
+    share, step = overshoot(points)
+    assert share == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=0.01)
+    assert step == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(BenchError, match="did not follow"):
+        overshoot([(t * 1e-7, 0.5) for t in range(40)])
+
+
+# SECOND SIMULATION
+# The loop-gain method in ngspice on an ideal two-pole loop, held against the hand calculation.
+def test_voltage_injection_in_ngspice_matches_the_hand_calculation(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "loop.sp").write_text("\n".join([
+        "Two-pole loop", "Gm 0 a y 0 1m", "Ra a 0 1meg", "Ca a 0 1p", "Eb b 0 a 0 1", "Rb b c 1k", "Cb c 0 15.9p",
+        "Einv x 0 c 0 -1", "Vi y x dc 0 ac 1", ".control", "set num_threads=1", "ac dec 40 1k 1g",
+        "let loop = -v(x) / v(y)", "wrdata loop.txt loop", ".endc", ".end", ""]))
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    frequency, margin = crossover(read_complex(tmp_path / "loop.txt"))
+    expected_frequency, expected_margin = hand_crossing(1e3, 1 / (2 * math.pi * 1e6 * 1e-12), 1 / (2 * math.pi * 1e3 * 15.9e-12))
+    assert frequency == pytest.approx(expected_frequency, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=1.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: op-amp 1 draws 52.9 uA at tt against 40.0 uA from its designed branches, "
+                   "because the sinks at 0.7 V carry about 1.3 times their mirror ratio against the diode at 0.17 V")
+def test_op_amp_current_against_its_designed_branches():
+    corner = [item for item in inplace.corners() if item["name"] == "tt"][0]
+    result = inplace.run(corner, 0, "op", "mid", inplace.SUMMING)
+    reference = -result["i(vsup)"]  # the bias block; its reference is a fifth of its supply current
+    values = inplace.resistor_values("mid")
+    for k, cell in enumerate(inplace.opamps(), start=1):
+        unit = 2.34e-6 / 2  # the bias block's output into a diode of two units, by its own run
+        returned = -result[f"i(voup{k})"]
+        lift = 2 * (inplace.VDD - result[f"v(y{k}p)"]) / (cell.lift * inplace.unit_ohms())
+        designed = 2 * (cell.sink * unit - returned) + (cell.tail + cell.cmfb) * unit + lift
+        assert -result[f"i(vdd{k})"] == pytest.approx(designed, rel=0.25)
+    assert reference > 0
