@@ -3,7 +3,7 @@ Design review
 
 The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11) and one later review case (R2-1), each with the test or run that will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
-Most covering tests and runs are not built yet, because the repository holds the library core and the primitives (GuardRing, HbtPair, MosMirror, RppdArray and CmimBank) with their views, the kit's DRC and LVS in CI and the guard-ring check, but no op-amp, filter or bench of the filter.
+Most covering runs exist only at schematic level so far. The repository holds the primitives with their views and sign-off, the guard-ring check, the Bias block and the op-amp schematic with their own benches, but no filter, no filter bench and no extracted op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,8 @@ Most covering tests and runs are not built yet, because the repository holds the
      - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
-     - Not built yet: the lowest summing-node level and lowest tail voltage reported by the ac bench, for each corner at the lowest and highest gain code.
+     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. The tails keep at least 140 mV at 0.90 V input, but the summing nodes of op-amps 2 and 3 reach 0.937 to 0.951 V at the hot corners, outside 0.90 V ±0.03 V.
+       Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
      - high
      - Around crossover, C1 presents about 9 kΩ to AC ground at the output of op-amp 1, whose PMOS at 11.6 µA gets no further than 19 MHz at tt.
@@ -52,7 +53,7 @@ Most covering tests and runs are not built yet, because the repository holds the
        Even the planned current gives only 51° and 52° at the fast corners.
      - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
        The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
-     - Not built yet: a loop-gain bench that opens each op-amp's loop inside the filter, run at every corner.
+     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). The differential margins hold, but op-amp 3's CMFB margin is 49.8 to 54.9 degrees at four corners and its crossover is 18.4 MHz at slow_cold.
    * - DR-6 Ambiguous gain row
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
@@ -73,7 +74,8 @@ Most covering tests and runs are not built yet, because the repository holds the
      - Start-up time ends once the output common mode has settled to 0.70 V ±10 mV and the reference current to its operating-point value ±10%.
        It is run for an en edge and for a supply ramp at all corners and limited to 10 µs by a ``[[goal]]``.
        The bench also gives the supply current while en is low.
-     - Not built yet: the startup bench with its ``[[goal]]``, and the bias and start-up branch it exercises.
+     - benches/bias_startup.sp measures both start-ups against fixed targets at every corner on the Bias block's schematic (doc/bias.md): 0.16 to 0.25 µs from en and 7.3 to 7.9 µs from the supply ramp. A reference that never starts prints 1e9.
+       Not built yet: the ``[[goal]]`` in sign-off and the bench on the extracted filter.
    * - DR-9 CI budget given as wall-clock time
      - high
      - Signoff spreads its simulations over all cores, and 30 minutes on 8 cores equals 240 core-minutes or 120 minutes on 2 cores.
@@ -92,7 +94,7 @@ Most covering tests and runs are not built yet, because the repository holds the
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
      - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
-     - Not built yet: the current of each op-amp, reported at every corner.
+     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). Op-amp 1 draws 80.0 µA at fast_hot, over 75 µA.
    * - R2-1 Low input common mode starves op-amp 1's tail
      - high
      - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
@@ -100,4 +102,5 @@ Most covering tests and runs are not built yet, because the repository holds the
      - The tail is sized to stay saturated with 90 mV at -40 °C.
        The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
-       Not built yet: the op-amp's in-network bench, and the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.
+       The op-amp's in-place bench at 0.85 V input gives 120 to 123 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level).
+       Not built yet: the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.

@@ -31,15 +31,17 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | rppd_array_w0p5_l4_ra4s_rb4s, rppd_array_w1_l2_ra2p_rb3s | `RppdArray(w=0.5, l=4.0, groups=(("RA", 4, "series"), ("RB", 4, "series")))` and a mixed one | RAA RAB RBA RBB VSS |
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 
+The Bias block and the three op-amps (HbtOpamp) exist as schematics with their own benches (`ngspice -b benches/bias_startup.sp` after writing build/bias.spice, and `python3 benches/inplace.py`); their layouts are not drawn yet.
+
 The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| konbrik/ | the library: cell base, kit access, routing, writers and primitives |
+| konbrik/ | the library: cell base, kit access, routing, writers, primitives, blocks (Bias, HbtOpamp) and the filter's transfer function and synthesis |
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| benches/ | ngspice decks: the trim bank's capacitance bench and the input common-mode study |
-| doc/ | design review, the trim bank's characterisation and notes |
+| benches/ | ngspice decks and bench scripts: the trim bank's capacitance, the bias start-up, the op-amps in place and the input common-mode study |
+| doc/ | design review, the trim bank's characterisation, the bias and op-amp notes and figures |
