@@ -45,7 +45,7 @@ The table per corner is doc/opamp_figures.md, written by `python3 benches/inplac
 |---|---|
 | Open-loop gain at least 60 dB | met, 62.8 to 75.6 dB |
 | Crossover at least 20 MHz | met but for op-amp 3 at slow_cold (18.4 MHz) |
-| Differential margin at least 55 degrees | met, 55.1 degrees and more |
+| Differential margin at least 55 degrees | met, 58.8 degrees and more |
 | CMFB margin at least 55 degrees | op-amps 1 and 2 met but for op-amp 2 at fast_hot (54.5); op-amp 3 at 49.8 to 54.9 at four corners |
 | Summing nodes 0.87 to 0.93 V | met at tt and the cold corners; op-amps 2 and 3 reach 0.937 to 0.951 V at the hot corners |
 | Tail at least 120 mV at 0.90 V input | met, 140 mV and more; 120 to 123 mV at 0.85 V input at the cold corners |
