@@ -72,7 +72,7 @@ def lift_units(values: dict) -> list[int]:
     return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
 
 
-SIZES = {"sink": (12, 12, 8)}  # per op-amp; other HbtOpamp fields apply to all three
+SIZES = {"sink": (10, 12, 10), "miller": (0.36e-12, 0.45e-12, 0.45e-12)}  # per op-amp; other HbtOpamp fields apply to all three
 COMMON = {}
 
 
@@ -146,7 +146,9 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
              f".temp {corner['temp']}"]
     text = subcircuits([Bias(), *cells])
     if mode == "cm":
-        text = text.replace("XMCS vcmfb vsense ct VSS", "VCMPROBE vsg vsense dc 0 ac {cmac}\nXMCS vcmfb vsg ct VSS")
+        if text.count("XMCS vcmfb vsense ") != len(cells):
+            raise BenchError("the CMFB sense device XMCS was not found in every op-amp")
+        text = text.replace("XMCS vcmfb vsense ", "VCMPROBE vsg vsense dc 0 ac {cmac}\nXMCS vcmfb vsg ")
         text = text.replace("inp inn outp outn vcm ib VDD VSS\n", "inp inn outp outn vcm ib VDD VSS params: cmac=0\n")
     lines.append(text)
     lines += ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VCMI cmi 0 dc {input_cm}",

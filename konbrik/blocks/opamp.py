@@ -34,8 +34,9 @@ class HbtOpamp(Cell):
     output_w: float = 20.0  # second-stage PMOS width, um
     output_l: float = 0.5
     bias_l: float = 4.0  # bias mirror length; fingers follow it so that W/L stays 10 a unit
-    cmfb_w: float = 0.5  # CMFB pair, um; long and narrow, so that the CMFB loop crosses well below the differential one
-    cmfb_l: float = 4.0
+    cmfb_w: float = 4.0  # CMFB pair, um, in weak inversion so that its tail keeps its headroom at 0.70 V
+    cmfb_l: float = 1.0
+    degeneration: int = 10  # rppd units in each source of the CMFB pair; they set the CMFB loop's crossover
 
     ports = ("inp", "inn", "outp", "outn", "vcm", "ib", "VDD", "VSS")
 
@@ -52,6 +53,8 @@ class HbtOpamp(Cell):
         self.require(1.0 <= self.output_w <= 80.0, "output_w", "from 1 to 80 um")
         self.require(0.13 <= self.output_l <= 2.0, "output_l", "from Lmin 0.13 to 2 um")
         self.require(self.bias_l in (1.0, 2.0, 4.0, 8.0), "bias_l", "1, 2, 4 or 8 um")
+        self.require(isinstance(self.degeneration, int) and 0 <= self.degeneration <= 40 and self.degeneration % 2 == 0,
+                     "degeneration", "an even count from 0 to 40")
         self.require(0.15 <= self.cmfb_w <= 10.0 and 0.13 <= self.cmfb_l <= 10.0, "cmfb_w", "a CMFB pair from 0.15/0.13 to 10/10 um")
 
     # PARTS
@@ -59,7 +62,7 @@ class HbtOpamp(Cell):
         return HbtPair(emitters=self.emitters)
 
     def loads(self) -> MosMirror:
-        return MosMirror(kind="p", w=2.0, l=2.0, fingers=2, ratios=(2, 3, 3))
+        return MosMirror(kind="p", w=2.0, l=2.0, fingers=2, ratios=(self.cmfb // 2, self.tail // 2, self.tail // 2))
 
     def bias(self) -> MosMirror:
         return MosMirror(kind="n", w=10.0, l=self.bias_l, fingers=int(self.bias_l), ratios=(2, self.tail, self.sink, self.sink, self.cmfb))
@@ -68,8 +71,9 @@ class HbtOpamp(Cell):
         return RppdArray(w=0.5, l=UNIT_LENGTH, groups=((f"{role}P", units, "series"), (f"{role}N", units, "series")))
 
     def children(self):
-        return [self.pair(), self.loads(), self.bias(), self.resistors("RL", self.lift),
-                self.resistors("RS", self.sense), self.resistors("RZ", self.null)]
+        parts = [self.pair(), self.loads(), self.bias(), self.resistors("RL", self.lift),
+                 self.resistors("RS", self.sense), self.resistors("RZ", self.null)]
+        return parts + ([self.resistors("RD", self.degeneration)] if self.degeneration else [])
 
     def netlist(self):
         second = {"w": f"{self.output_w:g}u", "l": f"{self.output_l:g}u", "ng": 4}
@@ -87,7 +91,8 @@ class HbtOpamp(Cell):
             self.resistors("RS", self.sense).instance("SENSE", ["outp", "vsense", "outn", "vsense", "VSS"]),
             mim("CSP", "outp", "vsense", self.bypass),
             mim("CSN", "outn", "vsense", self.bypass),
-            spice_line("MCS", "nmos", ["vcmfb", "vsense", "ct", "VSS"], pair),
-            spice_line("MCR", "nmos", ["cd", "vcm", "ct", "VSS"], pair),
-            spice_line("MCD", "pmos", ["cd", "cd", "VDD", "VDD"], {"w": "2u", "l": "2u", "ng": 1, "m": 4}),
+            spice_line("MCS", "nmos", ["vcmfb", "vsense", "sa" if self.degeneration else "ct", "VSS"], pair),
+            spice_line("MCR", "nmos", ["cd", "vcm", "sb" if self.degeneration else "ct", "VSS"], pair),
+        ] + ([self.resistors("RD", self.degeneration).instance("DEGEN", ["sa", "ct", "sb", "ct", "VSS"])] if self.degeneration else []) + [
+            spice_line("MCD", "pmos", ["cd", "cd", "VDD", "VDD"], {"w": "2u", "l": "2u", "ng": 1, "m": self.cmfb}),
         ]
