@@ -72,7 +72,7 @@ def lift_units(values: dict) -> list[int]:
     return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
 
 
-SIZES = {"sink": (10, 12, 10), "miller": (0.36e-12, 0.45e-12, 0.45e-12)}  # per op-amp; other HbtOpamp fields apply to all three
+SIZES = {"sink": (10, 12, 10), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (10, 10, 12)}  # per op-amp
 COMMON = {}
 
 
