@@ -75,13 +75,22 @@ def test_ports_in_order():
 
 
 def test_netlist_holds_kit_devices_only():
-    lines = Bias().netlist()
-    models = {line.split()[5] if line.startswith("XM") else line.split()[4] for line in lines}
-    assert models == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
+    bias = Bias()
+    lines = bias.netlist() + bias.mirror().netlist()
+    models = {[word for word in line.split() if "=" not in word][-1] for line in lines}
+    assert models == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", bias.mirror().name}
     assert all(line.startswith("X") for line in lines)
     resistors = [line for line in lines if " rppd " in line]
-    assert len(resistors) == Bias().units
+    assert len(resistors) == bias.units
     assert all(line.split()[3] == "VSS" and "b=0" in line for line in resistors)
+
+
+def test_output_copies_share_the_core_mirror():
+    bias = Bias()
+    assert bias.mirror().ratios == (1, 1, 1, 1, 1)
+    instance = [line for line in bias.netlist() if line.startswith("XMIRROR")][0]
+    assert instance.split()[1:6] == ["pb", "nb", "ibp1", "ibp2", "ibp3"]
+    rejects(lambda: Bias(pmos_w=4.01), "pmos_w", "20 nm")
 
 
 # SIMULATION

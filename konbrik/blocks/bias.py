@@ -3,6 +3,7 @@ import math
 
 from ..cell import Cell
 from ..kit import spice_line
+from ..primitives import MosMirror
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -65,10 +66,17 @@ class Bias(Cell):
         self.require(isinstance(self.nmos_fingers, int) and not isinstance(self.nmos_fingers, bool) and 1 <= self.nmos_fingers <= 16,
                      "nmos_fingers", "from 1 to 16")
         self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")
+        self.require(abs(round(self.pmos_w / 0.02) * 0.02 - self.pmos_w) < 1e-9, "pmos_w", "a multiple of 20 nm, because the mirror splits it in two fingers")
+
+    def mirror(self) -> MosMirror:
+        """The PMOS side of the core and the output copies, one branch each, two fingers a branch."""
+        return MosMirror(kind="p", w=round(self.pmos_w / 2, 3), l=self.pmos_l, fingers=2, ratios=(1,) * (2 + OUTPUTS))
+
+    def children(self):
+        return [self.mirror()]
 
     def netlist(self):
         nmos = {"w": length(self.nmos_w), "l": length(self.nmos_l), "ng": 1}
-        pmos = {"w": length(self.pmos_w), "l": length(self.pmos_l), "ng": 1}
         switch = {"w": "0.5u", "l": "0.13u", "ng": 1}
         foot = {"w": "2u", "l": "0.13u", "ng": 1}
         pull_up = {"w": "0.15u", "l": "10u", "ng": 1}
@@ -78,15 +86,11 @@ class Bias(Cell):
         lines = [
             spice_line("MN1", "nmos", ["nb", "nb", "VSS", "VSS"], nmos | {"m": self.nmos_fingers}),
             spice_line("MN2", "nmos", ["pb", "nb", "ns", "VSS"], nmos | {"m": self.ratio * self.nmos_fingers}),
-            spice_line("MP1", "pmos", ["nb", "pb", "VDD", "VDD"], pmos),
-            spice_line("MP2", "pmos", ["pb", "pb", "VDD", "VDD"], pmos),
+            self.mirror().instance("MIRROR", ["pb", "nb", *(f"ibp{index + 1}" for index in range(OUTPUTS)), "pb", "VDD", "VDD"]),
         ]
         nodes = ["ns"] + [f"nr{index}" for index in range(1, self.units)] + ["ne"]
         lines += [spice_line(f"RREF{index + 1}", "rppd", [first, second, "VSS"], resistor)
                   for index, (first, second) in enumerate(zip(nodes[:-1], nodes[1:]))]
-
-        # OUTPUTS
-        lines += [spice_line(f"MPO{index + 1}", "pmos", [f"ibp{index + 1}", "pb", "VDD", "VDD"], pmos) for index in range(OUTPUTS)]
 
         # ENABLE
         lines += [
