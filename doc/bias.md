@@ -18,7 +18,7 @@ An op-amp that needs a sink mirrors its ibp current in its own NMOS diode. We le
 | MN1 | 4 × 5/1 µm | diode of the pair |
 | MN2 | 32 × 5/1 µm | degenerated device, K = 8 |
 | RREF1 to RREF6 | 6 × rppd 0.5/10 µm, b = 0, in series | reference resistor, 31.3 kΩ at tt |
-| MP1, MP2, MPO1 to MPO3 | 4/2 µm | mirror and output copies |
+| pmos_mirror_1_1_1_1_1_w2_l2 | five branches of two 2/2 µm fingers, with dummies | PMOS side of the core (pb diode, nb) and the three output copies |
 | MNE | 2/0.13 µm | foot switch of the degenerated branch |
 | MPOFF, MNOFF | 0.5/0.13 µm | hold the PMOS gates at VDD and the NMOS gates at VSS while en is low |
 | MPI, MNI | 0.5/0.13 µm | en inverter |
@@ -38,21 +38,21 @@ With MNST removed the reference at slow_cold never started after en rose, and th
 
 ## Results
 
-The figures come from `ngspice -b benches/bias_startup.sp`, run from the repository root at commit 8a35eaa, on the schematic netlist written by `python3 -c "from konbrik.blocks import Bias; print(Bias().spice())" > build/bias.spice`. No extracted netlist was used. The bench loads each output with 0.7 V. It measures each start-up time as the time until the MN2 current is within 10% of the value from the operating point, for good. The en case is measured from the en edge with the supply settled. The supply case is measured from the start of a 0 to 1.2 V ramp lasting 10 µs, with en tied to VDD.
+The figures come from `ngspice -b benches/bias_startup.sp`, run from the repository root at commit df9e2b1, on the schematic netlist written by `python3 -c "from konbrik.blocks import Bias; print(Bias().spice())" > build/bias.spice`. No extracted netlist was used. The bench loads each output with 0.7 V. It measures each start-up time as the time until the MN2 current is within 10% of the value from the operating point, for good. The en case is measured from the en edge with the supply settled. The supply case is measured from the start of a 0 to 1.2 V ramp lasting 10 µs, with en tied to VDD.
 
 | Corner | Reference (µA) | Each output (µA) | Supply (µA) | en low (nA) | Start-up, en (µs) | Start-up, supply ramp (µs) |
 |---|---|---|---|---|---|---|
-| tt | 2.34 | 2.34 | 11.9 | 0.28 | 0.20 | 7.62 |
-| slow_cold | 1.60 | 1.60 | 8.25 | 0.03 | 0.21 | 7.89 |
-| fast_hot | 3.17 | 3.18 | 16.1 | 5.7 | 0.16 | 7.29 |
-| slow_hot | 2.45 | 2.44 | 12.4 | 0.31 | 0.25 | 7.72 |
-| fast_cold | 2.10 | 2.11 | 10.9 | 0.43 | 0.16 | 7.50 |
+| tt | 2.34 | 2.34 | 11.9 | 0.28 | 0.20 | 7.61 |
+| slow_cold | 1.61 | 1.60 | 8.26 | 0.03 | 0.21 | 7.88 |
+| fast_hot | 3.18 | 3.18 | 16.2 | 5.8 | 0.16 | 7.27 |
+| slow_hot | 2.45 | 2.45 | 12.4 | 0.32 | 0.25 | 7.71 |
+| fast_cold | 2.11 | 2.11 | 10.9 | 0.43 | 0.16 | 7.49 |
 
 The reference follows T/R. Against tt it is 1.36 times at fast_hot and 0.69 times at slow_cold, which is close to the 1.33 and 0.71 assumed in the budget. The three outputs are equal to the reference within 0.4%. In the supply ramp the reference settles when the supply passes about 0.9 V.
 
 ## Not met
 
-- The reference at tt is 2.34 µA, 6% below the 2.5 µA target, because the resistor is given in whole 10 µm units.
+- The reference at tt is 2.34 µA, 6% below the 2.5 µA target, because the resistor is given in whole 10 µm units. The op-amps are sized against this reference, and a 2.5 µA reference would raise their fast_hot currents by 7%, past 75 µA, so it is kept.
 - The supply current is 11.9 µA at tt and 16.1 µA at fast_hot, against budgets of 10 µA and 13 µA. The two core branches and three copies carry five reference currents, so the budget holds only with a reference near 1.95 µA or with scaled-down copies.
 
 Every start-up time is within 10 µs, and the en-low current is at leakage level at every corner.
