@@ -44,7 +44,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
-     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. The tails keep at least 140 mV at 0.90 V input, but the summing nodes of op-amps 2 and 3 reach 0.937 to 0.951 V at the hot corners, outside 0.90 V ±0.03 V.
+     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. The tails keep at least 131 mV at 0.90 V input, and the summing nodes hold 0.90 V ±0.03 V but for op-amp 3, which reaches 0.864 V at fast_cold and 0.930 V at slow_hot at the ends of the gain code.
        Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
      - high
@@ -53,7 +53,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
        Even the planned current gives only 51° and 52° at the fast corners.
      - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
        The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
-     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). The differential margins hold, but op-amp 3's CMFB margin is 49.8 to 54.9 degrees at four corners and its crossover is 18.4 MHz at slow_cold.
+     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). The differential margins and crossovers hold, but the CMFB margin is 53.1 and 54.9 degrees for op-amp 3 at fast_hot and fast_cold and 54.7 degrees for op-amp 2 at fast_hot.
    * - DR-6 Ambiguous gain row
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
@@ -94,7 +94,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
      - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
-     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). Op-amp 1 draws 80.0 µA at fast_hot, over 75 µA.
+     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). Op-amp 3 draws 80.0 µA at fast_hot, over 75 µA.
    * - R2-1 Low input common mode starves op-amp 1's tail
      - high
      - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
@@ -102,5 +102,5 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - The tail is sized to stay saturated with 90 mV at -40 °C.
        The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
-       The op-amp's in-place bench at 0.85 V input gives 120 to 123 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level).
+       The op-amp's in-place bench at 0.85 V input gives 111 to 121 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level), above the 90 mV that the fix asks for.
        Not built yet: the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.

@@ -52,7 +52,7 @@ The reference follows T/R. Against tt it is 1.36 times at fast_hot and 0.69 time
 
 ## Not met
 
-- The reference at tt is 2.34 µA, 6% below the 2.5 µA target, because the resistor is given in whole 10 µm units. The op-amps are sized against this reference, and a 2.5 µA reference would raise their fast_hot currents by 7%, past 75 µA, so it is kept.
+- The reference at tt is 2.34 µA, 6% below the 2.5 µA target, because the resistor is given in whole 10 µm units. The op-amps are sized against this reference. A 2.5 µA reference would raise their fast_hot currents by 7%, which takes op-amp 2 past 75 µA and op-amp 3 further past it, so it is kept.
 - The supply current is 11.9 µA at tt and 16.1 µA at fast_hot, against budgets of 10 µA and 13 µA. The two core branches and three copies carry five reference currents, so the budget holds only with a reference near 1.95 µA or with scaled-down copies.
 
 Every start-up time is within 10 µs, and the en-low current is at leakage level at every corner.
