@@ -261,36 +261,32 @@ def parse_op(text: str) -> dict:
     return found
 
 
-def read_complex(path: Path) -> list[tuple[float, complex]]:
+def read_columns(path: Path, count: int) -> list[list[float]]:
+    """Rows of an ngspice wrdata file, each with at least `count` numbers."""
     if not path.exists():
         raise BenchError(f"ngspice wrote no {path.name}")
-    points = []
+    rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
-        if len(fields) < 3:
-            raise BenchError(f"unparsed line in {path.name}: {line!r}")
-        points.append((float(fields[0]), complex(float(fields[1]), float(fields[2]))))
-    if len(points) < 2:
-        raise BenchError(f"{path.name} holds {len(points)} points")
-    return points
+        try:
+            if len(fields) < count:
+                raise ValueError
+            rows.append([float(field) for field in fields[:count]])
+        except ValueError as error:
+            raise BenchError(f"unparsed line in {path.name}: {line!r}") from error
+    if len(rows) < 2:
+        raise BenchError(f"{path.name} holds {len(rows)} points")
+    return rows
+
+
+def read_complex(path: Path) -> list[tuple[float, complex]]:
+    return [(frequency, complex(real, imaginary)) for frequency, real, imaginary in read_columns(path, 3)]
 
 
 def read_real(path: Path) -> list[tuple[float, float]]:
-    if not path.exists():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    points = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) < 2:
-            raise BenchError(f"unparsed line in {path.name}: {line!r}")
-        points.append((float(fields[0]), float(fields[1])))
-    if len(points) < 2:
-        raise BenchError(f"{path.name} holds {len(points)} points")
-    return points
+    return [(time, value) for time, value in read_columns(path, 2)]
 
 
 def overshoot(points: list[tuple[float, float]], start: float = 1e-6) -> tuple[float, float]:

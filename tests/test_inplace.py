@@ -72,6 +72,9 @@ def test_missing_and_garbled_outputs_fail(tmp_path):
     (tmp_path / "loop.txt").write_text(" 1.0e+01  2.0e+00\n")
     with pytest.raises(BenchError, match="unparsed"):
         read_complex(tmp_path / "loop.txt")
+    (tmp_path / "loop.txt").write_text(" 1.0e+01  2.0e+00  nan?\n 2.0e+01  1.0e+00  0.0\n")
+    with pytest.raises(BenchError, match="unparsed"):
+        read_complex(tmp_path / "loop.txt")
     with pytest.raises(BenchError, match="unreadable"):
         parse_op("v(y1p) = nonsense\n")
     with pytest.raises(BenchError, match="printed no value"):
