@@ -19,6 +19,7 @@ from konbrik.filters import synthesize  # noqa: E402
 from konbrik.filters.synthesis import unit_length  # noqa: E402
 from konbrik.blocks.opamp import UNIT_LENGTH, mim  # noqa: E402
 from konbrik.kit import spice_line  # noqa: E402
+from konbrik.write.spice import definitions  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "elliptic_lpf.limits.toml"
 GAIN_STEP_DB = 2.6  # gain bank reach each side of 36 dB
@@ -112,19 +113,12 @@ def network(values: dict, x: dict) -> list[str]:
 
 
 def subcircuits(cells: list) -> str:
-    """Every subcircuit that these cells need, each once."""
-    from konbrik.write.spice import definition
+    return "\n".join(definitions(cells))
 
-    ordered = {}
 
-    def visit(cell):
-        for child in cell.children():
-            visit(child)
-        ordered.setdefault(cell.name, cell)
-
-    for cell in cells:
-        visit(cell)
-    return "\n".join(line for cell in ordered.values() for line in definition(cell))
+def corner_lines(corner: dict) -> list[str]:
+    return [f".lib cornerMOSlv.lib {corner['mos']}", f".lib cornerHBT.lib {corner['hbt']}",
+            f".lib cornerRES.lib {corner['res']}", f".lib cornerCAP.lib {corner['cap']}", f".temp {corner['temp']}"]
 
 
 def reference(mode: str) -> list[str]:
@@ -140,10 +134,7 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
     cells = opamps()
     x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
-    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}",
-             f".lib cornerMOSlv.lib {corner['mos']}", f".lib cornerHBT.lib {corner['hbt']}",
-             f".lib cornerRES.lib {corner['res']}", f".lib cornerCAP.lib {corner['cap']}",
-             f".temp {corner['temp']}"]
+    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner)]
     text = subcircuits([Bias(), *cells])
     if mode == "cm":
         if text.count("XMCS vcmfb vsense ") != len(cells):
@@ -178,14 +169,10 @@ def open_loop_deck(corner: dict, k: int, gain_end: str) -> str:
     """Op-amp k alone, its pins at the summing-node level, its outputs loaded as in the filter with the far ends at 0.90 V."""
     values = resistor_values(gain_end)
     cell = opamps()[k - 1]
-    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}",
-             f".lib cornerMOSlv.lib {corner['mos']}", f".lib cornerHBT.lib {corner['hbt']}",
-             f".lib cornerRES.lib {corner['res']}", f".lib cornerCAP.lib {corner['cap']}",
-             f".temp {corner['temp']}", subcircuits([Bias(), cell]),
+    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *corner_lines(corner), subcircuits([Bias(), cell]),
              "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VSUM sum 0 dc {SUMMING}",
              "VINP y1p sum dc 0 ac 0.5", "VINN y1n sum dc 0 ac -0.5",
-             "XBIAS vdd 0 en ib1 ib2 ib3 bias",
-             rppd("RCMT", "vdd", "vcm", 5 * 26.1e3), rppd("RCMB", "vcm", "0", 7 * 26.1e3),
+             "XBIAS vdd 0 en ib1 ib2 ib3 bias", *reference("ol"),
              f"VDD1 vdd1 0 dc 1.2", f"XOP1 y1p y1n o1p o1n vcm ib1 vdd1 0 {cell.name}"]
     for side in "pn":
         for kind, name, value in loads(values, k):
@@ -219,31 +206,27 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
     if mode == "op":
         nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v(o{k}p) v(o{k}n) i(vdd{k}) i(voup{k}) i(voun{k})" for k in (1, 2, 3))
         analysis = f"op\nprint {nodes} i(vsup)"
-    else:
-        k = probe
-        # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
-        if mode == "dm":
-            loop = f"let loop = -(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))"
-        else:
-            loop = f"let loop = -v(xop{k}.vsense) / v(xop{k}.vsg)"
-        analysis = f"ac dec 40 10 2g\n{loop}\nwrdata loop.txt loop\nwrdata gain.txt loop"
-    if mode == "step":
+    elif mode == "step":
         analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
                               + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
-    if mode == "ol":
-        analysis = "ac dec 40 10 2g\nlet gain = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nlet loop = gain\nwrdata loop.txt loop\nwrdata gain.txt gain"
+    else:
+        # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
+        k = probe
+        expression = {"dm": f"-(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))", "cm": f"-v(xop{k}.vsense) / v(xop{k}.vsg)",
+                      "ol": "(v(o1p) - v(o1n)) / (v(y1p) - v(y1n))"}[mode]
+        analysis = f"ac dec 40 10 2g\nlet curve = {expression}\nwrdata curve.txt curve"
     with tempfile.TemporaryDirectory(prefix="inplace_") as folder:
         text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
         Path(folder, "circuit.sp").write_text(text)
         Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        if done.returncode != 0 or "rror" in done.stdout + done.stderr and "Error" in done.stdout + done.stderr:
+        if done.returncode != 0 or "Error" in done.stdout + done.stderr:
             raise BenchError(f"ngspice failed for {corner['name']} {mode} opamp{probe}: {(done.stdout + done.stderr)[-800:]}")
         if mode == "op":
             return parse_op(done.stdout)
         if mode == "step":
             return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
-        return {"loop": read_complex(Path(folder, "loop.txt")), "gain": read_complex(Path(folder, "gain.txt"))}
+        return {"gain" if mode == "ol" else "loop": read_complex(Path(folder, "curve.txt"))}
 
 
 # MEASUREMENT

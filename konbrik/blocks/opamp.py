@@ -78,6 +78,7 @@ class HbtOpamp(Cell):
     def netlist(self):
         second = {"w": f"{self.output_w:g}u", "l": f"{self.output_l:g}u", "ng": 4}
         pair = {"w": f"{self.cmfb_w:g}u", "l": f"{self.cmfb_l:g}u", "ng": 1}
+        sources = ("sa", "sb") if self.degeneration else ("ct", "ct")
         return [
             self.pair().instance("PAIR", ["ca", "cb", "inp", "inn", "e", "VSS"]),
             self.loads().instance("LOADS", ["vcmfb", "ca", "cb", "vcmfb", "VDD", "VDD"]),
@@ -91,8 +92,7 @@ class HbtOpamp(Cell):
             self.resistors("RS", self.sense).instance("SENSE", ["outp", "vsense", "outn", "vsense", "VSS"]),
             mim("CSP", "outp", "vsense", self.bypass),
             mim("CSN", "outn", "vsense", self.bypass),
-            spice_line("MCS", "nmos", ["vcmfb", "vsense", "sa" if self.degeneration else "ct", "VSS"], pair),
-            spice_line("MCR", "nmos", ["cd", "vcm", "sb" if self.degeneration else "ct", "VSS"], pair),
-        ] + ([self.resistors("RD", self.degeneration).instance("DEGEN", ["sa", "ct", "sb", "ct", "VSS"])] if self.degeneration else []) + [
+            spice_line("MCS", "nmos", ["vcmfb", "vsense", sources[0], "VSS"], pair),
+            spice_line("MCR", "nmos", ["cd", "vcm", sources[1], "VSS"], pair),
             spice_line("MCD", "pmos", ["cd", "cd", "VDD", "VDD"], {"w": "2u", "l": "2u", "ng": 1, "m": self.cmfb}),
-        ]
+        ] + ([self.resistors("RD", self.degeneration).instance("DEGEN", ["sa", "ct", "sb", "ct", "VSS"])] if self.degeneration else [])

@@ -11,18 +11,24 @@ def definition(cell) -> list[str]:
     return [f".subckt {cell.name} {' '.join(cell.ports)}", *cell.netlist(), f".ends {cell.name}", ""]
 
 
-def subcircuit(cell) -> str:
-    """The cell's subcircuit after those of every cell it instantiates, each once."""
-    ordered = []
+def ordered(cells: list) -> list:
+    """Every cell that these cells need, children before their parents, each name once."""
+    found = {}
 
     def visit(item):
         for child in item.children():
             visit(child)
-        if item.name not in (done.name for done in ordered):
-            ordered.append(item)
+        found.setdefault(item.name, item)
 
-    visit(cell)
-    lines = [header("SPICE view")]
-    for item in ordered:
-        lines += definition(item)
-    return "\n".join(lines)
+    for cell in cells:
+        visit(cell)
+    return list(found.values())
+
+
+def definitions(cells: list) -> list[str]:
+    return [line for item in ordered(cells) for line in definition(item)]
+
+
+def subcircuit(cell) -> str:
+    """The cell's subcircuit after those of every cell it instantiates, each once."""
+    return "\n".join([header("SPICE view"), *definitions([cell])])
