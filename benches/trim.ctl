@@ -1,0 +1,302 @@
+* SETTINGS
+* A deck that includes this file may set any of these before the include.
+if $?trim_units eq 0
+  set trim_units = 26
+end
+if $?trim_bw_last eq 0
+  set trim_bw_last = 31
+end
+if $?trim_gain_last eq 0
+  set trim_gain_last = 7
+end
+if $?trim_gain_step_db eq 0
+  set trim_gain_step_db = 0.75
+end
+if $?trim_f3db_khz eq 0
+  set trim_f3db_khz = 600
+end
+if $?trim_gain_db eq 0
+  set trim_gain_db = 36
+end
+if $?trim_bw_runs eq 0
+  set trim_bw_runs = 6
+end
+if $?trim_gain_runs eq 0
+  set trim_gain_runs = 4
+end
+if $?trim_points eq 0
+  set trim_points = 300
+end
+if $?trim_fstart eq 0
+  set trim_fstart = 10e3
+end
+if $?trim_fstop eq 0
+  set trim_fstop = 3e6
+end
+if $?trim_fpass eq 0
+  set trim_fpass = 600e3
+end
+if $?trim_fatt_low eq 0
+  set trim_fatt_low = 2e6
+end
+if $?trim_fatt_high eq 0
+  set trim_fatt_high = 3e6
+end
+
+* STATE
+* Every vector of the search lives in the const plot, because each ac run
+* opens a plot of its own. Every other plot is destroyed after each run,
+* those of the including deck too, to keep memory flat and to avoid reading
+* an old plot after a failed run.
+setplot const
+let trim_bw_seen = vector($trim_bw_last + 1) * 0
+let trim_bw_table = vector($trim_bw_last + 1) * 0
+let trim_gain_seen = vector($trim_gain_last + 1) * 0
+let trim_gain_table = vector($trim_gain_last + 1) * 0
+let trim_log_size = $trim_bw_runs + $trim_gain_runs
+let trim_log_bw = vector(trim_log_size) * 0 - 1
+let trim_log_gain = vector(trim_log_size) * 0 - 1
+let trim_log_f3db = vector(trim_log_size) * 0
+let trim_log_gain_db = vector(trim_log_size) * 0
+let trim_log_att_low = vector(trim_log_size) * 0
+let trim_log_att_high = vector(trim_log_size) * 0
+let trim_log_peaking = vector(trim_log_size) * 0
+let trim_row = 0
+let trim_measured = 0
+let trim_bw = floor($trim_bw_last / 2)
+let trim_gain = floor($trim_gain_last / 2)
+let trim_phase = 1
+let trim_run_due = 1
+let trim_runs = 0
+let trim_bw_count = 0
+let trim_gain_count = 0
+unset trim_done
+unset trim_failed
+destroy all
+
+while trim_phase < 3
+
+  if trim_run_due
+
+    * AC RUN
+    alterparam bwcode = $&trim_bw
+    alterparam gaincode = $&trim_gain
+    reset
+    ac lin $trim_points $trim_fstart $trim_fstop
+
+    * FIGURES OF THE RUN
+    * The curve is preset so that a missing output leaves a curve of the
+    * wrong length, never the curve of an earlier run.
+    let trim_curve = vector(1) - 1000
+    let trim_curve = db(v(outp) - v(outn))
+    let trim_freq = real(frequency)
+    let trim_size = length(trim_freq)
+    let trim_ok = 0
+    if length(trim_curve) eq trim_size
+      let trim_ref = trim_curve[0]
+      if trim_ref > -300 and trim_ref < 300
+        let trim_ok = 1
+      end
+    end
+    let trim_f3db = -1
+    let trim_low = -1000
+    let trim_high = -1000
+    let trim_peak = -1000
+    if trim_ok
+      let trim_peak = trim_ref
+      let trim_level = trim_ref - 3
+      let trim_i = 1
+      while trim_i < trim_size
+        let trim_f0 = trim_freq[trim_i - 1]
+        let trim_f1 = trim_freq[trim_i]
+        let trim_c0 = trim_curve[trim_i - 1]
+        let trim_c1 = trim_curve[trim_i]
+        if trim_f3db < 0 and trim_c1 < trim_level
+          let trim_f3db = trim_f0 + (trim_f1 - trim_f0) * (trim_level - trim_c0) / (trim_c1 - trim_c0)
+        end
+        if trim_f1 <= $trim_fpass and trim_c1 > trim_peak
+          let trim_peak = trim_c1
+        end
+        if trim_f0 <= $trim_fatt_low and trim_f1 >= $trim_fatt_low
+          let trim_low = trim_c0 + (trim_c1 - trim_c0) * ($trim_fatt_low - trim_f0) / (trim_f1 - trim_f0)
+        end
+        if trim_f0 <= $trim_fatt_high and trim_f1 >= $trim_fatt_high
+          let trim_high = trim_c0 + (trim_c1 - trim_c0) * ($trim_fatt_high - trim_f0) / (trim_f1 - trim_f0)
+        end
+        let trim_i = trim_i + 1
+      end
+      let trim_ok = 0
+      if trim_f3db > 0 and trim_peak < 300 and trim_low > -300 and trim_low < 300 and trim_high > -300 and trim_high < 300
+        let trim_ok = 1
+      end
+    end
+    if trim_ok
+      let const.trim_row = const.trim_runs
+      let const.trim_log_bw[const.trim_row] = const.trim_bw
+      let const.trim_log_gain[const.trim_row] = const.trim_gain
+      let const.trim_log_f3db[const.trim_row] = trim_f3db / 1e3
+      let const.trim_log_gain_db[const.trim_row] = trim_ref
+      let const.trim_log_att_low[const.trim_row] = trim_ref - trim_low
+      let const.trim_log_att_high[const.trim_row] = trim_ref - trim_high
+      let const.trim_log_peaking[const.trim_row] = trim_peak - trim_ref
+    end
+    let const.trim_measured = trim_ok
+    destroy all
+    setplot const
+
+    * RECORD
+    let trim_runs = trim_runs + 1
+    if trim_measured ne 1
+      echo "trim: run $&trim_runs at bw code $&trim_bw and gain code $&trim_gain could not be measured, no output curve, -3 dB point or attenuation"
+      set trim_failed
+      break
+    end
+    let trim_f3db_now = trim_log_f3db[trim_row]
+    let trim_gain_now = trim_log_gain_db[trim_row]
+    echo "trim: run $&trim_runs at bw code $&trim_bw and gain code $&trim_gain, $&trim_f3db_now kHz and $&trim_gain_now dB"
+    if trim_phase eq 1
+      let trim_bw_count = trim_bw_count + 1
+      let trim_bw_seen[trim_bw] = 1
+      let trim_bw_table[trim_bw] = trim_f3db_now
+    else
+      let trim_gain_count = trim_gain_count + 1
+      let trim_gain_seen[trim_gain] = 1
+      let trim_gain_table[trim_gain] = trim_gain_now
+    end
+  end
+
+  * PHASE VIEW
+  if trim_phase eq 1
+    let trim_last = $trim_bw_last
+    let trim_limit = $trim_bw_runs
+    let trim_count = trim_bw_count
+    let trim_seen = trim_bw_seen
+    let trim_table = trim_bw_table
+    let trim_target = $trim_f3db_khz
+    let trim_code = trim_bw
+  else
+    let trim_last = $trim_gain_last
+    let trim_limit = $trim_gain_runs
+    let trim_count = trim_gain_count
+    let trim_seen = trim_gain_seen
+    let trim_table = trim_gain_table
+    let trim_target = $trim_gain_db
+    let trim_code = trim_gain
+  end
+
+  * NEXT CODE
+  * With one code measured the next is predicted, bandwidth from f3db in
+  * proportion to 1 / (units + code) and gain from the nominal step. After
+  * that the closest code is taken once its neighbours in range are measured.
+  let trim_next = -1
+  if mean(trim_seen) * length(trim_seen) eq 1
+    if trim_phase eq 1
+      let trim_guess = floor(($trim_units + trim_code) * trim_table[trim_code] / trim_target - $trim_units + 0.5)
+    else
+      let trim_guess = trim_code + floor((trim_target - trim_table[trim_code]) / $trim_gain_step_db + 0.5)
+    end
+    if trim_guess < 0
+      let trim_guess = 0
+    end
+    if trim_guess > trim_last
+      let trim_guess = trim_last
+    end
+    if trim_seen[trim_guess] eq 0
+      let trim_next = trim_guess
+    end
+  end
+  let trim_best = -1
+  let trim_k = 0
+  while trim_k <= trim_last
+    if trim_seen[trim_k]
+      if trim_best < 0
+        let trim_best = trim_k
+      end
+      if abs(trim_table[trim_k] - trim_target) < abs(trim_table[trim_best] - trim_target)
+        let trim_best = trim_k
+      end
+    end
+    let trim_k = trim_k + 1
+  end
+  if trim_next < 0 and trim_best > 0
+    if trim_seen[trim_best - 1] eq 0
+      let trim_next = trim_best - 1
+    end
+  end
+  if trim_next < 0 and trim_best < trim_last
+    if trim_seen[trim_best + 1] eq 0
+      let trim_next = trim_best + 1
+    end
+  end
+
+  * PHASE END
+  let trim_run_due = 1
+  if trim_next >= 0 and trim_count >= trim_limit
+    if trim_phase eq 1
+      echo "trim: bandwidth search failed, no settled code in $&trim_limit ac runs"
+    else
+      echo "trim: gain search failed, no settled code in $&trim_limit ac runs"
+    end
+    set trim_failed
+    break
+  end
+  if trim_next < 0 and (trim_best eq 0 or trim_best eq trim_last)
+    if trim_phase eq 1
+      echo "trim: bandwidth search failed, the closest code $&trim_best is an end of its range"
+    else
+      echo "trim: gain search failed, the closest code $&trim_best is an end of its range"
+    end
+    set trim_failed
+    break
+  end
+  if trim_next >= 0
+    if trim_phase eq 1
+      let trim_bw = trim_next
+    else
+      let trim_gain = trim_next
+    end
+  else
+    if trim_phase eq 1
+
+      * The bandwidth runs were made at the middle gain code, so the gain
+      * phase starts from the run at the chosen bandwidth code.
+      let trim_bw = trim_best
+      let trim_k = 0
+      while trim_k < trim_runs
+        if trim_log_bw[trim_k] eq trim_bw and trim_log_gain[trim_k] eq trim_gain
+          let trim_gain_seen[trim_gain] = 1
+          let trim_gain_table[trim_gain] = trim_log_gain_db[trim_k]
+        end
+        let trim_k = trim_k + 1
+      end
+      let trim_phase = 2
+      let trim_run_due = 0
+    else
+      let trim_gain = trim_best
+      let trim_phase = 3
+    end
+  end
+end
+
+* RESULT
+* The circuit is left at the chosen codes for the analyses that follow.
+if $?trim_failed eq 0
+  let trim_k = 0
+  while trim_k < trim_runs
+    if trim_log_bw[trim_k] eq trim_bw and trim_log_gain[trim_k] eq trim_gain
+      let trim_row = trim_k
+    end
+    let trim_k = trim_k + 1
+  end
+  let trim_f3db_result = trim_log_f3db[trim_row]
+  let trim_gain_result = trim_log_gain_db[trim_row]
+  let trim_att_low_result = trim_log_att_low[trim_row]
+  let trim_att_high_result = trim_log_att_high[trim_row]
+  let trim_peaking_result = trim_log_peaking[trim_row]
+  let trim_bw_left_high = $trim_bw_last - trim_bw
+  let trim_gain_left_high = $trim_gain_last - trim_gain
+  alterparam bwcode = $&trim_bw
+  alterparam gaincode = $&trim_gain
+  reset
+  set trim_done
+end
