@@ -41,6 +41,8 @@ set num_threads=1
 set ac_summing = ( s1p s1n s2p s2n s3p s3n )
 set ac_tails = ( xop1.e xop2.e xop3.e )
 echo "ac_runs = $&const.trim_runs"
+echo "bw_runs = $&const.trim_bw_count"
+echo "gain_runs = $&const.trim_gain_count"
 if $?trim_done
   setplot const
   echo "f3db_khz = $&trim_f3db_result"
@@ -59,14 +61,14 @@ if $?trim_done
   op
   let ac_idd = -i(vdd) * 1e6
   echo "idd_ua = $&ac_idd"
-  let ac_level = 10
+  let ac_level = v(xdut.$ac_summing[1])
   foreach node $ac_summing
     if v(xdut.$node) < ac_level
       let ac_level = v(xdut.$node)
     end
   end
   echo "summing_min_v = $&ac_level"
-  let ac_tail = 10
+  let ac_tail = v(xdut.$ac_tails[1])
   foreach tail $ac_tails
     if v(xdut.$tail) < ac_tail
       let ac_tail = v(xdut.$tail)
@@ -75,17 +77,17 @@ if $?trim_done
   echo "tail_min_v = $&ac_tail"
   let ac_output_cm = (v(outp) + v(outn)) / 2
   echo "output_cm_v = $&ac_output_cm"
-  let ac_cm_error = abs(ac_output_cm - 0.7)
+  let ac_cm_worst = abs(ac_output_cm - 0.7)
   let ac_cm_first = abs((v(xdut.o1p) + v(xdut.o1n)) / 2 - 0.7)
   let ac_cm_second = abs((v(xdut.o2p) + v(xdut.o2n)) / 2 - 0.7)
-  if ac_cm_first > ac_cm_error
-    let ac_cm_error = ac_cm_first
+  if ac_cm_first > ac_cm_worst
+    let ac_cm_worst = ac_cm_first
   end
-  if ac_cm_second > ac_cm_error
-    let ac_cm_error = ac_cm_second
+  if ac_cm_second > ac_cm_worst
+    let ac_cm_worst = ac_cm_second
   end
-  let ac_cm_error = ac_cm_error * 1e3
-  echo "output_cm_error_mv = $&ac_cm_error"
+  let ac_cm_worst = ac_cm_worst * 1e3
+  echo "output_cm_worst_mv = $&ac_cm_worst"
 else
   echo "ac: no figures, the trim search failed"
 end
