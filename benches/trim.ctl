@@ -189,7 +189,8 @@ while trim_phase < 3
   * proportion to 1 / (units + code) and gain from the nominal step. After
   * that the closest code is taken once its neighbours in range are measured.
   let trim_next = -1
-  if mean(trim_seen) * length(trim_seen) eq 1
+  let trim_known = mean(trim_seen) * length(trim_seen)
+  if trim_known > 0.5 and trim_known < 1.5
     if trim_phase eq 1
       let trim_guess = floor(($trim_units + trim_code) * trim_table[trim_code] / trim_target - $trim_units + 0.5)
     else

@@ -1,4 +1,4 @@
-* Ideal stand-in for elliptic_lpf: the synthesis' network around VCVS op-amps
+* VALUES
 .param r_unit = 116k  r_q = 210k  r_notch = 9k  r_feedback = 189k  r_gain = 40k
 .param c_unit = 62.5f  bw_slope = 1  gain_step = 0.75  opamp_gain = 1e6
 .param tail1 = 0.30  tail2 = 0.30  tail3 = 0.30
@@ -15,7 +15,8 @@ Ren en VSS 1meg
 Renb enb VSS 1meg
 .ends
 
-* C scaled by the node scale, which only carries a DC level
+* SCALED PARTS
+* The scale node carries only a DC level, so each part stays linear in ac.
 .subckt scaled_cap a b scale params: c = 1p
 Vsense a x dc 0
 Cunit x b {c}
