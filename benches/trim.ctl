@@ -1,5 +1,7 @@
 * SETTINGS
-* A deck that includes this file may set any of these before the include.
+* The including deck drives the codes from .param bwcode and gaincode, feeds
+* a differential input of 1 and names the outputs outp and outn. It may set
+* any of these before the include.
 if $?trim_units eq 0
   set trim_units = 26
 end
@@ -24,6 +26,7 @@ end
 if $?trim_gain_runs eq 0
   set trim_gain_runs = 4
 end
+* A linear grid of 10 kHz steps holds 10 kHz, 2 MHz and 3 MHz exactly.
 if $?trim_points eq 0
   set trim_points = 300
 end
