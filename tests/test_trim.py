@@ -114,7 +114,7 @@ def test_figures_match_the_transfer_function(tmp_path, design):
 
 
 # BANDWIDTH SEARCH
-# Each case sets f3db(code) = product / (26 + code) in kHz. By hand:
+# Each case sets f3db(code) = product / (26 + code) in kHz. The hand calculation:
 # 23958 gives 614.3, 599.0 and 584.3 kHz at codes 13 to 15, so 14;
 # 16172 gives 622.0, 599.0 and 577.6 kHz at codes 0 to 2, so 1;
 # 33542 gives 609.9, 599.0 and 588.5 kHz at codes 29 to 31, so 30;
@@ -160,7 +160,7 @@ def test_bandwidth_fails_past_six_runs(tmp_path, nominal):
 
 
 # GAIN SEARCH
-# Gain at code 3 and the step per code, in dB. By hand, 36.147 leaves 3 (35.397 and 36.897 at
+# Gain at code 3 and the step per code, in dB. In the hand calculation 36.147 leaves 3 (35.397 and 36.897 at
 # codes 2 and 4); 33.75 reaches 36.0 at code 6; 37.5 reaches 36.0 at code 1; 36.2 keeps 3
 # (0.20 against 0.55 dB at code 2); 36.5 moves to 2 (0.25 against 0.50 dB at code 3).
 @pytest.mark.parametrize("middle, expected", [
@@ -218,7 +218,7 @@ def test_unmeasurable_output_fails(case):
 
 
 # OPERATING POINT
-def test_supply_current_by_hand(tmp_path):
+def test_supply_current_against_hand_value(tmp_path):
     found, log = bench(tmp_path)
     assert found["idd_ua"] == pytest.approx(60.0, abs=0.01)  # three op-amps of 20 uA each
     assert found["output_cm_v"] == pytest.approx(0.70, abs=1e-6)
