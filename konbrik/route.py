@@ -3,7 +3,7 @@
 import math
 
 from . import tech
-from .cell import Canvas
+from .canvas import Canvas
 
 CUTS = {
     # cut: (size, space, enclosure by the layer below, enclosure by the layer above)

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from konbrik import tech
-from konbrik.cell import Canvas
+from konbrik.canvas import Canvas
 from konbrik.geometry import closed_loops, layer_region
 from konbrik.primitives import GuardRing, HbtPair, MosMirror
 

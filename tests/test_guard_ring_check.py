@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from konbrik import tech
-from konbrik.cell import Canvas, Cell, device_shapes
+from konbrik.canvas import Canvas, device_shapes
+from konbrik.cell import Cell
 from konbrik.checks.guard_ring import CheckError, check, main
 from konbrik.geometry import closed_loops
 from konbrik.primitives import GuardRing, HbtPair

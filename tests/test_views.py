@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from konbrik import catalogue, tech
-from konbrik.cell import Canvas, Cell
+from konbrik.canvas import Canvas
+from konbrik.cell import Cell
 from konbrik.geometry import labels
 from konbrik.write.lef import abstract, pins_of
 

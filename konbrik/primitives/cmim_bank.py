@@ -2,11 +2,12 @@ import dataclasses
 import math
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell
 from ..kit import spice_line
 from ..place import point_symmetric
+from .finger import SPACE, finger, finger_width
 from .guard_ring import GuardRing
-from .mos_mirror import SPACE, finger
 
 BITS = 5
 WEIGHTS = tuple(2 ** bit for bit in range(BITS))
@@ -219,7 +220,7 @@ class CmimBank(Cell):
         side_level = {net: tech.snap(row_bottom - 0.9 - index * 2 * TRACK) for index, net in enumerate(side_nets)}
         side_guards = [tech.snap(row_bottom - 0.9 + TRACK - index * 2 * TRACK) for index in range(len(side_nets) + 1)]
 
-        widths = [finger_width(canvas, width, self.length) for _, width, *_ in devices]
+        widths = [finger_width(canvas, "pmos", width, self.length) for _, width, *_ in devices]
         x = tech.snap(right - 1.2 - sum(widths) - SPACE * (len(widths) - 1))
         fingers = []
         for name, width, left, right_net, gate in devices:
@@ -267,7 +268,3 @@ class CmimBank(Cell):
         route.via(canvas, tech.snap(box_right + 0.2), floor, "Metal1", "Metal4", 0.3, 0.3)
         return floor
 
-
-def finger_width(canvas: Canvas, width: float, length: float) -> float:
-    variant = canvas.kit.device(canvas.layout, "pmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1})
-    return device_shapes(variant, "Activ")[0].width()

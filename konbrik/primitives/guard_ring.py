@@ -1,8 +1,10 @@
 import dataclasses
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell
 from ..kit import spice_line
+from .finger import finger
 
 KINDS = ("p", "n")
 CONTENTS = {"p": "npn13G2", "n": "pmos"}  # the kit device that a ring test structure encloses
@@ -95,8 +97,6 @@ class GuardRing(Cell):
         route.label(canvas, "E", "Metal3", x2 + self.ring + 0.4, ye - WIRE / 2, x2 + self.ring + 1.0, ye + WIRE / 2)
 
     def _draw_pmos(self, canvas: Canvas) -> None:
-        from .mos_mirror import finger
-
         device = finger(canvas, "pmos", 1.0, 1.0, 0.0, 0.0)
         level = device.activ.bottom - 0.6
         x1, y1 = device.outline.left - GAP, level - WIRE / 2 - GAP

@@ -1,7 +1,8 @@
 import dataclasses
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell
 from ..kit import spice_line
 from .guard_ring import GuardRing
 

@@ -1,57 +1,17 @@
 import dataclasses
 
-import klayout.db as db
-
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas
+from ..cell import Cell
 from ..kit import spice_line
 from ..place import spread
+from .finger import finger, finger_pitch
 from .guard_ring import GuardRing
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
-SPACE = 0.36  # Activ to Activ, so that the pSD of neighbours abuts
 GAP = 0.6  # device outline to the guard ring's diffusion
 WIRE = 0.3
 BUS_PITCH = 0.6
-
-
-@dataclasses.dataclass(frozen=True)
-class Finger:
-    activ: object  # DBox, all in canvas um
-    left: object  # Metal1 stripe on the left diffusion
-    right: object
-    gate: tuple  # centre of the gate contact
-    outline: object
-
-
-def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) -> Finger:
-    """One gate finger of the kit's MOS PCell with a contacted poly head above the channel."""
-    params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}
-    variant = canvas.device(kind, params, x, y)
-    activ = device_shapes(variant, "Activ")[0].moved(x, y)
-    left, right = sorted((box.moved(x, y) for box in device_shapes(variant, "Metal1")), key=lambda box: box.left)
-    poly = device_shapes(variant, "GatPoly")[0].moved(x, y)
-    outline = variant.dbbox().moved(x, y)
-
-    size = tech.RULES["Cnt.a"]
-    enclosure = tech.RULES["Cnt.d"]
-    gx = tech.snap(poly.center().x)
-    bottom = tech.snap(activ.top + 0.27)  # keeps the head clear of the drain and source stripes at short lengths
-    head = size / 2 + enclosure
-    canvas.box("GatPoly", poly.left, poly.top - 0.01, poly.right, bottom)
-    canvas.box("GatPoly", gx - head, bottom - enclosure, gx + head, bottom + size + enclosure)
-    canvas.box("Cont", gx - size / 2, bottom, gx + size / 2, bottom + size)
-    m1 = 0.155  # a lone head must meet M1.d
-    gy = bottom + size / 2
-    canvas.box("Metal1", gx - m1, gy - m1, gx + m1, gy + m1)
-    top = max(outline.top, gy + m1)
-    outline = outline + db.DBox(outline.left, outline.bottom, outline.right, top)
-    return Finger(activ, left, right, (gx, gy), outline)
-
-
-def finger_pitch(canvas: Canvas, kind: str, w: float, l: float) -> float:
-    variant = canvas.kit.device(canvas.layout, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
-    return tech.snap(device_shapes(variant, "Activ")[0].width() + SPACE)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -2,7 +2,8 @@ import dataclasses
 import re
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell
 from ..kit import spice_line
 from ..place import spread
 from .guard_ring import GuardRing

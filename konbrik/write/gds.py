@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
-from ..cell import Canvas
+from ..canvas import Canvas
 
 
 def draw_top(cell, layout: db.Layout, kit) -> db.Cell:
