@@ -17,6 +17,18 @@ class RuleError(ValueError):
         super().__init__(f"{cell}.{field} = {value!r}: {rule}")
 
 
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_count(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def on_grid(value: float, step: float) -> bool:
+    return abs(round(value / step) * step - value) < 1e-9
+
+
 class Cell:
     """Subclasses are frozen dataclasses; they set ports and implement check, netlist and draw."""
 
@@ -35,6 +47,17 @@ class Cell:
     def require(self, ok: bool, field: str, rule: str) -> None:
         if not ok:
             raise RuleError(type(self).__name__, field, rule, getattr(self, field))
+
+    def require_length(self, field: str, low: float, high: float, rule: str, step: float = 0.01, why: str = "") -> None:
+        """A length in um from low to high on a grid of step; rule names the limits, why the reason for the grid."""
+        value = getattr(self, field)
+        self.require(is_number(value), field, f"a length in um, {rule}")
+        self.require(low - 1e-9 <= value <= high + 1e-9, field, rule)
+        self.require(on_grid(value, step), field, f"on the {step * 1000:g} nm grid{why}")
+
+    def require_count(self, field: str, low: int, high: int, rule: str) -> None:
+        value = getattr(self, field)
+        self.require(is_count(value) and low <= value <= high, field, rule)
 
     def netlist(self) -> list[str]:
         """The body of the SPICE subcircuit."""

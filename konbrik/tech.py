@@ -71,6 +71,7 @@ RULES = {
     "Mim.a": 1.14,
     "Mim.b": 0.60,
     "Mim.c": 0.60,  # Metal5 enclosure of MIM
+    "MIM.f": 1.30,  # area of one MIM device, um2
     "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c": 0.18,  # enclosure of P+Activ in NWell

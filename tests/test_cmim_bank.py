@@ -14,28 +14,48 @@ DECK = ROOT / "benches" / "cmim_bank.sp"
 STAND_IN = ROOT / "tests" / "cases" / "ideal_bank.spice"
 
 
-
 # VALIDATION
-def test_unit_just_below_the_kit_minimum():
-    CmimBank(unit=1.14, fixed=4)
-    rejects(lambda: CmimBank(unit=1.13), "unit", "Mim.a")
+# A unit of 1.14 um meets MIM.a but not MIM.f, because 1.14 squared is 1.2996 um2.
+def test_unit_just_past_its_limits():
+    CmimBank(unit=1.15, fixed=4)
+    CmimBank(unit=40.0, fixed=0)
+    rejects(lambda: CmimBank(unit=1.14), "unit", "MIM.f")
+    rejects(lambda: CmimBank(unit=40.01), "unit", "40 um")
     rejects(lambda: CmimBank(unit=6.405), "unit", "10 nm")
+    rejects(lambda: CmimBank(unit="6.4"), "unit", "a length")
+    rejects(lambda: CmimBank(unit=True), "unit", "a length")
 
 
 def test_fixed_part_must_pair_about_the_centre():
     CmimBank(fixed=0)
+    CmimBank(fixed=128)
     rejects(lambda: CmimBank(fixed=25), "fixed", "even")
     rejects(lambda: CmimBank(fixed=-2), "fixed", "even")
+    rejects(lambda: CmimBank(fixed=130), "fixed", "0 to 128")
+    rejects(lambda: CmimBank(fixed=False), "fixed", "even")
+    rejects(lambda: CmimBank(fixed=26.0), "fixed", "even")
 
 
 def test_switch_sizes_just_past_their_limits():
-    CmimBank(switch=0.62)
-    rejects(lambda: CmimBank(switch=0.63), "switch", "10 um for the MSB")
-    rejects(lambda: CmimBank(switch=0.625), "switch", "10 nm")
+    CmimBank(switch=0.15, tie=0.15, length=0.13)
+    CmimBank(switch=0.62, tie=10.0, length=1.0)
+    rejects(lambda: CmimBank(switch=0.63), "switch", "10 um")
+    rejects(lambda: CmimBank(switch=0.605), "switch", "10 nm")
     rejects(lambda: CmimBank(switch=0.14), "switch", "Wmin")
-    rejects(lambda: CmimBank(length=0.12), "length", "Lmin")
+    rejects(lambda: CmimBank(switch=True), "switch", "Wmin")
+    rejects(lambda: CmimBank(tie=0.14), "tie", "Wmin")
+    rejects(lambda: CmimBank(tie=10.01), "tie", "10 um")
     rejects(lambda: CmimBank(tie="0.5"), "tie", "0.15")
+    rejects(lambda: CmimBank(length=0.12), "length", "Lmin")
+    rejects(lambda: CmimBank(length=1.01), "length", "1 um")
+    rejects(lambda: CmimBank(length="0.13"), "length", "Lmin")
+
+
+def test_border_just_past_its_limits():
+    CmimBank(border=2)
     rejects(lambda: CmimBank(border=0), "border", "1 or 2")
+    rejects(lambda: CmimBank(border=3), "border", "1 or 2")
+    rejects(lambda: CmimBank(border=True), "border", "1 or 2")
 
 
 # PLACEMENT

@@ -20,30 +20,46 @@ def unit_centres(cell, layout, kit) -> list[float]:
 
 
 # VALIDATION
-def test_sizes_just_past_the_kit_limits():
+def test_sizes_just_past_their_limits():
     RppdArray(w=0.5, l=0.5)
+    RppdArray(w=5.0, l=50.0)
     rejects("w", "Rppd.a", w=0.49)
     rejects("l", "minL", l=0.49)
+    rejects("w", "5 um", w=5.01)
+    rejects("l", "50 um", l=50.01)
     rejects("w", "10 nm", w=0.505)
     rejects("l", "10 nm", l=2.005)
+    rejects("w", "a length", w="0.5")
+    rejects("l", "a length", l=True)
 
 
 def test_group_list_limits():
-    RppdArray(groups=(("R1", 1, "series"),))
-    rejects("groups", "plain identifiers", groups=(("R 1", 2, "series"),))
+    RppdArray(groups=(("R", 1, "series"),))
+    RppdArray(groups=tuple((name, 2, "series") for name in "ABCDEFGH"))
+    rejects("groups", "letters only", groups=(("R 1", 2, "series"),))
+    rejects("groups", "letters only", groups=(("R1", 2, "series"),))
     rejects("groups", "must not repeat", groups=(("RA", 2, "series"), ("ra", 2, "series")))
-    rejects("groups", "at least 1", groups=(("RA", 0, "series"),))
+    rejects("groups", "from 1 to 200", groups=(("RA", 0, "series"),))
+    rejects("groups", "from 1 to 200", groups=(("RA", 202, "series"),))
+    rejects("groups", "from 1 to 200", groups=(("RA", True, "series"), ("RB", 2, "series")))
+    rejects("groups", "512 units", groups=(("RA", 200, "series"), ("RB", 200, "series"), ("RC", 114, "series")))
+    rejects("groups", "1 to 8", groups=tuple((name, 2, "series") for name in "ABCDEFGHK"))
     rejects("groups", "'series' or 'parallel'", groups=(("RA", 2, "serial"),))
     rejects("groups", "common centroid", groups=(("RA", 3, "series"), ("RB", 1, "series")))
+    rejects("groups", "a tuple", groups="RA")
 
 
 def test_dummies_ring_and_net_limits():
     RppdArray(dummies=4, ring=0.3)
+    RppdArray(groups=(("RA", 200, "series"), ("RB", 200, "series"), ("RC", 112, "series")))
     rejects("dummies", "1 to 4", dummies=0)
     rejects("dummies", "1 to 4", dummies=5)
+    rejects("dummies", "1 to 4", dummies=True)
     rejects("ring", "0.3 um", ring=0.295)
     rejects("net", "plain net name", net="V SS")
+    rejects("net", "letters only", net="VSS1")
     rejects("net", "distinct", net="RAA")
+    rejects("net", "distinct", net="raa")
 
 
 # PLACEMENT

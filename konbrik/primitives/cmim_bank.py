@@ -7,7 +7,7 @@ from ..cell import Cell
 from ..kit import spice_line
 from ..place import point_symmetric
 from .finger import SPACE, finger, finger_width
-from .guard_ring import GuardRing
+from .guard_ring import GuardRing, check_ring
 
 BITS = 5
 WEIGHTS = tuple(2 ** bit for bit in range(BITS))
@@ -17,6 +17,8 @@ WIRE = 0.29
 TRACK = 0.6
 DENSITY = 1.5  # fF/um2, the kit's cmim area capacitance
 FRINGE = 0.04  # fF/um of perimeter
+UNIT = (1.15, 40.0)  # um; 1.15 is the first 10 nm step whose square meets MIM.f
+FIXED = 128
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,18 +45,16 @@ class CmimBank(Cell):
         return DENSITY * self.unit ** 2 + FRINGE * 4 * self.unit
 
     def check(self):
-        self.require(isinstance(self.unit, (int, float)) and 1.14 <= self.unit <= 40.0, "unit", "a side from Mim.a = 1.14 um to 40 um")
-        self.require(abs(round(self.unit / 0.01) * 0.01 - self.unit) < 1e-9, "unit", "a multiple of 10 nm")
-        self.require(isinstance(self.fixed, int) and self.fixed >= 0 and self.fixed % 2 == 0, "fixed", "an even count of units, so that it pairs about the centre")
-        self.require(isinstance(self.switch, (int, float)) and 0.15 <= self.switch and self.switch * WEIGHTS[-1] <= 10.0,
-                     "switch", "from Wmin 0.15 um up to 10 um for the MSB (16 times)")
-        self.require(isinstance(self.tie, (int, float)) and 0.15 <= self.tie <= 10.0, "tie", "from 0.15 to 10 um")
-        self.require(isinstance(self.length, (int, float)) and 0.13 <= self.length <= 1.0, "length", "from Lmin 0.13 to 1 um")
-        for field in ("switch", "tie", "length"):
-            value = getattr(self, field)
-            self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
-        self.require(isinstance(self.border, int) and 1 <= self.border <= 2, "border", "1 or 2 rings of dummy units")
-        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+        low, high = UNIT
+        area = tech.RULES["MIM.f"]
+        self.require_length("unit", low, high, f"a side from {low} um (MIM.a {tech.RULES['Mim.a']} um, MIM.f {area} um2) to {high:g} um")
+        self.require_count("fixed", 0, FIXED, f"an even count of units from 0 to {FIXED}, so that it pairs about the centre")
+        self.require(self.fixed % 2 == 0, "fixed", f"an even count of units from 0 to {FIXED}, so that it pairs about the centre")
+        self.require_length("switch", 0.15, 0.62, "from Wmin 0.15 um up to 0.62 um, so that the MSB (16 times) stays within 10 um")
+        self.require_length("tie", 0.15, 10.0, "from Wmin 0.15 um to 10 um")
+        self.require_length("length", 0.13, 1.0, "from Lmin 0.13 um to 1 um")
+        self.require_count("border", 1, 2, "1 or 2 rings of dummy units")
+        check_ring(self)
 
     # ARRANGEMENT
     def grid(self) -> tuple[int, int]:

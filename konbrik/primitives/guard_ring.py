@@ -1,4 +1,5 @@
 import dataclasses
+import re
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
@@ -10,6 +11,15 @@ KINDS = ("p", "n")
 CONTENTS = {"p": "npn13G2", "n": "pmos"}  # the kit device that a ring test structure encloses
 GAP = 0.5
 WIRE = 0.3
+RING = (0.3, 2.0)  # um, one contact row (Cnt.a + 2 Cnt.c) up to 2 um
+BOX = (0.68, 100.0)  # um, two contact pitches up to 100 um
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def check_ring(cell: Cell) -> None:
+    """The ring width of any cell that draws a GuardRing, reported under the cell's own field."""
+    low, high = RING
+    cell.require_length("ring", low, high, f"a tap ring from Cnt.a + 2 Cnt.c = {low:g} um to {high:g} um", step=tech.GRID)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,19 +60,18 @@ class GuardRing(Cell):
         return self.ring + max(self.implant, self.well)
 
     def check(self):
-        smallest = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
-        self.require(self.kind in KINDS, "kind", "must be 'p' (substrate ring) or 'n' (n-well ring)")
-        self.require(self.ring >= smallest - 1e-9, "ring", f"at least Cnt.a + 2 Cnt.c = {smallest:.2f} um, to hold a contact")
-        self.require(abs(tech.snap(self.ring) - self.ring) < 1e-9, "ring", "on the 5 nm grid")
+        self.require(isinstance(self.kind, str) and self.kind in KINDS, "kind", "'p' (substrate ring) or 'n' (n-well ring)")
+        self.require(isinstance(self.content, bool), "content", "True or False")
+        check_ring(self)
+        low, high = BOX
         for field in ("width", "height"):
-            value = getattr(self, field)
             if self.content:
-                self.require(value is None, field, "left unset when the ring encloses a device, which sets the box")
-                continue
-            self.require(isinstance(value, (int, float)), field, "a length in um")
-            self.require(value >= 2 * tech.contact_pitch(), field, "at least two contact pitches (0.68 um)")
-            self.require(abs(tech.snap(value) - value) < 1e-9, field, "on the 5 nm grid")
-        self.require(bool(self.net) and self.net.isidentifier(), "net", "a plain net name")
+                self.require(getattr(self, field) is None, field, "left unset when the ring encloses a device, which sets the box")
+            else:
+                self.require_length(field, low, high, f"from two contact pitches ({low} um) to {high:g} um", step=tech.GRID)
+        self.require(isinstance(self.net, str) and NET.fullmatch(self.net) is not None, "net", "a plain net name")
+        terminals = [port.lower() for port in self.ports[:-1]] if self.content else []
+        self.require(self.net.lower() not in terminals, "net", "distinct from the enclosed device's terminals")
 
     def netlist(self):
         if not self.content:

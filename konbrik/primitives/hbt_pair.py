@@ -4,9 +4,10 @@ from .. import route, tech
 from ..canvas import Canvas, device_shapes
 from ..cell import Cell
 from ..kit import spice_line
-from .guard_ring import GuardRing
+from .guard_ring import GuardRing, check_ring
 
 EMITTERS = (1, 10)  # kit range of Nx for npn13G2
+PER_SIDE = 16
 WIRE = 0.3
 GAP = 0.5  # device p+ outline to the guard ring's diffusion
 
@@ -28,10 +29,11 @@ class HbtPair(Cell):
 
     def check(self):
         low, high = EMITTERS
-        self.require(isinstance(self.emitters, int) and low <= self.emitters <= high, "emitters", f"the kit's npn13G2 takes Nx from {low} to {high}")
-        self.require(isinstance(self.per_side, int) and self.per_side >= 2 and self.per_side % 2 == 0, "per_side", "an even count of at least 2, for ABBA order")
-        self.require(isinstance(self.dummies, int) and 1 <= self.dummies <= 2, "dummies", "1 or 2 at each end")
-        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+        self.require_count("emitters", low, high, f"the kit's npn13G2 takes Nx from {low} to {high}")
+        self.require_count("per_side", 2, PER_SIDE, f"an even count from 2 to {PER_SIDE}, for ABBA order")
+        self.require(self.per_side % 2 == 0, "per_side", f"an even count from 2 to {PER_SIDE}, for ABBA order")
+        self.require_count("dummies", 1, 2, "1 or 2 at each end")
+        check_ring(self)
 
     def order(self) -> list[str]:
         """Device sides from left to right: D for a dummy, A and B for the pair."""

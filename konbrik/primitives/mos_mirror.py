@@ -2,16 +2,19 @@ import dataclasses
 
 from .. import route, tech
 from ..canvas import Canvas
-from ..cell import Cell
+from ..cell import Cell, is_count
 from ..kit import spice_line
 from ..place import spread
 from .finger import finger, finger_pitch
-from .guard_ring import GuardRing
+from .guard_ring import GuardRing, check_ring
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
 GAP = 0.6  # device outline to the guard ring's diffusion
 WIRE = 0.3
 BUS_PITCH = 0.6
+BRANCHES = 8
+RATIO = 200
+ROW = 512  # fingers in the row, dummies aside
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,17 +46,18 @@ class MosMirror(Cell):
         return [ratio * self.fingers for ratio in self.ratios]
 
     def check(self):
-        self.require(self.kind in KINDS, "kind", "'p' or 'n'")
-        self.require(0.15 <= self.w <= 10.0, "w", "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
-        self.require(0.13 <= self.l <= 10.0, "l", "length from 0.13 to 10 um (kit Lmin 0.13 um)")
-        for field in ("w", "l"):
-            self.require(abs(round(getattr(self, field) / 0.01) * 0.01 - getattr(self, field)) < 1e-9, field, "a multiple of 10 nm, or the PCell draws no contacts")
-        self.require(isinstance(self.fingers, int) and 1 <= self.fingers <= 16, "fingers", "from 1 to 16 per unit")
-        self.require(isinstance(self.ratios, tuple) and len(self.ratios) >= 1 and all(isinstance(ratio, int) and ratio >= 1 for ratio in self.ratios),
-                     "ratios", "a tuple of whole numbers of at least 1")
+        self.require(isinstance(self.kind, str) and self.kind in KINDS, "kind", "'p' or 'n'")
+        contacts = ", or the PCell draws no contacts"
+        self.require_length("w", 0.15, 10.0, "finger width from 0.15 um (kit Wmin) to 10 um", why=contacts)
+        self.require_length("l", 0.13, 10.0, "length from 0.13 um (kit Lmin) to 10 um", why=contacts)
+        self.require_count("fingers", 1, 16, "from 1 to 16 per unit")
+        self.require(isinstance(self.ratios, tuple) and 1 <= len(self.ratios) <= BRANCHES
+                     and all(is_count(ratio) and 1 <= ratio <= RATIO for ratio in self.ratios),
+                     "ratios", f"a tuple of 1 to {BRANCHES} whole numbers from 1 to {RATIO}")
         self.require(sum(count % 2 for count in self.counts) <= 1, "ratios", "at most one branch with an odd finger count, for a common centroid")
-        self.require(isinstance(self.dummies, int) and 1 <= self.dummies <= 4, "dummies", "from 1 to 4 at each end")
-        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+        self.require(sum(self.counts) <= ROW, "ratios", f"at most {ROW} fingers in the row with fingers = {self.fingers}")
+        self.require_count("dummies", 1, 4, "from 1 to 4 at each end")
+        check_ring(self)
 
     def order(self) -> list:
         """Branch index of each finger from left to right, None for a dummy."""

@@ -3,14 +3,19 @@ import re
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
-from ..cell import Cell
+from ..cell import Cell, is_count
 from ..kit import spice_line
 from ..place import spread
-from .guard_ring import GuardRing
+from .guard_ring import GuardRing, check_ring
 
-MINIMUM = {"w": (0.5, "Rppd.a"), "l": (0.5, "the kit's rppd minL")}  # um
+SIZES = {"w": (0.5, 5.0, "from 0.5 um (Rppd.a) to 5 um"), "l": (0.5, 50.0, "from 0.5 um (the kit's rppd minL) to 50 um")}
 CONNECTIONS = {"series": "s", "parallel": "p"}
-IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+# Group and net names are letters only, so that the cell's name reads back: a digit
+# would merge into the unit count that follows a group's name.
+LETTERS = re.compile(r"[A-Za-z]+")
+GROUPS = 8
+UNITS = 200  # of a group
+ROW = 512  # units in the row, dummies aside
 WIRE = 0.3
 TRACK_PITCH = 0.6
 GAP = 0.5  # unit outline to the guard ring's diffusion
@@ -83,27 +88,23 @@ class RppdArray(Cell):
         return {"w": f"{decimal(self.w)}u", "l": f"{decimal(self.l)}u", "b": 0}
 
     def check(self):
-        for field, (low, rule) in MINIMUM.items():
-            value = getattr(self, field)
-            self.require(isinstance(value, (int, float)) and not isinstance(value, bool), field, "a length in um")
-            self.require(value >= low - 1e-9, field, f"at least {low} um ({rule})")
-            self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
+        for field, (low, high, rule) in SIZES.items():
+            self.require_length(field, low, high, rule)
 
-        self.require(isinstance(self.groups, tuple) and len(self.groups) >= 1, "groups", "a tuple of at least one (name, units, connection)")
+        self.require(isinstance(self.groups, tuple) and 1 <= len(self.groups) <= GROUPS, "groups", f"a tuple of 1 to {GROUPS} (name, units, connection)")
         self.require(all(isinstance(group, tuple) and len(group) == 3 for group in self.groups), "groups", "each entry a (name, units, connection) tuple")
         names = [name for name, _, _ in self.groups]
-        self.require(all(isinstance(name, str) and IDENTIFIER.fullmatch(name) for name in names), "groups", "group names must be plain identifiers")
+        self.require(all(isinstance(name, str) and LETTERS.fullmatch(name) for name in names), "groups", "group names of letters only")
         self.require(len({name.lower() for name in names}) == len(names), "groups", "group names must not repeat, ignoring case")
-        self.require(all(isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in self.counts),
-                     "groups", "unit counts must be whole numbers of at least 1")
-        self.require(all(kind in CONNECTIONS for _, _, kind in self.groups), "groups", "connection must be 'series' or 'parallel'")
+        self.require(all(is_count(count) and 1 <= count <= UNITS for count in self.counts), "groups", f"unit counts must be whole numbers from 1 to {UNITS}")
+        self.require(sum(self.counts) <= ROW, "groups", f"at most {ROW} units in the row")
+        self.require(all(isinstance(kind, str) and kind in CONNECTIONS for _, _, kind in self.groups), "groups", "connection must be 'series' or 'parallel'")
         self.require(sum(count % 2 for count in self.counts) <= 1, "groups", "at most one group with an odd unit count, for a common centroid")
 
-        self.require(isinstance(self.dummies, int) and not isinstance(self.dummies, bool) and 1 <= self.dummies <= 4, "dummies", "from 1 to 4 at each end")
-        self.require(isinstance(self.ring, (int, float)) and self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
-        self.require(abs(tech.snap(self.ring) - self.ring) < 1e-9, "ring", "on the 5 nm grid")
-        self.require(isinstance(self.net, str) and IDENTIFIER.fullmatch(self.net) is not None, "net", "a plain net name")
-        self.require(self.net not in self.ports[:-1] and not any(self.net.startswith(f"{name}_") for name in names), "net", "distinct from every group's nets")
+        self.require_count("dummies", 1, 4, "from 1 to 4 at each end")
+        check_ring(self)
+        self.require(isinstance(self.net, str) and LETTERS.fullmatch(self.net) is not None, "net", "a plain net name of letters only")
+        self.require(self.net.lower() not in (port.lower() for port in self.ports[:-1]), "net", "distinct from every group's nets")
 
     def order(self) -> list:
         """Group index of each unit from left to right, None for a dummy."""
