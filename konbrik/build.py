@@ -7,6 +7,26 @@ from pathlib import Path
 from . import catalogue
 from .kit import default_kit
 from .write import gds
+from .write.spice import same_name
+
+
+def write_views(cells: list, spice_folder: Path, lef_folder: Path, gds_folder: Path) -> None:
+    """Writes each cell's views under its name and prints a line per cell; two unequal cells of one name raise."""
+    kit = default_kit()
+    for folder in (spice_folder, lef_folder, gds_folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+    written = {}
+    for cell in cells:
+        key = cell.name.lower()
+        if key in written:
+            same_name(written[key], cell)
+            continue
+        written[key] = cell
+        layout = gds.write(cell, Path(gds_folder) / f"{cell.name}.gds", kit)
+        Path(spice_folder, f"{cell.name}.spice").write_text(cell.spice())
+        Path(lef_folder, f"{cell.name}.lef").write_text(cell.lef(layout))
+        box = layout.cell(cell.name).dbbox()
+        print(f"{cell.name:36s} {box.width():8.2f} x {box.height():7.2f} um  ports {' '.join(cell.ports)}")
 
 
 def main(argv=None) -> int:
@@ -15,16 +35,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", default="lef", help="folder of the LEF views")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts")
     args = parser.parse_args(argv)
-
-    kit = default_kit()
-    for folder in (args.cells, args.lef, args.gds):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-    for cell in catalogue.cells():
-        layout = gds.write(cell, Path(args.gds) / f"{cell.name}.gds", kit)
-        Path(args.cells, f"{cell.name}.spice").write_text(cell.spice())
-        Path(args.lef, f"{cell.name}.lef").write_text(cell.lef(layout))
-        box = layout.cell(cell.name).dbbox()
-        print(f"{cell.name:28s} {box.width():8.2f} x {box.height():6.2f} um  ports {' '.join(cell.ports)}")
+    write_views(catalogue.cells(), Path(args.cells), Path(args.lef), Path(args.gds))
     return 0
 
 

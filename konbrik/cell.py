@@ -29,6 +29,15 @@ def on_grid(value: float, step: float) -> bool:
     return abs(round(value / step) * step - value) < 1e-9
 
 
+def decimal(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def um(value: float) -> str:
+    """A length as it stands in a cell name: 0.305 is 0p305."""
+    return decimal(value).replace(".", "p")
+
+
 class Cell:
     """Subclasses are frozen dataclasses; they set ports and implement check, netlist and draw."""
 
@@ -85,5 +94,5 @@ class Cell:
         if layout is None:
             layout = db.Layout()
             layout.dbu = tech.DBU
-        top = layout.cell(self.name) or self.layout(layout, kit)
+        top = gds.drawn(self, layout) or self.layout(layout, kit)
         return lef.abstract(top)

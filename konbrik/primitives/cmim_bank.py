@@ -3,7 +3,7 @@ import math
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
-from ..cell import Cell
+from ..cell import Cell, um
 from ..kit import spice_line
 from ..place import point_symmetric
 from .finger import SPACE, finger, finger_width
@@ -37,7 +37,15 @@ class CmimBank(Cell):
 
     @property
     def name(self) -> str:
-        return f"cmim_bank_u{self.unit:g}_f{self.fixed}".replace(".", "p")
+        parts = [f"cmim_bank_u{um(self.unit)}_f{self.fixed}"]
+        for field, token, default in (("switch", "s", 0.5), ("tie", "t", 0.5), ("length", "l", 0.13)):
+            if getattr(self, field) != default:
+                parts.append(f"{token}{um(getattr(self, field))}")
+        if self.border != 1:
+            parts.append(f"b{self.border}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        return "_".join(parts)
 
     @property
     def unit_ff(self) -> float:

@@ -3,7 +3,7 @@ import re
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
-from ..cell import Cell
+from ..cell import Cell, um
 from ..kit import spice_line
 from .finger import finger
 
@@ -41,10 +41,13 @@ class GuardRing(Cell):
 
     @property
     def name(self) -> str:
-        if self.content:
-            return f"guard_ring_{self.kind}_{CONTENTS[self.kind].lower()}"
-        size = f"{self.width:g}x{self.height:g}".replace(".", "p")
-        return f"guard_ring_{self.kind}_{size}"
+        parts = [f"guard_ring_{self.kind}"]
+        parts.append(CONTENTS[self.kind].lower() if self.content else f"{um(self.width)}x{um(self.height)}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        if self.net != "VSS":
+            parts.append(f"net{self.net.lower()}")
+        return "_".join(parts)
 
     @property
     def implant(self) -> float:

@@ -2,7 +2,7 @@ import dataclasses
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
-from ..cell import Cell
+from ..cell import Cell, um
 from ..kit import spice_line
 from .guard_ring import GuardRing, check_ring
 
@@ -25,7 +25,14 @@ class HbtPair(Cell):
 
     @property
     def name(self) -> str:
-        return f"hbt_pair_nx{self.emitters}" + ("" if self.per_side == 2 else f"_s{self.per_side}") + ("" if self.dummies == 1 else f"_d{self.dummies}")
+        parts = [f"hbt_pair_nx{self.emitters}"]
+        if self.per_side != 2:
+            parts.append(f"s{self.per_side}")
+        if self.dummies != 1:
+            parts.append(f"d{self.dummies}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        return "_".join(parts)
 
     def check(self):
         low, high = EMITTERS

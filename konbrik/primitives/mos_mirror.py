@@ -2,7 +2,7 @@ import dataclasses
 
 from .. import route, tech
 from ..canvas import Canvas
-from ..cell import Cell, is_count
+from ..cell import Cell, is_count, um
 from ..kit import spice_line
 from ..place import spread
 from .finger import finger, finger_pitch
@@ -31,11 +31,17 @@ class MosMirror(Cell):
 
     @property
     def name(self) -> str:
-        base = f"{self.kind}mos_mirror_" + "_".join(str(ratio) for ratio in self.ratios)
-        extras = [f"w{self.w:g}" if self.w != 1.0 else "", f"l{self.l:g}" if self.l != 1.0 else "",
-                  f"f{self.fingers}" if self.fingers != 2 else "", f"d{self.dummies}" if self.dummies != 1 else "",
-                  f"r{self.ring:g}" if self.ring != 0.5 else ""]
-        return "_".join([base] + [extra for extra in extras if extra]).replace(".", "p")
+        parts = [f"{self.kind}mos_mirror", *(str(ratio) for ratio in self.ratios)]
+        for field, default in (("w", 1.0), ("l", 1.0)):
+            if getattr(self, field) != default:
+                parts.append(f"{field}{um(getattr(self, field))}")
+        if self.fingers != 2:
+            parts.append(f"f{self.fingers}")
+        if self.dummies != 1:
+            parts.append(f"d{self.dummies}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        return "_".join(parts)
 
     @property
     def ports(self):

@@ -3,7 +3,7 @@ import re
 
 from .. import route, tech
 from ..canvas import Canvas, device_shapes
-from ..cell import Cell, is_count
+from ..cell import Cell, decimal, is_count, um
 from ..kit import spice_line
 from ..place import spread
 from .guard_ring import GuardRing, check_ring
@@ -19,14 +19,6 @@ ROW = 512  # units in the row, dummies aside
 WIRE = 0.3
 TRACK_PITCH = 0.6
 GAP = 0.5  # unit outline to the guard ring's diffusion
-
-
-def decimal(value: float) -> str:
-    return f"{value:.3f}".rstrip("0").rstrip(".")
-
-
-def um(value: float) -> str:
-    return decimal(value).replace(".", "p")
 
 
 def levels(intervals: list[tuple]) -> list[int]:
@@ -72,7 +64,7 @@ class RppdArray(Cell):
         if self.ring != 0.5:
             parts.append(f"ring{um(self.ring)}")
         if self.net != "VSS":
-            parts.append(self.net.lower())
+            parts.append(f"net{self.net.lower()}")
         return "_".join(parts)
 
     @property

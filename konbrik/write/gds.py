@@ -1,17 +1,34 @@
 """GDS view: the top cell with its port labels."""
 
+import weakref
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import tech
 from ..canvas import Canvas
+from .spice import same_name
+
+# the cell object that drew each top cell of a layout, by name
+_drawn: "weakref.WeakKeyDictionary[db.Layout, dict]" = weakref.WeakKeyDictionary()
+
+
+def drawn(cell, layout: db.Layout) -> db.Cell | None:
+    """The top cell that this cell drew in the layout before, or None if there is none of its name."""
+    owner = _drawn.get(layout, {}).get(cell.name.lower())
+    if owner is None:
+        if layout.has_cell(cell.name):
+            raise ValueError(f"the layout already has a cell {cell.name} that no Konbrik cell drew")
+        return None
+    same_name(owner, cell)
+    return layout.cell(owner.name)
 
 
 def draw_top(cell, layout: db.Layout, kit) -> db.Cell:
-    if layout.has_cell(cell.name):
+    if drawn(cell, layout) is not None:
         raise ValueError(f"the layout already has a cell {cell.name}")
     top = layout.create_cell(cell.name)
+    _drawn.setdefault(layout, {})[cell.name.lower()] = cell
     canvas = Canvas(top, kit)
     cell.draw(canvas)
     corner = top.bbox().p1
