@@ -1,5 +1,7 @@
 """SG13G2 layers and the design rules that the generators use."""
 
+import math
+
 GRID = 0.005  # um
 DBU = 0.001  # um per database unit
 
@@ -91,7 +93,8 @@ def snap(value: float) -> float:
 
 
 def snap_down(value: float) -> float:
-    return round((value // GRID) * GRID, 6)
+    """Round down to the grid; a value already on the grid stays, whatever its float error."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 6)
 
 
 def contact_pitch() -> float:

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import rejects
+from konbrik.geometry import labels
 from konbrik.primitives import CmimBank
 from konbrik.primitives.cmim_bank import WEIGHTS
 
@@ -56,6 +57,14 @@ def test_border_just_past_its_limits():
     rejects(lambda: CmimBank(border=0), "border", "1 or 2")
     rejects(lambda: CmimBank(border=3), "border", "1 or 2")
     rejects(lambda: CmimBank(border=True), "border", "1 or 2")
+
+
+# A bank without fixed units has no F group, and its S label stands on a stub of the F bus.
+def test_bank_without_fixed_units_builds(kit, layout):
+    bank = CmimBank(unit=2.0, fixed=0)
+    top = bank.layout(layout, kit)
+    assert not any(" O S cap_cmim" in line for line in bank.netlist())
+    assert "S" in labels(top)
 
 
 # PLACEMENT

@@ -5,6 +5,7 @@ from konbrik import tech
 from konbrik.canvas import Canvas
 from konbrik.geometry import closed_loops, layer_region
 from konbrik.primitives import GuardRing, HbtPair, MosMirror
+from konbrik.primitives.finger import finger, riser
 
 
 def instance_centres(top: db.Cell, name: str) -> list[float]:
@@ -92,3 +93,31 @@ def test_every_cell_has_one_closed_tap_ring(cell, kit, layout):
     assert len(rings) == 1
     contacts = layer_region(top, "Cont") & db.Region(rings[0])
     assert contacts.count() > 20
+
+
+# Under 0.3 um the PCell's stripes stop short of its Activ, so a riser must start at the stripe.
+@pytest.mark.parametrize("w", [0.15, 0.29, 0.3, 1.0])
+def test_riser_joins_its_stripe(w, kit, layout):
+    top = layout.create_cell("finger")
+    canvas = Canvas(top, kit)
+    item = finger(canvas, "nmos", w, 0.13, 0.0, 0.0)
+    for stripe, level in ((item.left, -1.0), (item.right, -1.6)):
+        x = riser(canvas, stripe, level, 0.3)
+        metal = layer_region(top, "Metal1")
+        joined = [polygon for polygon in metal.each() if polygon.inside(db.DPoint(x, stripe.center().y).to_itype(layout.dbu))]
+        assert len(joined) == 1
+        assert joined[0].inside(db.DPoint(x, level + 0.01).to_itype(layout.dbu))
+
+
+@pytest.mark.parametrize("ring", [0.3, 0.305, 0.465, 1.055, 2.0])
+def test_ring_contacts_are_whole_squares(ring, kit, layout):
+    top = layout.create_cell("ring")
+    GuardRing(width=3.0, height=2.0, ring=ring).draw_around(Canvas(top, kit), 0.1, 0.2, 3.1, 2.2)
+    contacts = list(layer_region(top, "Cont").each())
+    assert len(contacts) > 10
+    assert {(polygon.bbox().width(), polygon.bbox().height()) for polygon in contacts} == {(160, 160)}
+
+
+def test_snap_down_keeps_grid_values():
+    assert [tech.snap_down(value) for value in (0.25, 0.3, 0.35, -0.25)] == [0.25, 0.3, 0.35, -0.25]
+    assert [tech.snap_down(value) for value in (0.1525, -0.1525, 0.3049)] == [0.15, -0.155, 0.3]

@@ -6,7 +6,7 @@ from ..canvas import Canvas, device_shapes
 from ..cell import Cell, um
 from ..kit import spice_line
 from ..place import point_symmetric
-from .finger import SPACE, finger, finger_width
+from .finger import SPACE, finger, finger_width, riser
 from .guard_ring import GuardRing, check_ring
 
 BITS = 5
@@ -152,11 +152,15 @@ class CmimBank(Cell):
             route.via(canvas, xl, ym, "Metal3", "Metal4")
 
         # top plates: a strap along each column and one above the array, so that no strap crosses a channel
+        # Below 1.26 um the PCell's TopMetal1 reaches past the MIM, and the strap starts below it
+        # so that no TopMetal1 sliver is left under the first row.
         strap = tech.RULES["TM1.a"]
         above = top + 0.5
+        plate = device_shapes(canvas.kit.device(canvas.layout, "cmim", params), "TopMetal1")[0]
+        start = MARGIN + min(0.0, plate.bottom)
         for column in range(columns):
             xc = tech.snap(column * pitch_x + channel + 0.21 + MARGIN + self.unit / 2)
-            canvas.box("TopMetal1", xc - strap / 2, MARGIN, xc + strap / 2, above + strap)
+            canvas.box("TopMetal1", xc - strap / 2, start, xc + strap / 2, above + strap)
         canvas.box("TopMetal1", 0.0, above, right + 1.2 + strap, above + strap)
 
         # channel shields
@@ -181,7 +185,8 @@ class CmimBank(Cell):
             route.vwire(canvas, "Metal3", xl, ym, bus[group], WIRE)
             route.via(canvas, xl, bus[group], "Metal3", "Metal4")
         for group in order:
-            route.hwire(canvas, "Metal4", wire_left[group], exit_x[group], bus[group], WIRE)
+            start = wire_left.get(group, exit_x[group] - 1.0)  # a bank without fixed units keeps a stub for the S label
+            route.hwire(canvas, "Metal4", start, exit_x[group], bus[group], WIRE)
             route.via(canvas, exit_x[group], bus[group], "Metal3", "Metal4")
         for y in guards:
             route.hwire(canvas, "Metal4", 0.3, shields_x[-1], y, 0.2)
@@ -244,8 +249,7 @@ class CmimBank(Cell):
         spans = {}
         for item, left, right_net, gate in fingers:
             for stripe, net in ((item.left, left), (item.right, right_net)):
-                xs = tech.snap(stripe.center().x)
-                route.vwire(canvas, "Metal1", xs, item.activ.bottom, side_level[net], 0.3)
+                xs = riser(canvas, stripe, side_level[net], 0.3)
                 route.via(canvas, xs, side_level[net], "Metal1", "Metal2")
                 spans.setdefault(net, []).append(xs)
             gx, gy = item.gate

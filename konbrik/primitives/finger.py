@@ -2,7 +2,7 @@ import dataclasses
 
 import klayout.db as db
 
-from .. import tech
+from .. import route, tech
 from ..canvas import Canvas, device_shapes
 
 SPACE = 0.36  # Activ to Activ, so that the pSD of neighbours abuts
@@ -43,6 +43,18 @@ def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) ->
     top = max(outline.top, gy + HEAD)
     outline = outline + db.DBox(outline.left, outline.bottom, outline.right, top)
     return Finger(activ, left, right, (gx, gy), outline)
+
+
+def riser(canvas: Canvas, stripe, level: float, width: float) -> float:
+    """A Metal1 wire from the end of a diffusion stripe to a level above or below it; returns its x.
+
+    It starts at the stripe's own end, not at the Activ edge, because under 0.3 um
+    the PCell draws Activ 0.3 um tall and its stripes 5 to 20 nm short of it.
+    """
+    x = tech.snap(stripe.center().x)
+    start = stripe.top if level > stripe.top else stripe.bottom
+    route.vwire(canvas, "Metal1", x, start, level, width)
+    return x
 
 
 def finger_width(canvas: Canvas, kind: str, w: float, l: float) -> float:

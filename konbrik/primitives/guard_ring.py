@@ -5,7 +5,7 @@ from .. import route, tech
 from ..canvas import Canvas, device_shapes
 from ..cell import Cell, um
 from ..kit import spice_line
-from .finger import finger
+from .finger import finger, riser
 
 KINDS = ("p", "n")
 CONTENTS = {"p": "npn13G2", "n": "pmos"}  # the kit device that a ring test structure encloses
@@ -115,8 +115,7 @@ class GuardRing(Cell):
         x2, y2 = device.outline.right + GAP, device.outline.top + GAP
         self.draw_around(canvas, x1, y1, x2, y2)
         for port, stripe in (("S", device.left), ("D", device.right)):
-            x = tech.snap(stripe.center().x)
-            route.vwire(canvas, "Metal1", x, device.activ.bottom, level, WIRE)
+            x = riser(canvas, stripe, level, WIRE)
             route.via(canvas, x, level, "Metal1", "Metal2")
             route.vwire(canvas, "Metal2", x, level, y1 - self.ring - 1.0, WIRE)
             route.label(canvas, port, "Metal2", x - WIRE / 2, y1 - self.ring - 1.0, x + WIRE / 2, y1 - self.ring - 0.4)
@@ -141,14 +140,18 @@ class GuardRing(Cell):
             grow = self.well
             canvas.box("NWell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
 
+        # Contacts sit on the centre line rounded down to the grid, because a ring width
+        # that is an odd multiple of 5 nm puts the exact centre line between grid points.
         size = tech.RULES["Cnt.a"]
         pitch = tech.contact_pitch()
         half = size / 2
-        for y in (oy1 + w / 2, oy2 - w / 2):
-            for x in route.positions(ox1 + w / 2 - half, ox2 - w / 2 + half, size, pitch):
+        left, bottom = tech.snap_down(ox1 + w / 2), tech.snap_down(oy1 + w / 2)
+        right, top = tech.snap_down(ox2 - w / 2), tech.snap_down(oy2 - w / 2)
+        for y in (bottom, top):
+            for x in route.positions(left - half, right + half, size, pitch):
                 canvas.box("Cont", x, y - half, x + size, y + half)
-        for x in (ox1 + w / 2, ox2 - w / 2):
-            for y in route.positions(oy1 + w / 2 - half + pitch, oy2 - w / 2 + half - pitch, size, pitch):
+        for x in (left, right):
+            for y in route.positions(bottom - half + pitch, top + half - pitch, size, pitch):
                 canvas.box("Cont", x - half, y, x + half, y + size)
 
         label = min(1.0, (x2 - x1) / 2)

@@ -5,7 +5,7 @@ from ..canvas import Canvas
 from ..cell import Cell, is_count, um
 from ..kit import spice_line
 from ..place import spread
-from .finger import finger, finger_pitch
+from .finger import HEAD, finger, finger_pitch, riser
 from .guard_ring import GuardRing, check_ring
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
@@ -102,8 +102,7 @@ class MosMirror(Cell):
             if branch is None:
                 continue
             for stripe, net in ((item.left, "S"), (item.right, f"D{branch + 1}")):
-                x = tech.snap(stripe.center().x)
-                route.vwire(canvas, "Metal1", x, item.activ.bottom, levels[net], WIRE)
+                x = riser(canvas, stripe, levels[net], WIRE)
                 route.via(canvas, x, levels[net], "Metal1", "Metal2")
         for net, level in levels.items():
             xs = [tech.snap((item.left if net == "S" else item.right).center().x) for item, branch in zip(fingers, order)
@@ -113,23 +112,23 @@ class MosMirror(Cell):
 
         # gate bus
         gy = active[0].gate[1]
-        route.hwire(canvas, "Metal1", active[0].gate[0], active[-1].gate[0], gy, 0.26)
+        route.hwire(canvas, "Metal1", active[0].gate[0], active[-1].gate[0], gy, 2 * HEAD)
         route.via(canvas, active[-1].gate[0], gy, "Metal1", "Metal2")
         route.hwire(canvas, "Metal2", active[-1].gate[0], outside, gy, WIRE)
         route.label(canvas, "G", "Metal2", pin, gy - WIRE / 2, outside, gy + WIRE / 2)
 
         # dummies tied to the ring
+        # The gate tie is as tall as a gate head and spans whole heads, so that no Metal1
+        # notch opens between a head and the outer stripe's riser at short lengths.
         ends = (fingers[:self.dummies], fingers[len(fingers) - self.dummies:])
         for group, outer in zip(ends, ("left", "right")):
             edge = getattr(group[0] if outer == "left" else group[-1], outer)
-            xo = tech.snap(edge.center().x)
-            xs = [tech.snap(stripe.center().x) for item in group for stripe in (item.left, item.right)]
-            gates = [item.gate[0] for item in group]
+            stripes = [stripe for item in group for stripe in (item.left, item.right)]
             below = group[0].activ.bottom - 0.25
+            xs = [riser(canvas, stripe, below, 0.16) for stripe in stripes]
             route.hwire(canvas, "Metal1", min(xs) - 0.08, max(xs) + 0.08, below, 0.26)
-            for x in xs:
-                route.vwire(canvas, "Metal1", x, group[0].activ.bottom, below, 0.16)
-            route.hwire(canvas, "Metal1", min(gates + [xo]) - 0.08, max(gates + [xo]) + 0.08, gy, 0.26)
-            route.vwire(canvas, "Metal1", xo, group[0].activ.top, gy, 0.16)
+            gates = [item.gate[0] for item in group]
+            xo = riser(canvas, edge, gy, 0.16)
+            route.hwire(canvas, "Metal1", min(min(gates) - HEAD, xo - 0.08), max(max(gates) + HEAD, xo + 0.08), gy, 2 * HEAD)
             ring_edge = x1 if outer == "left" else x2
             route.hwire(canvas, "Metal1", xo, ring_edge + (self.ring / 2 if outer == "right" else -self.ring / 2), (group[0].activ.bottom + group[0].activ.top) / 2, 0.3)
