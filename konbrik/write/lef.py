@@ -34,6 +34,14 @@ def pins_of(top: db.Cell) -> dict:
     return found
 
 
+def outlines(region: db.Region) -> list[db.Polygon]:
+    """Polygons without holes that cover the region; LEF has no holes, so a polygon with one is cut into trapezoids."""
+    found = []
+    for polygon in region.merged().each():
+        found += [polygon] if polygon.holes() == 0 else [db.Polygon(piece) for piece in polygon.decompose_trapezoids()]
+    return found
+
+
 def abstract(top: db.Cell) -> str:
     layout = top.layout()
     boundary = layout.find_layer(*tech.LAYERS["prBoundary"])
@@ -52,11 +60,19 @@ def abstract(top: db.Cell) -> str:
         lines += ["    END", f"  END {name}"]
     lines.append("  OBS")
     for metal in tech.METALS:
-        drawn = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS[metal]))) if layout.find_layer(*tech.LAYERS[metal]) is not None else db.Region()
+        index = layout.find_layer(*tech.LAYERS[metal])
+        if index is None:
+            continue
+        # Pin shapes stay out of the obstruction, so that a router can reach every pin.
+        free = db.Region()
+        for layer, box in (shape for shapes in pins.values() for shape in shapes):
+            if layer == metal:
+                free.insert(box.to_itype(layout.dbu))
+        drawn = db.Region(top.begin_shapes_rec(index)).merged() - free
         if drawn.is_empty():
             continue
         lines.append(f"    LAYER {metal} ;")
-        for polygon in drawn.merged().each():
+        for polygon in outlines(drawn):
             points = " ".join(f"{_um(point.x * layout.dbu - origin.x)} {_um(point.y * layout.dbu - origin.y)}" for point in polygon.each_point_hull())
             lines.append(f"      POLYGON {points} ;")
     lines += ["  END", f"END {top.name}", "", "END LIBRARY", ""]
