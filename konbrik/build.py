@@ -35,7 +35,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", default="lef", help="folder of the LEF views")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts")
     args = parser.parse_args(argv)
-    write_views(catalogue.cells(), Path(args.cells), Path(args.lef), Path(args.gds))
+    write_views(catalogue.cells() + catalogue.edges(), Path(args.cells), Path(args.lef), Path(args.gds))
     return 0
 
 

@@ -17,3 +17,28 @@ def cells() -> list:
         CmimBank(unit=6.4, fixed=26),
         CmimBank(unit=2.0, fixed=4),
     ]
+
+
+def edges() -> list:
+    """Regression cells at the edges of the legal sizes, each signed off like the cells above.
+
+    Ring widths of 0.305, 0.465 and 1.055 um put a ring's centre line between grid points.
+    Fingers under 0.3 um have stripes shorter than their Activ, lengths under 0.45 um bring
+    a dummy's gate head close to its riser, and units under 1.26 um have TopMetal1 beyond the MIM.
+    """
+    return [
+        GuardRing(width=None, height=None, kind="p", ring=0.305, content=True),
+        GuardRing(width=None, height=None, kind="n", ring=2.0, net="B", content=True),
+        HbtPair(emitters=10, dummies=2, ring=0.465),
+        MosMirror(kind="n", w=0.15, l=0.13, fingers=1, ratios=(1, 2), ring=0.305),
+        MosMirror(kind="p", w=0.29, l=0.44, fingers=2, ratios=(1, 1)),
+        MosMirror(kind="n", w=0.18, l=0.23, fingers=16, ratios=(1,)),
+        MosMirror(kind="p", w=10.0, l=10.0, fingers=1, ratios=(1, 2), dummies=4, ring=2.0),
+        RppdArray(w=0.5, l=0.5, groups=(("RA", 1, "series"),), dummies=4, ring=1.055),
+        RppdArray(w=5.0, l=50.0, groups=(("RA", 2, "parallel"), ("RB", 2, "series")), net="SUB", ring=0.305),
+        CmimBank(unit=1.15, fixed=0, ring=0.465),
+        CmimBank(unit=1.25, fixed=2, switch=0.29, tie=0.21),
+        CmimBank(unit=2.0, fixed=2, switch=0.15, tie=0.15, length=1.0, border=2, ring=0.305),
+        CmimBank(unit=2.0, fixed=2, switch=0.62, tie=10.0, ring=2.0),
+        CmimBank(unit=40.0, fixed=0),
+    ]

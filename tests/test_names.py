@@ -33,11 +33,11 @@ def test_every_field_shows_in_the_name(base, field, value):
 
 def test_every_variant_has_its_own_name():
     cells = [dataclasses.replace(base, **{field: value}) for base, changes in VARIANTS.items() for field, value in changes.items()]
-    cells += list(VARIANTS) + catalogue.cells()
+    cells += list(VARIANTS) + catalogue.cells() + catalogue.edges()
     found = {}
     for cell in cells:
         assert found.setdefault(cell.name.lower(), cell) == cell, cell.name
-    assert len(found) > 35
+    assert len(found) > 50
 
 
 # The cases of the review that kept the default cell's name.

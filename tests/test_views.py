@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,7 +10,8 @@ from konbrik.cell import Cell
 from konbrik.geometry import labels
 from konbrik.write.lef import abstract, pins_of
 
-CELLS = catalogue.cells()
+CELLS = catalogue.cells() + catalogue.edges()
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "elliptic_lpf.toml"
 
 
 def obstructions(lef: str) -> dict:
@@ -104,3 +106,7 @@ def test_pin_inside_a_plate_leaves_it_free(kit, layout):
     assert (blocked & db.Region(db.Box(1000, 1000, 2000, 2000))).is_empty()
     assert (blocked + db.Region(db.Box(1000, 1000, 2000, 2000))).merged().area() == 16_000_000
 
+
+def test_signoff_lists_every_built_cell():
+    listed = re.findall(r'^\[\[cell\]\]\nname = "(\S+)"\n(?!layout = "")', CONFIG.read_text(), re.M)
+    assert listed == [cell.name for cell in CELLS]
