@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds update test check-guard-ring pytest signoff clean
+.PHONY: all install views gds update test check-guard-ring pytest signoff draw clean
 
 all: install update
 
@@ -39,6 +39,13 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# SCORE
+# random legal sizes of every primitive through DRC, LVS and LEF; a score, not a gate
+SEED ?= 1
+COUNT ?= 25
+draw:
+	$(PYTHON) tests/draw_sizes.py --seed $(SEED) --count $(COUNT) --folder build/draw
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,184 @@
+"""Scores random legal sizes of every primitive in signoff's DRC, LVS and LEF checks; make test does not run it."""
+
+import argparse
+import json
+import math
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from konbrik import build
+from konbrik.cell import RuleError
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
+from konbrik.primitives import cmim_bank, guard_ring, hbt_pair, mos_mirror, rppd_array
+
+CHECKS = ("drc", "lvs", "lef")
+TRIES = 200  # draws of one primitive before giving up on a legal set
+
+
+# DRAWS
+def step(rng: random.Random, low: float, high: float, grid: float = 0.01) -> float:
+    """Uniform on the grid from low to high."""
+    return round(rng.randint(round(low / grid), round(high / grid)) * grid, 3)
+
+
+def spread(rng: random.Random, low: float, high: float, grid: float = 0.01) -> float:
+    """Log-uniform on the grid from low to high, so that small sizes are drawn as often as large ones."""
+    return round(round(math.exp(rng.uniform(math.log(low), math.log(high))) / grid) * grid, 3)
+
+
+def count(rng: random.Random, low: int, high: int) -> int:
+    """Log-uniform whole number from low to high."""
+    return min(high, max(low, int(math.exp(rng.uniform(math.log(low), math.log(high + 1))))))
+
+
+def ring(rng: random.Random) -> float:
+    low, high = guard_ring.RING
+    return step(rng, low, high, 0.005) if rng.random() < 0.5 else step(rng, low, 0.6, 0.005)
+
+
+def letters(rng: random.Random, size: int) -> str:
+    return "".join(rng.choice("ABCDEFGHKMNPRTUWXYZ") for _ in range(size))
+
+
+def guard_ring_cell(rng: random.Random) -> GuardRing:
+    kind = rng.choice(guard_ring.KINDS)
+    return GuardRing(width=None, height=None, kind=kind, ring=ring(rng), content=True,
+                     net=rng.choice(("VSS", "B", "SUB", "VDD")))
+
+
+def hbt_pair_cell(rng: random.Random) -> HbtPair:
+    low, high = hbt_pair.EMITTERS
+    return HbtPair(emitters=rng.randint(low, high), per_side=2 * count(rng, 1, hbt_pair.PER_SIDE // 2),
+                   dummies=rng.randint(1, 2), ring=ring(rng))
+
+
+def mos_mirror_cell(rng: random.Random) -> MosMirror:
+    branches = count(rng, 1, mos_mirror.BRANCHES)
+    return MosMirror(kind=rng.choice(tuple(mos_mirror.KINDS)), w=spread(rng, 0.15, 10.0), l=spread(rng, 0.13, 10.0),
+                     fingers=count(rng, 1, 16), ratios=tuple(count(rng, 1, mos_mirror.RATIO) for _ in range(branches)),
+                     dummies=rng.randint(1, 4), ring=ring(rng))
+
+
+def rppd_array_cell(rng: random.Random) -> RppdArray:
+    size = count(rng, 1, rppd_array.GROUPS)
+    names = []
+    while len(names) < size:
+        name = "R" + letters(rng, rng.randint(0, 2))
+        if name.lower() not in (known.lower() for known in names):
+            names.append(name)
+    groups = tuple((name, count(rng, 1, rppd_array.UNITS), rng.choice(tuple(rppd_array.CONNECTIONS))) for name in names)
+    w_low, w_high, _ = rppd_array.SIZES["w"]
+    l_low, l_high, _ = rppd_array.SIZES["l"]
+    return RppdArray(w=spread(rng, w_low, w_high), l=spread(rng, l_low, l_high), groups=groups,
+                     dummies=rng.randint(1, 4), net=rng.choice(("VSS", "SUB", "GND")), ring=ring(rng))
+
+
+def cmim_bank_cell(rng: random.Random) -> CmimBank:
+    low, high = cmim_bank.UNIT
+    return CmimBank(unit=spread(rng, low, high), fixed=2 * count(rng, 1, cmim_bank.FIXED // 2 + 1) - 2,
+                    switch=step(rng, 0.15, 0.62), tie=spread(rng, 0.15, 10.0), length=spread(rng, 0.13, 1.0),
+                    border=rng.randint(1, 2), ring=ring(rng))
+
+
+SAMPLERS = (guard_ring_cell, hbt_pair_cell, mos_mirror_cell, rppd_array_cell, cmim_bank_cell)
+
+
+def draw(seed: int, total: int) -> list:
+    """total legal cells, the primitives in turn; a set that check() refuses is drawn again."""
+    rng = random.Random(seed)
+    cells = {}
+    for index in range(total):
+        sampler = SAMPLERS[index % len(SAMPLERS)]
+        for _ in range(TRIES):
+            try:
+                cell = sampler(rng)
+            except RuleError:
+                continue
+            if cell.name.lower() not in cells:
+                break
+        else:
+            raise RuntimeError(f"{sampler.__name__} drew no new legal set in {TRIES} tries")
+        cells[cell.name.lower()] = cell
+    return list(cells.values())
+
+
+# SIGNOFF
+def configuration(cells: list) -> str:
+    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', "", "[library]", 'layout = "build/gds/{cell}.gds"',
+             'schematic = "cells/{cell}.spice"', 'lef = ["lef/{cell}.lef"]']
+    for cell in cells:
+        lines += ["", "[[cell]]", f'name = "{cell.name}"']
+    return "\n".join(lines) + "\n"
+
+
+def outcomes(report: dict, names: list) -> dict:
+    """{cell: {check: passed}} from signoff's report.json; a cell that a check did not list has failed it."""
+    found = {name: {check: False for check in CHECKS} for name in names}
+    for check in CHECKS:
+        if check not in report.get("checks", {}):
+            raise ValueError(f"the report holds no {check} check")
+        items = report["checks"][check].get("items")
+        if not isinstance(items, list):
+            raise ValueError(f"the {check} check holds no items")
+        for name in names:
+            mine = [item for item in items if item.get("name") == name or item.get("name", "").startswith(f"{name}/")]
+            found[name][check] = bool(mine) and all(item.get("status") == "pass" for item in mine)
+    return found
+
+
+def failures(report: dict, name: str) -> list[str]:
+    lines = []
+    for check in CHECKS:
+        for item in report["checks"][check].get("items", []):
+            if (item.get("name") == name or item.get("name", "").startswith(f"{name}/")) and item.get("status") != "pass":
+                lines.append(f"{check} {item.get('name')}: {item.get('text', '')}")
+    return lines
+
+
+def run(cells: list, folder: Path, signoff: str = "signoff") -> tuple[dict, dict]:
+    if folder.exists():
+        shutil.rmtree(folder)
+    build.write_views(cells, folder / "cells", folder / "lef", folder / "build" / "gds")
+    config = folder / "signoff" / "draw.toml"
+    config.parent.mkdir(parents=True)
+    config.write_text(configuration(cells))
+    subprocess.run([signoff, "run", "signoff/draw.toml", "--only", ",".join(CHECKS)], cwd=folder, check=False)
+    path = folder / "build" / "signoff" / "draw" / "report.json"
+    if not path.is_file():
+        raise RuntimeError(f"signoff left no report at {path}")
+    report = json.loads(path.read_text())
+    return outcomes(report, [cell.name for cell in cells]), report
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 tests/draw_sizes.py")
+    parser.add_argument("--seed", type=int, required=True)
+    parser.add_argument("--count", type=int, default=25)
+    parser.add_argument("--folder", default="build/draw")
+    args = parser.parse_args(argv)
+
+    cells = draw(args.seed, args.count)
+    print(f"seed {args.seed}, {len(cells)} cells")
+    for cell in cells:
+        print(f"  {cell!r}")
+    found, report = run(cells, Path(args.folder))
+
+    print(f"\nseed {args.seed}")
+    for check in CHECKS:
+        clean = sum(found[cell.name][check] for cell in cells)
+        print(f"{check.upper():4s} {clean} of {len(cells)} clean")
+    clean = sum(all(found[cell.name].values()) for cell in cells)
+    print(f"all  {clean} of {len(cells)} clean in DRC, LVS and LEF")
+    for cell in cells:
+        if not all(found[cell.name].values()):
+            print(f"\nFAILED {cell!r}")
+            for line in failures(report, cell.name):
+                print(f"  {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

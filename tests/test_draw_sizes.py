@@ -1,0 +1,63 @@
+import pytest
+
+import draw_sizes
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
+
+
+def test_draw_gives_legal_distinct_cells_of_every_primitive():
+    cells = draw_sizes.draw(11, 10)
+    assert len(cells) == 10
+    assert len({cell.name.lower() for cell in cells}) == 10
+    assert {type(cell) for cell in cells} == {CmimBank, GuardRing, HbtPair, MosMirror, RppdArray}
+    for cell in cells:
+        cell.check()
+
+
+def test_draw_repeats_with_its_seed():
+    assert draw_sizes.draw(5, 5) == draw_sizes.draw(5, 5)
+    assert draw_sizes.draw(5, 5) != draw_sizes.draw(6, 5)
+
+
+def report(drc="pass", lvs="pass", cover="pass", skip=()):
+    items = {
+        "drc": [{"name": "a", "status": drc}, {"name": "b", "status": "pass"}],
+        "lvs": [{"name": "a", "status": lvs}, {"name": "b", "status": "pass"}],
+        "lef": [{"name": "a/cover", "status": cover}, {"name": "a/pins", "status": "pass"},
+                {"name": "b/cover", "status": "pass"}],
+    }
+    return {"checks": {check: {"items": [item for item in found if item["name"] not in skip]} for check, found in items.items()}}
+
+
+def test_a_clean_report_scores_clean():
+    assert draw_sizes.outcomes(report(), ["a", "b"]) == {name: {"drc": True, "lvs": True, "lef": True} for name in "ab"}
+
+
+@pytest.mark.parametrize("values, check", [({"drc": "fail"}, "drc"), ({"lvs": "fail"}, "lvs"), ({"cover": "fail"}, "lef")])
+def test_one_failed_item_fails_its_check(values, check):
+    found = draw_sizes.outcomes(report(**values), ["a", "b"])
+    assert found["a"][check] is False
+    assert sum(found["a"].values()) == 2
+    assert all(found["b"].values())
+
+
+def test_a_cell_that_a_check_left_out_fails_it():
+    found = draw_sizes.outcomes(report(skip=("b",)), ["a", "b"])
+    assert found["b"] == {"drc": False, "lvs": False, "lef": True}
+
+
+def test_a_report_without_a_check_raises():
+    broken = report()
+    del broken["checks"]["lvs"]
+    with pytest.raises(ValueError, match="no lvs check"):
+        draw_sizes.outcomes(broken, ["a"])
+    broken = report()
+    broken["checks"]["drc"]["items"] = "garbled"
+    with pytest.raises(ValueError, match="no items"):
+        draw_sizes.outcomes(broken, ["a"])
+
+
+def test_configuration_lists_every_cell():
+    cells = draw_sizes.draw(3, 5)
+    text = draw_sizes.configuration(cells)
+    assert 'kit = "ihp-sg13g2"' in text
+    assert [line.split('"')[1] for line in text.splitlines() if line.startswith("name = ")] == [cell.name for cell in cells]
