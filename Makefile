@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds update test check-guard-ring pytest signoff draw clean
+.PHONY: all install views gds update test check-guard-ring pytest signoff draw bank-table clean
 
 all: install update
 
@@ -46,6 +46,11 @@ SEED ?= 1
 COUNT ?= 25
 draw:
 	$(PYTHON) tests/draw_sizes.py --seed $(SEED) --count $(COUNT) --folder build/draw
+
+# DOCUMENTS
+# the trim bank's tables in doc/cmim_bank.md, from the bank runs that make test leaves
+bank-table:
+	$(PYTHON) benches/bank_table.py
 
 clean:
 	rm -rf build spec
