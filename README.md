@@ -10,6 +10,8 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 |---|---|
 | `make` | Installs the Python packages that are missing, builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
 | `make test` | Builds every view afresh into build/, runs the guard-ring check and pytest, and then `signoff run signoff/elliptic_lpf.toml` whole |
+| `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run |
+| `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
 
@@ -23,8 +25,8 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 
 | Cell | Dataclass | Ports |
 |---|---|---|
-| guard_ring_p_npn13g2 | `GuardRing(kind="p", content=True)` | C B E VSS |
-| guard_ring_n_pmos | `GuardRing(kind="n", net="B", content=True)` | D G S B |
+| guard_ring_p_npn13g2 | `GuardRing(None, None, kind="p", content=True)` | C B E VSS |
+| guard_ring_n_pmos_netb | `GuardRing(None, None, kind="n", net="B", content=True)` | D G S B |
 | hbt_pair_nx1, hbt_pair_nx4 | `HbtPair(emitters=1)`, `HbtPair(emitters=4)` | CA CB BA BB E VSS |
 | pmos_mirror_1_1_w2, pmos_mirror_1_4_w2 | `MosMirror(kind="p", w=2.0, ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
 | nmos_mirror_1_2 | `MosMirror(kind="n", ratios=(1, 2))` | D1 D2 G S B |
@@ -32,6 +34,10 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 
 The Bias block and the three op-amps (HbtOpamp) exist as schematics with their own benches (`ngspice -b benches/bias_startup.sp` after writing build/bias.spice, and `python3 benches/inplace.py`); their layouts are not drawn yet.
+
+Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the fourteen regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
+
+A cell's name holds every field that differs from its default. Net and group names enter it in lower case, as SPICE reads them, and writing two unequal cells under one name raises a ValueError.
 
 The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS.
 
@@ -42,6 +48,6 @@ The guard-ring cells are test structures. A ring is signed off around one kit de
 | konbrik/ | the library: cell base, kit access, routing, writers, primitives, blocks (Bias, HbtOpamp) and the filter's transfer function and synthesis |
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| benches/ | ngspice decks and bench scripts: the trim bank's capacitance, the bias start-up, the op-amps in place and the input common-mode study |
+| tests/ | pytest files, with cases/ and faults/, and draw_sizes.py, which `make draw` runs |
+| benches/ | ngspice decks and bench scripts: the trim bank's capacitance and the generator of its tables, the bias start-up, the op-amps in place and the input common-mode study |
 | doc/ | design review, the trim bank's characterisation, the bias and op-amp notes and figures |
