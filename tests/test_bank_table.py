@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import bank_table  # noqa: E402
 
+DOC = Path(__file__).resolve().parents[1] / "doc" / "cmim_bank.md"
+
 
 def write_run(folder: Path, corner: str, caps: list[float], extra: str = "") -> None:
     steps = [second - first for first, second in zip(caps, caps[1:])]
@@ -67,3 +69,7 @@ def test_tables_replace_only_the_marked_ones():
     with pytest.raises(ValueError, match="holds 2 marked tables, not 1"):
         bank_table.replace(text, [["| x |"]])
 
+
+
+def test_the_note_holds_both_marked_tables():
+    assert DOC.read_text().count(bank_table.MARKER) == 2

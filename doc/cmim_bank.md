@@ -10,6 +10,8 @@ The bank is the capacitor of each integrator in the channel filter, and the band
 - Each bit has a PMOS main switch from its free plate to S and a PMOS tie-off switch from its free plate to O. A unit that is switched out therefore has both plates on O, and no plate floats.
 - The switches take the code in both polarities. The main switch of bit k is on when bb<k> is low and the tie-off when b<k> is low. One trim decoder in the filter drives all six banks.
 - Every wire of S or a bit runs between VDD shields. Without them the coupling between the bit wires depends on the code and breaks the binary steps.
+- A unit can be 1.15 µm to 40 µm on the 10 nm grid. A smaller unit breaks MIM.f, which asks for 1.30 µm² a device. Below 1.26 µm the PCell's TopMetal1 reaches past the MIM, so the column straps start below the first row to cover it.
+- The fixed part can be 0 to 128 units. A bank without fixed units keeps a short stub of the fixed part's bus, which carries the S label.
 
 | Port | Use |
 |---|---|
@@ -30,8 +32,9 @@ The bank is the capacitor of each integrator in the channel filter, and the band
 
 ## Capacitance over the code
 
-The table is the run `signoff sim signoff/elliptic_lpf.toml bank --corner tt` on commit 103b990, which simulates benches/cmim_bank.sp on the netlist that sign-off extracts from the layout. The bench holds S at 0.90 V and O at 0.70 V and reads the capacitance from the 100 kHz current into O, so the capacitance from S to the substrate is left out. The hand value is the unit count times 62.46 fF.
+The tables below come from the bank runs of `make test` on commit a65cf7f, whose sign-off run simulates benches/cmim_bank.sp at every corner on the netlist that sign-off extracts from the layout. `make bank-table` writes them into this note, and the comment above each table names the generator and the commit. The bench holds S at 0.90 V and O at 0.70 V and reads the capacitance from the 100 kHz current into O, so the capacitance from S to the substrate is left out. The hand value is the unit count times 62.46 fF.
 
+<!-- table written by python3 benches/bank_table.py from signoff run signoff/elliptic_lpf.toml on commit a65cf7f -->
 | Code | C (fF) | Step (fF) | Hand value (fF) | Difference |
 |---|---|---|---|---|
 | 0 | 1671.0 |  | 1624.1 | +2.9% |
@@ -67,13 +70,14 @@ The table is the run `signoff sim signoff/elliptic_lpf.toml bank --corner tt` on
 | 30 | 3565.1 | 62.4 | 3498.0 | +1.9% |
 | 31 | 3627.1 | 62.1 | 3560.4 | +1.9% |
 
-The same figures at every corner come from the whole sign-off run on that commit.
+The figures of the bank's rows come from the same runs, one a corner.
 
+<!-- table written by python3 benches/bank_table.py from signoff run signoff/elliptic_lpf.toml on commit a65cf7f -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold | Row |
 |---|---|---|---|---|---|---|
 | MSB step over LSB step | 15.83 | 15.85 | 15.81 | 15.85 | 15.81 | 15.68 to 16.32 |
 | Smallest step (fF) | 62.1 | 68.2 | 55.9 | 68.2 | 55.9 | at least 31.2 |
-| Code 0 (fF) | 1671.0 | | | | | 1575.3 to 1672.7 at tt |
+| Code 0 (fF) | 1671.0 |  |  |  |  | 1575.3 to 1672.7 at tt |
 
 - The steps are monotonic at every corner. The smallest step is 55.9 fF at the fast corners, where the MIM density is 10% low.
 - The MSB is 15.83 LSB at tt, 1.1% below 16. The LSB step (64.1 fF) is 2.6% above a unit, because the LSB sits at the centre and couples to more of the fixed part's wiring than the other bits do.
