@@ -40,5 +40,5 @@ def edges() -> list:
         CmimBank(unit=1.25, fixed=2, switch=0.29, tie=0.21),
         CmimBank(unit=2.0, fixed=2, switch=0.15, tie=0.15, length=1.0, border=2, ring=0.305),
         CmimBank(unit=2.0, fixed=2, switch=0.62, tie=10.0, ring=2.0),
-        CmimBank(unit=40.0, fixed=0),
+        CmimBank(unit=20.0, fixed=0),
     ]

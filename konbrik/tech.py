@@ -74,6 +74,7 @@ RULES = {
     "Mim.b": 0.60,
     "Mim.c": 0.60,  # Metal5 enclosure of MIM
     "MIM.f": 1.30,  # area of one MIM device, um2
+    "MIM.gR": 174800.0,  # MIM area of a whole chip, um2, a recommended rule that the kit's deck reports
     "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c": 0.18,  # enclosure of P+Activ in NWell

@@ -138,19 +138,33 @@ def failures(report: dict, name: str) -> list[str]:
     return lines
 
 
+def batches(cells: list) -> list[list]:
+    """The cells of each signoff run. Each bank has a run of its own, because signoff's DRC
+    places every cell of a run in one layout, whose MIM area the kit's MIM.gR bounds."""
+    others = [cell for cell in cells if not isinstance(cell, CmimBank)]
+    return ([others] if others else []) + [[cell] for cell in cells if isinstance(cell, CmimBank)]
+
+
 def run(cells: list, folder: Path, signoff: str = "signoff") -> tuple[dict, dict]:
+    """({cell: {check: passed}}, {cell: report}) over the runs of every batch."""
     if folder.exists():
         shutil.rmtree(folder)
-    build.write_views(cells, folder / "cells", folder / "lef", folder / "build" / "gds")
-    config = folder / "signoff" / "draw.toml"
-    config.parent.mkdir(parents=True)
-    config.write_text(configuration(cells))
-    subprocess.run([signoff, "run", "signoff/draw.toml", "--only", ",".join(CHECKS)], cwd=folder, check=False)
-    path = folder / "build" / "signoff" / "draw" / "report.json"
-    if not path.is_file():
-        raise RuntimeError(f"signoff left no report at {path}")
-    report = json.loads(path.read_text())
-    return outcomes(report, [cell.name for cell in cells]), report
+    found, reports = {}, {}
+    for index, batch in enumerate(batches(cells)):
+        place = folder / f"run{index}"
+        build.write_views(batch, place / "cells", place / "lef", place / "build" / "gds")
+        config = place / "signoff" / "draw.toml"
+        config.parent.mkdir(parents=True)
+        config.write_text(configuration(batch))
+        subprocess.run([signoff, "run", "signoff/draw.toml", "--only", ",".join(CHECKS)], cwd=place, check=False)
+        path = place / "build" / "signoff" / "draw" / "report.json"
+        if not path.is_file():
+            raise RuntimeError(f"signoff left no report at {path}")
+        report = json.loads(path.read_text())
+        names = [cell.name for cell in batch]
+        found |= outcomes(report, names)
+        reports |= {name: report for name in names}
+    return found, reports
 
 
 def main(argv=None) -> int:
@@ -164,7 +178,7 @@ def main(argv=None) -> int:
     print(f"seed {args.seed}, {len(cells)} cells")
     for cell in cells:
         print(f"  {cell!r}")
-    found, report = run(cells, Path(args.folder))
+    found, reports = run(cells, Path(args.folder))
 
     print(f"\nseed {args.seed}")
     for check in CHECKS:
@@ -175,7 +189,7 @@ def main(argv=None) -> int:
     for cell in cells:
         if not all(found[cell.name].values()):
             print(f"\nFAILED {cell!r}")
-            for line in failures(report, cell.name):
+            for line in failures(reports[cell.name], cell.name):
                 print(f"  {line}")
     return 0
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import rejects
+from konbrik import tech
 from konbrik.geometry import labels
 from konbrik.primitives import CmimBank
 from konbrik.primitives.cmim_bank import WEIGHTS
@@ -19,9 +20,9 @@ STAND_IN = ROOT / "tests" / "cases" / "ideal_bank.spice"
 # A unit of 1.14 um meets MIM.a but not MIM.f, because 1.14 squared is 1.2996 um2.
 def test_unit_just_past_its_limits():
     CmimBank(unit=1.15, fixed=4)
-    CmimBank(unit=40.0, fixed=0)
+    CmimBank(unit=20.0, fixed=0)
     rejects(lambda: CmimBank(unit=1.14), "unit", "MIM.f")
-    rejects(lambda: CmimBank(unit=40.01), "unit", "40 um")
+    rejects(lambda: CmimBank(unit=20.01), "unit", "20 um")
     rejects(lambda: CmimBank(unit=6.405), "unit", "10 nm")
     rejects(lambda: CmimBank(unit="6.4"), "unit", "a length")
     rejects(lambda: CmimBank(unit=True), "unit", "a length")
@@ -50,6 +51,15 @@ def test_switch_sizes_just_past_their_limits():
     rejects(lambda: CmimBank(length=0.12), "length", "Lmin")
     rejects(lambda: CmimBank(length=1.01), "length", "1 um")
     rejects(lambda: CmimBank(length="0.13"), "length", "Lmin")
+
+
+# The kit's deck holds the MIM area of the whole layout to MIM.gR, so one bank must stay within it.
+def test_largest_bank_stays_within_the_chip_mim_area():
+    largest = CmimBank(unit=20.0, fixed=128, border=2)
+    assert largest.grid() == (13, 13)
+    assert largest.mim_area == pytest.approx(17 * 17 * 400.0)
+    assert largest.mim_area <= tech.RULES["MIM.gR"]
+    assert CmimBank(unit=6.4, fixed=26).mim_area == pytest.approx(99 * 6.4 ** 2)
 
 
 def test_border_just_past_its_limits():

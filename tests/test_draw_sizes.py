@@ -13,6 +13,16 @@ def test_draw_gives_legal_distinct_cells_of_every_primitive():
         cell.check()
 
 
+def test_every_bank_has_a_run_of_its_own():
+    cells = draw_sizes.draw(11, 10)
+    runs = draw_sizes.batches(cells)
+    banks = [cell for cell in cells if isinstance(cell, CmimBank)]
+    assert len(runs) == 1 + len(banks) and len(banks) == 2
+    assert not any(isinstance(cell, CmimBank) for cell in runs[0])
+    assert [run for run in runs[1:]] == [[bank] for bank in banks]
+    assert sorted(cell.name for run in runs for cell in run) == sorted(cell.name for cell in cells)
+
+
 def test_draw_repeats_with_its_seed():
     assert draw_sizes.draw(5, 5) == draw_sizes.draw(5, 5)
     assert draw_sizes.draw(5, 5) != draw_sizes.draw(6, 5)

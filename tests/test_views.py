@@ -8,6 +8,7 @@ from konbrik import catalogue, tech
 from konbrik.canvas import Canvas
 from konbrik.cell import Cell
 from konbrik.geometry import labels
+from konbrik.primitives import CmimBank
 from konbrik.write.lef import abstract, pins_of
 
 CELLS = catalogue.cells() + catalogue.edges()
@@ -105,6 +106,13 @@ def test_pin_inside_a_plate_leaves_it_free(kit, layout):
     assert not blocked.is_empty() and all(polygon.holes() == 0 for polygon in blocked.each())
     assert (blocked & db.Region(db.Box(1000, 1000, 2000, 2000))).is_empty()
     assert (blocked + db.Region(db.Box(1000, 1000, 2000, 2000))).merged().area() == 16_000_000
+
+
+# Sign-off's DRC places every listed cell in one layout, whose MIM area the kit holds to MIM.gR.
+def test_listed_banks_stay_within_the_chip_mim_area():
+    banks = [cell for cell in CELLS if isinstance(cell, CmimBank)]
+    assert len(banks) == 7
+    assert sum(bank.mim_area for bank in banks) <= tech.RULES["MIM.gR"]
 
 
 def test_signoff_lists_every_built_cell():

@@ -17,7 +17,9 @@ WIRE = 0.29
 TRACK = 0.6
 DENSITY = 1.5  # fF/um2, the kit's cmim area capacitance
 FRINGE = 0.04  # fF/um of perimeter
-UNIT = (1.15, 40.0)  # um; 1.15 is the first 10 nm step whose square meets MIM.f
+# um; 1.15 is the first 10 nm step whose square meets MIM.f, and at 20 um the largest
+# bank (128 fixed units, two rings of dummies) holds 115600 um2, within MIM.gR
+UNIT = (1.15, 20.0)
 FIXED = 128
 
 
@@ -46,6 +48,11 @@ class CmimBank(Cell):
         if self.ring != 0.5:
             parts.append(f"r{um(self.ring)}")
         return "_".join(parts)
+
+    @property
+    def mim_area(self) -> float:
+        """MIM area of every unit, dummies included, in um2."""
+        return len(self.groups()) * self.unit ** 2
 
     @property
     def unit_ff(self) -> float:

@@ -10,8 +10,9 @@ The bank is the capacitor of each integrator in the channel filter, and the band
 - Each bit has a PMOS main switch from its free plate to S and a PMOS tie-off switch from its free plate to O. A unit that is switched out therefore has both plates on O, and no plate floats.
 - The switches take the code in both polarities. The main switch of bit k is on when bb<k> is low and the tie-off when b<k> is low. One trim decoder in the filter drives all six banks.
 - Every wire of S or a bit runs between VDD shields. Without them the coupling between the bit wires depends on the code and breaks the binary steps.
-- A unit can be 1.15 µm to 40 µm on the 10 nm grid. A smaller unit breaks MIM.f, which asks for 1.30 µm² a device. Below 1.26 µm the PCell's TopMetal1 reaches past the MIM, so the column straps start below the first row to cover it.
+- A unit can be 1.15 µm to 20 µm on the 10 nm grid. A smaller unit breaks MIM.f, which asks for 1.30 µm² a device. Below 1.26 µm the PCell's TopMetal1 reaches past the MIM, so the column straps start below the first row to cover it.
 - The fixed part can be 0 to 128 units. A bank without fixed units keeps a short stub of the fixed part's bus, which carries the S label.
+- The largest bank (20 µm units, 128 fixed units and two rings of dummies) holds 115600 µm² of MIM. The kit's deck holds the MIM of a whole layout to 174800 µm² (MIM.gR), and sign-off checks all its cells in one layout, so the banks that it lists must stay within that sum together.
 
 | Port | Use |
 |---|---|
