@@ -1,5 +1,7 @@
 """SG13G2 layers and the design rules that the generators use."""
 
+import math
+
 GRID = 0.005  # um
 DBU = 0.001  # um per database unit
 
@@ -71,6 +73,8 @@ RULES = {
     "Mim.a": 1.14,
     "Mim.b": 0.60,
     "Mim.c": 0.60,  # Metal5 enclosure of MIM
+    "MIM.f": 1.30,  # area of one MIM device, um2
+    "MIM.gR": 174800.0,  # MIM area of a whole chip, um2, a recommended rule that the kit's deck reports
     "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c": 0.18,  # enclosure of P+Activ in NWell
@@ -90,7 +94,8 @@ def snap(value: float) -> float:
 
 
 def snap_down(value: float) -> float:
-    return round((value // GRID) * GRID, 6)
+    """Round down to the grid; a value already on the grid stays, whatever its float error."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 6)
 
 
 def contact_pitch() -> float:

@@ -6,6 +6,8 @@ from pathlib import Path
 import pytest
 
 from conftest import rejects
+from konbrik import tech
+from konbrik.geometry import labels
 from konbrik.primitives import CmimBank
 from konbrik.primitives.cmim_bank import WEIGHTS
 
@@ -14,28 +16,65 @@ DECK = ROOT / "benches" / "cmim_bank.sp"
 STAND_IN = ROOT / "tests" / "cases" / "ideal_bank.spice"
 
 
-
 # VALIDATION
-def test_unit_just_below_the_kit_minimum():
-    CmimBank(unit=1.14, fixed=4)
-    rejects(lambda: CmimBank(unit=1.13), "unit", "Mim.a")
+# A unit of 1.14 um meets MIM.a but not MIM.f, because 1.14 squared is 1.2996 um2.
+def test_unit_just_past_its_limits():
+    CmimBank(unit=1.15, fixed=4)
+    CmimBank(unit=20.0, fixed=0)
+    rejects(lambda: CmimBank(unit=1.14), "unit", "MIM.f")
+    rejects(lambda: CmimBank(unit=20.01), "unit", "20 um")
     rejects(lambda: CmimBank(unit=6.405), "unit", "10 nm")
+    rejects(lambda: CmimBank(unit="6.4"), "unit", "a length")
+    rejects(lambda: CmimBank(unit=True), "unit", "a length")
 
 
 def test_fixed_part_must_pair_about_the_centre():
     CmimBank(fixed=0)
+    CmimBank(fixed=128)
     rejects(lambda: CmimBank(fixed=25), "fixed", "even")
     rejects(lambda: CmimBank(fixed=-2), "fixed", "even")
+    rejects(lambda: CmimBank(fixed=130), "fixed", "0 to 128")
+    rejects(lambda: CmimBank(fixed=False), "fixed", "even")
+    rejects(lambda: CmimBank(fixed=26.0), "fixed", "even")
 
 
 def test_switch_sizes_just_past_their_limits():
-    CmimBank(switch=0.62)
-    rejects(lambda: CmimBank(switch=0.63), "switch", "10 um for the MSB")
-    rejects(lambda: CmimBank(switch=0.625), "switch", "10 nm")
+    CmimBank(switch=0.15, tie=0.15, length=0.13)
+    CmimBank(switch=0.62, tie=10.0, length=1.0)
+    rejects(lambda: CmimBank(switch=0.63), "switch", "10 um")
+    rejects(lambda: CmimBank(switch=0.605), "switch", "10 nm")
     rejects(lambda: CmimBank(switch=0.14), "switch", "Wmin")
-    rejects(lambda: CmimBank(length=0.12), "length", "Lmin")
+    rejects(lambda: CmimBank(switch=True), "switch", "Wmin")
+    rejects(lambda: CmimBank(tie=0.14), "tie", "Wmin")
+    rejects(lambda: CmimBank(tie=10.01), "tie", "10 um")
     rejects(lambda: CmimBank(tie="0.5"), "tie", "0.15")
+    rejects(lambda: CmimBank(length=0.12), "length", "Lmin")
+    rejects(lambda: CmimBank(length=1.01), "length", "1 um")
+    rejects(lambda: CmimBank(length="0.13"), "length", "Lmin")
+
+
+# The kit's deck holds the MIM area of the whole layout to MIM.gR, so one bank must stay within it.
+def test_largest_bank_stays_within_the_chip_mim_area():
+    largest = CmimBank(unit=20.0, fixed=128, border=2)
+    assert largest.grid() == (13, 13)
+    assert largest.mim_area == pytest.approx(17 * 17 * 400.0)
+    assert largest.mim_area <= tech.RULES["MIM.gR"]
+    assert CmimBank(unit=6.4, fixed=26).mim_area == pytest.approx(99 * 6.4 ** 2)
+
+
+def test_border_just_past_its_limits():
+    CmimBank(border=2)
     rejects(lambda: CmimBank(border=0), "border", "1 or 2")
+    rejects(lambda: CmimBank(border=3), "border", "1 or 2")
+    rejects(lambda: CmimBank(border=True), "border", "1 or 2")
+
+
+# A bank without fixed units has no F group, and its S label stands on a stub of the F bus.
+def test_bank_without_fixed_units_builds(kit, layout):
+    bank = CmimBank(unit=2.0, fixed=0)
+    top = bank.layout(layout, kit)
+    assert not any(" O S cap_cmim" in line for line in bank.netlist())
+    assert "S" in labels(top)
 
 
 # PLACEMENT

@@ -2,11 +2,12 @@ import dataclasses
 import math
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell, um
 from ..kit import spice_line
 from ..place import point_symmetric
-from .guard_ring import GuardRing
-from .mos_mirror import SPACE, finger
+from .finger import SPACE, finger, finger_width, riser
+from .guard_ring import GuardRing, check_ring
 
 BITS = 5
 WEIGHTS = tuple(2 ** bit for bit in range(BITS))
@@ -16,6 +17,10 @@ WIRE = 0.29
 TRACK = 0.6
 DENSITY = 1.5  # fF/um2, the kit's cmim area capacitance
 FRINGE = 0.04  # fF/um of perimeter
+# um; 1.15 is the first 10 nm step whose square meets MIM.f, and at 20 um the largest
+# bank (128 fixed units, two rings of dummies) holds 115600 um2, within MIM.gR
+UNIT = (1.15, 20.0)
+FIXED = 128
 
 
 @dataclasses.dataclass(frozen=True)
@@ -34,7 +39,20 @@ class CmimBank(Cell):
 
     @property
     def name(self) -> str:
-        return f"cmim_bank_u{self.unit:g}_f{self.fixed}".replace(".", "p")
+        parts = [f"cmim_bank_u{um(self.unit)}_f{self.fixed}"]
+        for field, token, default in (("switch", "s", 0.5), ("tie", "t", 0.5), ("length", "l", 0.13)):
+            if getattr(self, field) != default:
+                parts.append(f"{token}{um(getattr(self, field))}")
+        if self.border != 1:
+            parts.append(f"b{self.border}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        return "_".join(parts)
+
+    @property
+    def mim_area(self) -> float:
+        """MIM area of every unit, dummies included, in um2."""
+        return len(self.groups()) * self.unit ** 2
 
     @property
     def unit_ff(self) -> float:
@@ -42,18 +60,16 @@ class CmimBank(Cell):
         return DENSITY * self.unit ** 2 + FRINGE * 4 * self.unit
 
     def check(self):
-        self.require(isinstance(self.unit, (int, float)) and 1.14 <= self.unit <= 40.0, "unit", "a side from Mim.a = 1.14 um to 40 um")
-        self.require(abs(round(self.unit / 0.01) * 0.01 - self.unit) < 1e-9, "unit", "a multiple of 10 nm")
-        self.require(isinstance(self.fixed, int) and self.fixed >= 0 and self.fixed % 2 == 0, "fixed", "an even count of units, so that it pairs about the centre")
-        self.require(isinstance(self.switch, (int, float)) and 0.15 <= self.switch and self.switch * WEIGHTS[-1] <= 10.0,
-                     "switch", "from Wmin 0.15 um up to 10 um for the MSB (16 times)")
-        self.require(isinstance(self.tie, (int, float)) and 0.15 <= self.tie <= 10.0, "tie", "from 0.15 to 10 um")
-        self.require(isinstance(self.length, (int, float)) and 0.13 <= self.length <= 1.0, "length", "from Lmin 0.13 to 1 um")
-        for field in ("switch", "tie", "length"):
-            value = getattr(self, field)
-            self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
-        self.require(isinstance(self.border, int) and 1 <= self.border <= 2, "border", "1 or 2 rings of dummy units")
-        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+        low, high = UNIT
+        area = tech.RULES["MIM.f"]
+        self.require_length("unit", low, high, f"a side from {low} um (MIM.a {tech.RULES['Mim.a']} um, MIM.f {area} um2) to {high:g} um")
+        self.require_count("fixed", 0, FIXED, f"an even count of units from 0 to {FIXED}, so that it pairs about the centre")
+        self.require(self.fixed % 2 == 0, "fixed", f"an even count of units from 0 to {FIXED}, so that it pairs about the centre")
+        self.require_length("switch", 0.15, 0.62, "from Wmin 0.15 um up to 0.62 um, so that the MSB (16 times) stays within 10 um")
+        self.require_length("tie", 0.15, 10.0, "from Wmin 0.15 um to 10 um")
+        self.require_length("length", 0.13, 1.0, "from Lmin 0.13 um to 1 um")
+        self.require_count("border", 1, 2, "1 or 2 rings of dummy units")
+        check_ring(self)
 
     # ARRANGEMENT
     def grid(self) -> tuple[int, int]:
@@ -143,11 +159,15 @@ class CmimBank(Cell):
             route.via(canvas, xl, ym, "Metal3", "Metal4")
 
         # top plates: a strap along each column and one above the array, so that no strap crosses a channel
+        # Below 1.26 um the PCell's TopMetal1 reaches past the MIM, and the strap starts below it
+        # so that no TopMetal1 sliver is left under the first row.
         strap = tech.RULES["TM1.a"]
         above = top + 0.5
+        plate = device_shapes(canvas.kit.device(canvas.layout, "cmim", params), "TopMetal1")[0]
+        start = MARGIN + min(0.0, plate.bottom)
         for column in range(columns):
             xc = tech.snap(column * pitch_x + channel + 0.21 + MARGIN + self.unit / 2)
-            canvas.box("TopMetal1", xc - strap / 2, MARGIN, xc + strap / 2, above + strap)
+            canvas.box("TopMetal1", xc - strap / 2, start, xc + strap / 2, above + strap)
         canvas.box("TopMetal1", 0.0, above, right + 1.2 + strap, above + strap)
 
         # channel shields
@@ -172,7 +192,8 @@ class CmimBank(Cell):
             route.vwire(canvas, "Metal3", xl, ym, bus[group], WIRE)
             route.via(canvas, xl, bus[group], "Metal3", "Metal4")
         for group in order:
-            route.hwire(canvas, "Metal4", wire_left[group], exit_x[group], bus[group], WIRE)
+            start = wire_left.get(group, exit_x[group] - 1.0)  # a bank without fixed units keeps a stub for the S label
+            route.hwire(canvas, "Metal4", start, exit_x[group], bus[group], WIRE)
             route.via(canvas, exit_x[group], bus[group], "Metal3", "Metal4")
         for y in guards:
             route.hwire(canvas, "Metal4", 0.3, shields_x[-1], y, 0.2)
@@ -219,7 +240,7 @@ class CmimBank(Cell):
         side_level = {net: tech.snap(row_bottom - 0.9 - index * 2 * TRACK) for index, net in enumerate(side_nets)}
         side_guards = [tech.snap(row_bottom - 0.9 + TRACK - index * 2 * TRACK) for index in range(len(side_nets) + 1)]
 
-        widths = [finger_width(canvas, width, self.length) for _, width, *_ in devices]
+        widths = [finger_width(canvas, "pmos", width, self.length) for _, width, *_ in devices]
         x = tech.snap(right - 1.2 - sum(widths) - SPACE * (len(widths) - 1))
         fingers = []
         for name, width, left, right_net, gate in devices:
@@ -235,8 +256,7 @@ class CmimBank(Cell):
         spans = {}
         for item, left, right_net, gate in fingers:
             for stripe, net in ((item.left, left), (item.right, right_net)):
-                xs = tech.snap(stripe.center().x)
-                route.vwire(canvas, "Metal1", xs, item.activ.bottom, side_level[net], 0.3)
+                xs = riser(canvas, stripe, side_level[net], 0.3)
                 route.via(canvas, xs, side_level[net], "Metal1", "Metal2")
                 spans.setdefault(net, []).append(xs)
             gx, gy = item.gate
@@ -267,7 +287,3 @@ class CmimBank(Cell):
         route.via(canvas, tech.snap(box_right + 0.2), floor, "Metal1", "Metal4", 0.3, 0.3)
         return floor
 
-
-def finger_width(canvas: Canvas, width: float, length: float) -> float:
-    variant = canvas.kit.device(canvas.layout, "pmos", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1})
-    return device_shapes(variant, "Activ")[0].width()

@@ -1,13 +1,25 @@
 import dataclasses
+import re
 
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas, device_shapes
+from ..cell import Cell, um
 from ..kit import spice_line
+from .finger import finger, riser
 
 KINDS = ("p", "n")
 CONTENTS = {"p": "npn13G2", "n": "pmos"}  # the kit device that a ring test structure encloses
 GAP = 0.5
 WIRE = 0.3
+RING = (0.3, 2.0)  # um, one contact row (Cnt.a + 2 Cnt.c) up to 2 um
+BOX = (0.68, 100.0)  # um, two contact pitches up to 100 um
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def check_ring(cell: Cell) -> None:
+    """The ring width of any cell that draws a GuardRing, reported under the cell's own field."""
+    low, high = RING
+    cell.require_length("ring", low, high, f"a tap ring from Cnt.a + 2 Cnt.c = {low:g} um to {high:g} um", step=tech.GRID)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -29,10 +41,13 @@ class GuardRing(Cell):
 
     @property
     def name(self) -> str:
-        if self.content:
-            return f"guard_ring_{self.kind}_{CONTENTS[self.kind].lower()}"
-        size = f"{self.width:g}x{self.height:g}".replace(".", "p")
-        return f"guard_ring_{self.kind}_{size}"
+        parts = [f"guard_ring_{self.kind}"]
+        parts.append(CONTENTS[self.kind].lower() if self.content else f"{um(self.width)}x{um(self.height)}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        if self.net != "VSS":
+            parts.append(f"net{self.net.lower()}")
+        return "_".join(parts)
 
     @property
     def implant(self) -> float:
@@ -48,19 +63,18 @@ class GuardRing(Cell):
         return self.ring + max(self.implant, self.well)
 
     def check(self):
-        smallest = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
-        self.require(self.kind in KINDS, "kind", "must be 'p' (substrate ring) or 'n' (n-well ring)")
-        self.require(self.ring >= smallest - 1e-9, "ring", f"at least Cnt.a + 2 Cnt.c = {smallest:.2f} um, to hold a contact")
-        self.require(abs(tech.snap(self.ring) - self.ring) < 1e-9, "ring", "on the 5 nm grid")
+        self.require(isinstance(self.kind, str) and self.kind in KINDS, "kind", "'p' (substrate ring) or 'n' (n-well ring)")
+        self.require(isinstance(self.content, bool), "content", "True or False")
+        check_ring(self)
+        low, high = BOX
         for field in ("width", "height"):
-            value = getattr(self, field)
             if self.content:
-                self.require(value is None, field, "left unset when the ring encloses a device, which sets the box")
-                continue
-            self.require(isinstance(value, (int, float)), field, "a length in um")
-            self.require(value >= 2 * tech.contact_pitch(), field, "at least two contact pitches (0.68 um)")
-            self.require(abs(tech.snap(value) - value) < 1e-9, field, "on the 5 nm grid")
-        self.require(bool(self.net) and self.net.isidentifier(), "net", "a plain net name")
+                self.require(getattr(self, field) is None, field, "left unset when the ring encloses a device, which sets the box")
+            else:
+                self.require_length(field, low, high, f"from two contact pitches ({low} um) to {high:g} um", step=tech.GRID)
+        self.require(isinstance(self.net, str) and NET.fullmatch(self.net) is not None, "net", "a plain net name")
+        terminals = [port.lower() for port in self.ports[:-1]] if self.content else []
+        self.require(self.net.lower() not in terminals, "net", "distinct from the enclosed device's terminals")
 
     def netlist(self):
         if not self.content:
@@ -95,16 +109,13 @@ class GuardRing(Cell):
         route.label(canvas, "E", "Metal3", x2 + self.ring + 0.4, ye - WIRE / 2, x2 + self.ring + 1.0, ye + WIRE / 2)
 
     def _draw_pmos(self, canvas: Canvas) -> None:
-        from .mos_mirror import finger
-
         device = finger(canvas, "pmos", 1.0, 1.0, 0.0, 0.0)
         level = device.activ.bottom - 0.6
         x1, y1 = device.outline.left - GAP, level - WIRE / 2 - GAP
         x2, y2 = device.outline.right + GAP, device.outline.top + GAP
         self.draw_around(canvas, x1, y1, x2, y2)
         for port, stripe in (("S", device.left), ("D", device.right)):
-            x = tech.snap(stripe.center().x)
-            route.vwire(canvas, "Metal1", x, device.activ.bottom, level, WIRE)
+            x = riser(canvas, stripe, level, WIRE)
             route.via(canvas, x, level, "Metal1", "Metal2")
             route.vwire(canvas, "Metal2", x, level, y1 - self.ring - 1.0, WIRE)
             route.label(canvas, port, "Metal2", x - WIRE / 2, y1 - self.ring - 1.0, x + WIRE / 2, y1 - self.ring - 0.4)
@@ -129,14 +140,18 @@ class GuardRing(Cell):
             grow = self.well
             canvas.box("NWell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
 
+        # Contacts sit on the centre line rounded down to the grid, because a ring width
+        # that is an odd multiple of 5 nm puts the exact centre line between grid points.
         size = tech.RULES["Cnt.a"]
         pitch = tech.contact_pitch()
         half = size / 2
-        for y in (oy1 + w / 2, oy2 - w / 2):
-            for x in route.positions(ox1 + w / 2 - half, ox2 - w / 2 + half, size, pitch):
+        left, bottom = tech.snap_down(ox1 + w / 2), tech.snap_down(oy1 + w / 2)
+        right, top = tech.snap_down(ox2 - w / 2), tech.snap_down(oy2 - w / 2)
+        for y in (bottom, top):
+            for x in route.positions(left - half, right + half, size, pitch):
                 canvas.box("Cont", x, y - half, x + size, y + half)
-        for x in (ox1 + w / 2, ox2 - w / 2):
-            for y in route.positions(oy1 + w / 2 - half + pitch, oy2 - w / 2 + half - pitch, size, pitch):
+        for x in (left, right):
+            for y in route.positions(bottom - half + pitch, top + half - pitch, size, pitch):
                 canvas.box("Cont", x - half, y, x + half, y + size)
 
         label = min(1.0, (x2 - x1) / 2)

@@ -1,57 +1,20 @@
 import dataclasses
 
-import klayout.db as db
-
 from .. import route, tech
-from ..cell import Canvas, Cell, device_shapes
+from ..canvas import Canvas
+from ..cell import Cell, is_count, um
 from ..kit import spice_line
 from ..place import spread
-from .guard_ring import GuardRing
+from .finger import HEAD, finger, finger_pitch, riser
+from .guard_ring import GuardRing, check_ring
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
-SPACE = 0.36  # Activ to Activ, so that the pSD of neighbours abuts
 GAP = 0.6  # device outline to the guard ring's diffusion
 WIRE = 0.3
 BUS_PITCH = 0.6
-
-
-@dataclasses.dataclass(frozen=True)
-class Finger:
-    activ: object  # DBox, all in canvas um
-    left: object  # Metal1 stripe on the left diffusion
-    right: object
-    gate: tuple  # centre of the gate contact
-    outline: object
-
-
-def finger(canvas: Canvas, kind: str, w: float, l: float, x: float, y: float) -> Finger:
-    """One gate finger of the kit's MOS PCell with a contacted poly head above the channel."""
-    params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}
-    variant = canvas.device(kind, params, x, y)
-    activ = device_shapes(variant, "Activ")[0].moved(x, y)
-    left, right = sorted((box.moved(x, y) for box in device_shapes(variant, "Metal1")), key=lambda box: box.left)
-    poly = device_shapes(variant, "GatPoly")[0].moved(x, y)
-    outline = variant.dbbox().moved(x, y)
-
-    size = tech.RULES["Cnt.a"]
-    enclosure = tech.RULES["Cnt.d"]
-    gx = tech.snap(poly.center().x)
-    bottom = tech.snap(activ.top + 0.27)  # keeps the head clear of the drain and source stripes at short lengths
-    head = size / 2 + enclosure
-    canvas.box("GatPoly", poly.left, poly.top - 0.01, poly.right, bottom)
-    canvas.box("GatPoly", gx - head, bottom - enclosure, gx + head, bottom + size + enclosure)
-    canvas.box("Cont", gx - size / 2, bottom, gx + size / 2, bottom + size)
-    m1 = 0.155  # a lone head must meet M1.d
-    gy = bottom + size / 2
-    canvas.box("Metal1", gx - m1, gy - m1, gx + m1, gy + m1)
-    top = max(outline.top, gy + m1)
-    outline = outline + db.DBox(outline.left, outline.bottom, outline.right, top)
-    return Finger(activ, left, right, (gx, gy), outline)
-
-
-def finger_pitch(canvas: Canvas, kind: str, w: float, l: float) -> float:
-    variant = canvas.kit.device(canvas.layout, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
-    return tech.snap(device_shapes(variant, "Activ")[0].width() + SPACE)
+BRANCHES = 8
+RATIO = 200
+ROW = 512  # fingers in the row, dummies aside
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,11 +31,17 @@ class MosMirror(Cell):
 
     @property
     def name(self) -> str:
-        base = f"{self.kind}mos_mirror_" + "_".join(str(ratio) for ratio in self.ratios)
-        extras = [f"w{self.w:g}" if self.w != 1.0 else "", f"l{self.l:g}" if self.l != 1.0 else "",
-                  f"f{self.fingers}" if self.fingers != 2 else "", f"d{self.dummies}" if self.dummies != 1 else "",
-                  f"r{self.ring:g}" if self.ring != 0.5 else ""]
-        return "_".join([base] + [extra for extra in extras if extra]).replace(".", "p")
+        parts = [f"{self.kind}mos_mirror", *(str(ratio) for ratio in self.ratios)]
+        for field, default in (("w", 1.0), ("l", 1.0)):
+            if getattr(self, field) != default:
+                parts.append(f"{field}{um(getattr(self, field))}")
+        if self.fingers != 2:
+            parts.append(f"f{self.fingers}")
+        if self.dummies != 1:
+            parts.append(f"d{self.dummies}")
+        if self.ring != 0.5:
+            parts.append(f"r{um(self.ring)}")
+        return "_".join(parts)
 
     @property
     def ports(self):
@@ -83,17 +52,18 @@ class MosMirror(Cell):
         return [ratio * self.fingers for ratio in self.ratios]
 
     def check(self):
-        self.require(self.kind in KINDS, "kind", "'p' or 'n'")
-        self.require(0.15 <= self.w <= 10.0, "w", "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
-        self.require(0.13 <= self.l <= 10.0, "l", "length from 0.13 to 10 um (kit Lmin 0.13 um)")
-        for field in ("w", "l"):
-            self.require(abs(round(getattr(self, field) / 0.01) * 0.01 - getattr(self, field)) < 1e-9, field, "a multiple of 10 nm, or the PCell draws no contacts")
-        self.require(isinstance(self.fingers, int) and 1 <= self.fingers <= 16, "fingers", "from 1 to 16 per unit")
-        self.require(isinstance(self.ratios, tuple) and len(self.ratios) >= 1 and all(isinstance(ratio, int) and ratio >= 1 for ratio in self.ratios),
-                     "ratios", "a tuple of whole numbers of at least 1")
+        self.require(isinstance(self.kind, str) and self.kind in KINDS, "kind", "'p' or 'n'")
+        contacts = ", or the PCell draws no contacts"
+        self.require_length("w", 0.15, 10.0, "finger width from 0.15 um (kit Wmin) to 10 um", why=contacts)
+        self.require_length("l", 0.13, 10.0, "length from 0.13 um (kit Lmin) to 10 um", why=contacts)
+        self.require_count("fingers", 1, 16, "from 1 to 16 per unit")
+        self.require(isinstance(self.ratios, tuple) and 1 <= len(self.ratios) <= BRANCHES
+                     and all(is_count(ratio) and 1 <= ratio <= RATIO for ratio in self.ratios),
+                     "ratios", f"a tuple of 1 to {BRANCHES} whole numbers from 1 to {RATIO}")
         self.require(sum(count % 2 for count in self.counts) <= 1, "ratios", "at most one branch with an odd finger count, for a common centroid")
-        self.require(isinstance(self.dummies, int) and 1 <= self.dummies <= 4, "dummies", "from 1 to 4 at each end")
-        self.require(self.ring >= 0.3, "ring", "at least 0.3 um, to hold a contact")
+        self.require(sum(self.counts) <= ROW, "ratios", f"at most {ROW} fingers in the row with fingers = {self.fingers}")
+        self.require_count("dummies", 1, 4, "from 1 to 4 at each end")
+        check_ring(self)
 
     def order(self) -> list:
         """Branch index of each finger from left to right, None for a dummy."""
@@ -132,8 +102,7 @@ class MosMirror(Cell):
             if branch is None:
                 continue
             for stripe, net in ((item.left, "S"), (item.right, f"D{branch + 1}")):
-                x = tech.snap(stripe.center().x)
-                route.vwire(canvas, "Metal1", x, item.activ.bottom, levels[net], WIRE)
+                x = riser(canvas, stripe, levels[net], WIRE)
                 route.via(canvas, x, levels[net], "Metal1", "Metal2")
         for net, level in levels.items():
             xs = [tech.snap((item.left if net == "S" else item.right).center().x) for item, branch in zip(fingers, order)
@@ -143,23 +112,23 @@ class MosMirror(Cell):
 
         # gate bus
         gy = active[0].gate[1]
-        route.hwire(canvas, "Metal1", active[0].gate[0], active[-1].gate[0], gy, 0.26)
+        route.hwire(canvas, "Metal1", active[0].gate[0], active[-1].gate[0], gy, 2 * HEAD)
         route.via(canvas, active[-1].gate[0], gy, "Metal1", "Metal2")
         route.hwire(canvas, "Metal2", active[-1].gate[0], outside, gy, WIRE)
         route.label(canvas, "G", "Metal2", pin, gy - WIRE / 2, outside, gy + WIRE / 2)
 
         # dummies tied to the ring
+        # The gate tie is as tall as a gate head and spans whole heads, so that no Metal1
+        # notch opens between a head and the outer stripe's riser at short lengths.
         ends = (fingers[:self.dummies], fingers[len(fingers) - self.dummies:])
         for group, outer in zip(ends, ("left", "right")):
             edge = getattr(group[0] if outer == "left" else group[-1], outer)
-            xo = tech.snap(edge.center().x)
-            xs = [tech.snap(stripe.center().x) for item in group for stripe in (item.left, item.right)]
-            gates = [item.gate[0] for item in group]
+            stripes = [stripe for item in group for stripe in (item.left, item.right)]
             below = group[0].activ.bottom - 0.25
+            xs = [riser(canvas, stripe, below, 0.16) for stripe in stripes]
             route.hwire(canvas, "Metal1", min(xs) - 0.08, max(xs) + 0.08, below, 0.26)
-            for x in xs:
-                route.vwire(canvas, "Metal1", x, group[0].activ.bottom, below, 0.16)
-            route.hwire(canvas, "Metal1", min(gates + [xo]) - 0.08, max(gates + [xo]) + 0.08, gy, 0.26)
-            route.vwire(canvas, "Metal1", xo, group[0].activ.top, gy, 0.16)
+            gates = [item.gate[0] for item in group]
+            xo = riser(canvas, edge, gy, 0.16)
+            route.hwire(canvas, "Metal1", min(min(gates) - HEAD, xo - 0.08), max(max(gates) + HEAD, xo + 0.08), gy, 2 * HEAD)
             ring_edge = x1 if outer == "left" else x2
             route.hwire(canvas, "Metal1", xo, ring_edge + (self.ring / 2 if outer == "right" else -self.ring / 2), (group[0].activ.bottom + group[0].activ.top) / 2, 0.3)
