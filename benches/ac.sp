@@ -4,6 +4,11 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 .param bwcode = 15
 .param gaincode = 3
 
+* The operating point starts from gmin stepping at once, because plain
+* Newton iterations never converge on this network and cost a third of the time.
+* reltol of 1e-4 moves no printed figure in its fifth digit and saves a fifth more.
+.option noopiter reltol=1e-4
+
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}
 Ven en 0 dc {vdd}

@@ -105,30 +105,23 @@ while trim_phase < 3
     let trim_low = -1000
     let trim_high = -1000
     let trim_peak = -1000
+
+    * Vector operations and meas, because a loop over the points in the
+    * control language costs more than the ac run itself on the filter.
     if trim_ok
-      let trim_peak = trim_ref
-      let trim_level = trim_ref - 3
-      let trim_i = 1
-      while trim_i < trim_size
-        let trim_f0 = trim_freq[trim_i - 1]
-        let trim_f1 = trim_freq[trim_i]
-        let trim_c0 = trim_curve[trim_i - 1]
-        let trim_c1 = trim_curve[trim_i]
-        if trim_f3db < 0 and trim_c1 < trim_level
-          let trim_f3db = trim_f0 + (trim_f1 - trim_f0) * (trim_level - trim_c0) / (trim_c1 - trim_c0)
-        end
-        if trim_f1 <= $trim_fpass and trim_c1 > trim_peak
-          let trim_peak = trim_c1
-        end
-        if trim_f0 <= $trim_fatt_low and trim_f1 >= $trim_fatt_low
-          let trim_low = trim_c0 + (trim_c1 - trim_c0) * ($trim_fatt_low - trim_f0) / (trim_f1 - trim_f0)
-        end
-        if trim_f0 <= $trim_fatt_high and trim_f1 >= $trim_fatt_high
-          let trim_high = trim_c0 + (trim_c1 - trim_c0) * ($trim_fatt_high - trim_f0) / (trim_f1 - trim_f0)
-        end
-        let trim_i = trim_i + 1
-      end
       let trim_ok = 0
+      let trim_level = trim_ref - 3
+      let trim_inband = trim_freq le $trim_fpass
+      let trim_peak = vecmax(trim_curve * trim_inband - 1000 * (1 - trim_inband))
+      let trim_top = vecmax(trim_freq)
+      if vecmin(trim_curve) < trim_level and trim_top >= $trim_fatt_high and trim_top >= $trim_fatt_low
+        meas ac trim_cross when trim_curve = $&trim_level fall = 1
+        meas ac trim_at_low find trim_curve at = $trim_fatt_low
+        meas ac trim_at_high find trim_curve at = $trim_fatt_high
+        let trim_f3db = trim_cross
+        let trim_low = trim_at_low
+        let trim_high = trim_at_high
+      end
       if trim_f3db > 0 and trim_peak < 300 and trim_low > -300 and trim_low < 300 and trim_high > -300 and trim_high < 300
         let trim_ok = 1
       end
