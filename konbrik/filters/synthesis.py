@@ -21,6 +21,11 @@ def unit_length(ohms: float, width: float = UNIT_WIDTH) -> float:
     return (ohms - 2 * HEAD / width) * (width + WIDTH_BIAS) / SHEET
 
 
+def unit_resistance(length: float, width: float = UNIT_WIDTH) -> float:
+    """Ohms of one rppd unit of this drawn length (um), the inverse of unit_length."""
+    return SHEET * length / (width + WIDTH_BIAS) + 2 * HEAD / width
+
+
 def number(value) -> bool:
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
