@@ -6,7 +6,7 @@ from ..primitives import CmimBank, RppdArray
 from .bias import Bias
 from .opamp import UNIT_LENGTH, HbtOpamp
 from ..cell import is_number
-from .trim import BW_BITS, GAIN_BITS, CmReference, GainBank, TrimLogic
+from .trim import BW_BITS, GAIN_BITS, CmReference, GainBank, TrimLogic, variant
 
 SUMMING = 0.90  # V, op-amp inputs
 OUTPUT = 0.70  # V, op-amp outputs
@@ -38,9 +38,12 @@ class EllipticLpf(Cell):
     gain_base: int = 58  # gain bank, 500 ohm units always in each RX
     gain_step: int = 7  # units of the gain bank's LSB segment
 
-    name = "elliptic_lpf"
     ports = (("inp", "inn", "outp", "outn") + tuple(f"bw{bit}" for bit in range(BW_BITS))
              + tuple(f"gain{bit}" for bit in range(GAIN_BITS)) + ("en", "VDD", "VSS"))
+
+    @property
+    def name(self) -> str:
+        return variant("elliptic_lpf", self, {"q_shift": "q", "gain_base": "gb", "gain_step": "gs"})
 
     def check(self):
         low, high = SHIFT_RANGE

@@ -1,6 +1,16 @@
 import dataclasses
 
 from ..cell import Cell, decimal, is_number
+
+
+def variant(base: str, cell, short: dict) -> str:
+    """base, then each field that differs from its default, by its short name, in the field's order."""
+    parts = [base]
+    for field in dataclasses.fields(cell):
+        value = getattr(cell, field.name)
+        if value != field.default:
+            parts.append(f"{short[field.name]}{decimal(value) if isinstance(value, float) else value}")
+    return "_".join(parts).replace(".", "p")
 from ..filters.synthesis import unit_length
 from ..kit import spice_line
 from ..primitives import RppdArray
@@ -24,10 +34,7 @@ class GainBank(Cell):
 
     @property
     def name(self) -> str:
-        parts = [f"gain_bank_b{self.base}_s{self.step}_u{self.unit:g}"]
-        if (self.switch_w, self.switch_l) != (8.0, 0.13):
-            parts.append(f"w{decimal(self.switch_w)}_l{decimal(self.switch_l)}")
-        return "_".join(parts).replace(".", "p")
+        return variant("gain_bank", self, {"base": "b", "step": "s", "unit": "u", "switch_w": "w", "switch_l": "l"})
 
     def check(self):
         self.require_count("base", 2, 200, "a count from 2 to 200")
@@ -76,10 +83,13 @@ class TrimLogic(Cell):
     pmos_w: float = 1.0
     l: float = 0.13
 
-    name = "trim_logic"
     ports = (tuple(f"bw{bit}" for bit in range(BW_BITS)) + tuple(f"gain{bit}" for bit in range(GAIN_BITS)) + ("en",)
              + tuple(f"b{bit}" for bit in range(BW_BITS)) + tuple(f"bb{bit}" for bit in range(BW_BITS))
              + tuple(f"gb{bit}" for bit in range(GAIN_BITS)) + ("enb", "VDD", "VSS"))
+
+    @property
+    def name(self) -> str:
+        return variant("trim_logic", self, {"nmos_w": "nw", "pmos_w": "pw", "l": "l"})
 
     def check(self):
         for field in ("nmos_w", "pmos_w"):
@@ -112,8 +122,11 @@ class CmReference(Cell):
     unit_l: float = 40.0  # um of each 0.5 um wide unit, about 20.7 kohm
     switch_w: float = 4.0
 
-    name = "vcm_reference"
     ports = ("vcm", "enb", "VDD", "VSS")
+
+    @property
+    def name(self) -> str:
+        return variant("vcm_reference", self, {"top": "t", "bottom": "b", "unit_l": "ul", "switch_w": "sw"})
 
     def check(self):
         for field in ("top", "bottom"):
