@@ -4,6 +4,7 @@ import argparse
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -26,6 +27,7 @@ GAIN_STEP_DB = 2.6  # gain bank reach each side of 36 dB
 SUMMING = 0.90
 OUTPUT = 0.70
 VDD = 1.2
+PORTS = " ".join(HbtOpamp.ports)
 
 
 class BenchError(RuntimeError):
@@ -73,8 +75,8 @@ def lift_units(values: dict) -> list[int]:
     return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
 
 
-SIZES = {"sink": (10, 12, 10), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (10, 10, 12)}  # per op-amp
-COMMON = {}
+SIZES = {"sink": (10, 12, 8), "null": (2, 2, 4), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (12, 10, 16)}  # per op-amp
+COMMON = {"integrator_w": 0.3, "integrator": 0.5e-12}
 
 
 def opamps(values: dict | None = None) -> list[HbtOpamp]:
@@ -123,13 +125,14 @@ def corner_lines(corner: dict) -> list[str]:
 
 def reference(mode: str) -> list[str]:
     """The 0.70 V CMFB reference: an rppd divider, stepped by 20 mV in the step mode."""
-    lines = [rppd("RCMT", "vdd", "vcmd", 5 * 26.1e3), rppd("RCMB", "vcmd", "0", 7 * 26.1e3)]
+    lines = [spice_line("MCMT", "pmos", ["vcmt", "enb", "vdd", "vdd"], {"w": "4u", "l": "0.13u", "ng": 1}),
+             rppd("RCMT", "vcmt", "vcmd", 5 * 26.1e3), rppd("RCMB", "vcmd", "0", 7 * 26.1e3)]
     step = " pulse(0 20m 1u 10n 10n 1 2)" if mode == "step" else ""
     return lines + [f"VCMSTEP vcm vcmd dc 0{step}"]
 
 
 def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> str:
-    """mode: op, dm (differential loop of op-amp `probe`) or cm (its CMFB loop)."""
+    """mode: op, off (en low), dm (differential loop of op-amp `probe`), cm (its CMFB loop), step, or en and supply (start-up)."""
     values = resistor_values(gain_end)
     cells = opamps()
     x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
@@ -137,25 +140,60 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
     lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner)]
     text = subcircuits([Bias(), *cells])
     if mode == "cm":
-        if text.count("XMCS vcmfb vsense ") != len(cells):
-            raise BenchError("the CMFB sense device XMCS was not found in every op-amp")
+        for device in ("XMCS vcmfb vsense ", "XMAS ad vsense "):
+            if text.count(device) != len(cells):
+                raise BenchError(f"the CMFB sense device {device.split()[0]} was not found in every op-amp")
         text = text.replace("XMCS vcmfb vsense ", "VCMPROBE vsg vsense dc 0 ac {cmac}\nXMCS vcmfb vsg ")
-        text = text.replace("inp inn outp outn vcm ib VDD VSS\n", "inp inn outp outn vcm ib VDD VSS params: cmac=0\n")
+        text = text.replace("XMAS ad vsense ", "XMAS ad vsg ")
+        text = text.replace(f"{PORTS}\n", f"{PORTS} params: cmac=0\n")
     lines.append(text)
-    lines += ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VCMI cmi 0 dc {input_cm}",
+    lines += [*supplies(mode), f"VCMI cmi 0 dc {input_cm}",
               "EINP inp cmi vdiff 0 0.5", "EINN inn cmi vdiff 0 -0.5", "VDIFF vdiff 0 dc 0",
               "XBIAS vdd 0 en ib1 ib2 ib3 bias",
               *reference(mode)]
     for k, cell in enumerate(cells, start=1):
         dm = 0.5 if (mode == "dm" and probe == k) else 0.0
         lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}"]
-        lines += [f"VDD{k} vdd{k} 0 dc 1.2",
+        lines += [f"VDD{k} vdd{k} vdd dc 0" if mode in STARTUP else f"VDD{k} vdd{k} 0 dc 1.2",
                   f"VOUP{k} o{k}p_pin o{k}p dc 0", f"VOUN{k} o{k}n_pin o{k}n dc 0",
-                  f"XOP{k} {y[k]['p']} {y[k]['n']} o{k}p_pin o{k}n_pin vcm ib{k} vdd{k} 0 {cell.name}"
+                  f"XOP{k} {y[k]['p']} {y[k]['n']} o{k}p_pin o{k}n_pin vcm ib{k} en enb vdd{k} 0 {cell.name}"
                   + (" cmac=1" if (mode == "cm" and probe == k) else "")]
     lines += network(values, x)
+    if mode in STARTUP:
+        lines += startup_control(mode)
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+# START-UP
+STARTUP = {"en": 2e-6, "supply": 10e-6}  # event: the en edge, or the end of the 0 to 1.2 V supply ramp
+STARTUP_SPAN = 30e-6
+
+
+def supplies(mode: str) -> list[str]:
+    """The supply and the enable; enb is driven as en's complement, as the filter's own inverter will."""
+    if mode == "off":
+        return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 0", "VENB enb 0 dc 1.2"]
+    if mode == "en":
+        edge = STARTUP["en"]
+        return ["VSUP vdd 0 dc 1.2", f"VEN en 0 dc 1.2 pwl(0 0 {edge:g} 0 {edge + 10e-9:g} 1.2)",
+                f"VENB enb 0 dc 0 pwl(0 1.2 {edge:g} 1.2 {edge + 10e-9:g} 0)"]
+    if mode == "supply":
+        return [f"VSUP vdd 0 dc 1.2 pwl(0 0 {STARTUP['supply']:g} 1.2)", "VEN en vdd dc 0", "VENB enb 0 dc 0"]
+    return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", "VENB enb 0 dc 0"]
+
+
+def startup_control(mode: str) -> list[str]:
+    """The deck's own control block, which leaves the vectors that benches/startup.ctl reads."""
+    reference_drop = "v(xbias.ns) - v(xbias.ne)"  # across the Bias block's reference resistor
+    lines = [".control", "op", f"let startup_value = {reference_drop}", "set startup_ref_value = $&startup_value",
+             f"tran 10n {STARTUP_SPAN:g}", f"let startup_event = {STARTUP[mode]:g}", f"let startup_ref = {reference_drop}",
+             "let startup_ref_op = $startup_ref_value", "let startup_idd = -i(vsup)"]
+    lines += [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
+    lines += ["set startup_outputs = ( cm1 cm2 cm3 )", f"set startup_case = {mode}"]
+    if mode == "en":
+        lines.append("set startup_off")
+    return lines + [".endc", f".include {ROOT / 'benches' / 'startup.ctl'}"]
 
 
 def loads(values: dict, k: int) -> list[tuple[str, str, float]]:
@@ -170,10 +208,10 @@ def open_loop_deck(corner: dict, k: int, gain_end: str) -> str:
     values = resistor_values(gain_end)
     cell = opamps()[k - 1]
     lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *corner_lines(corner), subcircuits([Bias(), cell]),
-             "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", f"VSUM sum 0 dc {SUMMING}",
+             "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", "VENB enb 0 dc 0", f"VSUM sum 0 dc {SUMMING}",
              "VINP y1p sum dc 0 ac 0.5", "VINN y1n sum dc 0 ac -0.5",
              "XBIAS vdd 0 en ib1 ib2 ib3 bias", *reference("ol"),
-             f"VDD1 vdd1 0 dc 1.2", f"XOP1 y1p y1n o1p o1n vcm ib1 vdd1 0 {cell.name}"]
+             "VDD1 vdd1 0 dc 1.2", f"XOP1 y1p y1n o1p o1n vcm ib1 en enb vdd1 0 {cell.name}"]
     for side in "pn":
         for kind, name, value in loads(values, k):
             if kind == "r":
@@ -205,7 +243,11 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
     kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if mode == "op":
         nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v(o{k}p) v(o{k}n) i(vdd{k}) i(voup{k}) i(voun{k})" for k in (1, 2, 3))
-        analysis = f"op\nprint {nodes} i(vsup)"
+        analysis = f"op\nprint {nodes} i(vsup) v(vcm)"
+    elif mode == "off":
+        analysis = "op\nprint i(vdd1) i(vdd2) i(vdd3) i(vsup)"
+    elif mode in STARTUP:
+        analysis = ""
     elif mode == "step":
         analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
                               + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
@@ -220,10 +262,13 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
         Path(folder, "circuit.sp").write_text(text)
         Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        if done.returncode != 0 or "Error" in done.stdout + done.stderr:
+        output = done.stdout + done.stderr
+        if done.returncode != 0 or any(word in output for word in ("Error", "aborted", "too small", "failed!")):
             raise BenchError(f"ngspice failed for {corner['name']} {mode} opamp{probe}: {(done.stdout + done.stderr)[-800:]}")
-        if mode == "op":
+        if mode in ("op", "off"):
             return parse_op(done.stdout)
+        if mode in STARTUP:
+            return parse_figures(done.stdout, [f"startup_{mode}_us"] + (["idd_off_ua"] if mode == "en" else []))
         if mode == "step":
             return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
         return {"gain" if mode == "ol" else "loop": read_complex(Path(folder, "curve.txt"))}
@@ -241,6 +286,24 @@ def parse_op(text: str) -> dict:
                 raise BenchError(f"unreadable operating-point line: {line!r}") from error
     if not found:
         raise BenchError("the operating point printed no value")
+    return found
+
+
+def parse_figures(text: str, names: list[str]) -> dict:
+    """Lines of the form "name = number", as signoff reads them; each name must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (.*)", line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} was printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"unreadable figure line: {line!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no figure for {', '.join(missing)}")
     return found
 
 
@@ -320,7 +383,9 @@ def db(value: complex) -> float:
 
 
 # TARGETS
-TARGETS = {"gain_db": 60.0, "ugb_mhz": 20.0, "pm_deg": 55.0, "summing": (0.87, 0.93), "tail_mv": 120.0, "current_ua": 75.0}
+TARGETS = {"gain_db": 60.0, "ugb_mhz": 20.0, "pm_deg": 55.0, "summing": (0.87, 0.93), "tail_mv": 120.0, "tail_low_cm_mv": 90.0,
+           "current_ua": 75.0, "output_cm": (OUTPUT, 0.010), "startup_us": 10.0, "idd_off_ua": 1.0}
+INPUT_CMS = (0.85, 0.90, 0.95)
 
 
 def job(task: tuple) -> tuple:
@@ -332,12 +397,13 @@ def tasks() -> list[tuple]:
     found = []
     for corner in corners():
         for gain_end in ("high", "low"):
-            for input_cm in (0.85, 0.90, 0.95):
+            for input_cm in INPUT_CMS:
                 found.append((corner, 0, "op", gain_end, input_cm))
             for probe in (1, 2, 3):
                 found += [(corner, probe, "dm", gain_end, SUMMING), (corner, probe, "cm", gain_end, SUMMING)]
         found += [(corner, probe, "ol", "high", SUMMING) for probe in (1, 2, 3)]
         found.append((corner, 0, "step", "high", SUMMING))
+        found += [(corner, 0, mode, "high", SUMMING) for mode in (*STARTUP, "off")]
     return found
 
 
@@ -356,6 +422,7 @@ def figures(results: dict) -> dict:
             row["tail_low_cm_mv"] = 1e3 * min(ops[(end, 0.85)][f"v(xop{k}.e)"] for end in ("high", "low"))
             row["summing_low_cm"] = min(ops[(end, 0.85)][f"v(y{k}p)"] for end in ("high", "low"))
             row["current_ua"] = 1e6 * max(-op[f"i(vdd{k})"] for op in at_nominal)
+            row["output_cm"] = worst_output_cm([(op[f"v(o{k}p)"] + op[f"v(o{k}n)"]) / 2 for op in ops.values()])
             row["return_ua"] = 1e6 * max(-op[f"i(voup{k})"] for op in at_nominal)
             for mode in ("dm", "cm"):
                 readings = []
@@ -373,6 +440,36 @@ def figures(results: dict) -> dict:
     return table
 
 
+def worst_output_cm(levels: list[float]) -> float:
+    """The output common mode farthest from 0.70 V."""
+    if not levels:
+        raise BenchError("no operating point to read the output common mode from")
+    return max(levels, key=lambda level: abs(level - OUTPUT))
+
+
+def corner_figures(results: dict) -> dict:
+    """Per corner: the start-up times from the en edge and from the end of the supply ramp, and the en-low current."""
+    table = {}
+    for corner in corners():
+        name = corner["name"]
+        en, supply = results[(name, 0, "en", "high", SUMMING)], results[(name, 0, "supply", "high", SUMMING)]
+        off = results[(name, 0, "off", "high", SUMMING)]
+        table[name] = {"startup_en_us": en["startup_en_us"], "startup_supply_us": supply["startup_supply_us"],
+                       "idd_off_ua": en["idd_off_ua"], "opamps_off_ua": [-1e6 * off[f"i(vdd{k})"] for k in (1, 2, 3)]}
+    return table
+
+
+def corner_misses(row: dict) -> list[str]:
+    found = []
+    if not row["startup_en_us"] <= TARGETS["startup_us"]:
+        found.append("start-up from en")
+    if not row["startup_supply_us"] <= TARGETS["startup_us"]:
+        found.append("start-up from the supply")
+    if not row["idd_off_ua"] <= TARGETS["idd_off_ua"]:
+        found.append("en-low current")
+    return found
+
+
 def misses(row: dict) -> list[str]:
     found = []
     if row["gain_db"] < TARGETS["gain_db"]:
@@ -387,30 +484,51 @@ def misses(row: dict) -> list[str]:
         found.append("summing node")
     if row["tail_mv"] < TARGETS["tail_mv"]:
         found.append("tail")
+    if row["tail_low_cm_mv"] < TARGETS["tail_low_cm_mv"]:
+        found.append("tail at 0.85 V input")
+    level, band = TARGETS["output_cm"]
+    if not abs(row["output_cm"] - level) <= band:
+        found.append("output common mode")
     if row["current_ua"] > TARGETS["current_ua"]:
         found.append("current")
     return found
 
 
-def report(table: dict, command: str, commit: str) -> str:
+def report(table: dict, starts: dict, command: str, commit: str) -> str:
     lines = [f"<!-- generated by {command}; edit benches/inplace.py, not this file -->",
              "# Op-amps in place: figures per corner", "",
              f"Run: `{command}` at commit {commit}, on the schematic netlists, in the filter network of kit rppd and cap_cmim devices, "
              "driven by the Bias block, at both ends of the gain code and at 0.85, 0.90 and 0.95 V input common mode.", "",
              "| Corner | Op-amp | Open-loop gain (dB) | Crossover (MHz) | Margin (deg) | CMFB crossover (MHz) | CMFB margin (deg) | CM step overshoot | "
-             "Summing node (V) | Tail (mV) | At 0.85 V input: node (V), tail (mV) | Current (uA) | Returned (uA) | Missed |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Output CM (V) | Summing node (V) | Tail (mV) | At 0.85 V input: node (V), tail (mV) | Current (uA) | Returned (uA) | Missed |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (name, k), row in table.items():
         cmfb = f"{row['cm_pm_deg']:.1f}" + (f" (-180 at 10 Hz, least {row['cm_floor_db']:.0f} dB below)" if row["cm_low_phase"] > 150 else "")
         differential = f"{row['dm_pm_deg']:.1f}" + (f" (-180 at 10 Hz, least {row['dm_floor_db']:.0f} dB below)" if row["dm_low_phase"] > 150 else "")
         lines.append(
             f"| {name} | {k} | {row['gain_db']:.1f} | {row['dm_ugb_mhz']:.1f} | {differential} | "
-            f"{row['cm_ugb_mhz']:.2f} | {cmfb} | {row['overshoot_pct']:.0f}% | "
+            f"{row['cm_ugb_mhz']:.2f} | {cmfb} | {row['overshoot_pct']:.0f}% | {row['output_cm']:.4f} | "
             f"{row['summing_min']:.3f} to {row['summing_max']:.3f} | {row['tail_mv']:.0f} | "
             f"{row['summing_low_cm']:.3f}, {row['tail_low_cm_mv']:.0f} | {row['current_ua']:.1f} | {row['return_ua']:.1f} | "
             f"{', '.join(misses(row)) or 'none'} |")
-    lines += ["", "Targets: open-loop gain at least 60 dB, crossover at least 20 MHz, both margins at least 55 degrees, "
-              "summing nodes within 0.87 to 0.93 V, tail at least 120 mV at 0.90 V input, at most 75 uA per op-amp with its lift.", ""]
+    lines += ["", "The output common mode is the one farthest from 0.70 V over both gain ends and the three input common modes. "
+              "Targets: open-loop gain at least 60 dB, crossover at least 20 MHz, both margins at least 55 degrees, output common mode "
+              "within 10 mV of 0.70 V, summing nodes within 0.87 to 0.93 V, tail at least 120 mV at 0.90 V input and 90 mV at 0.85 V input, "
+              "at most 75 uA per op-amp with its lift.", "",
+              "## Start-up and en-low current", "",
+              "Schematic figures from benches/startup.ctl, in the same bench at 0.90 V input and the high end of the gain code. "
+              "The en case steps en (and enb) at 2 us with the supply settled. The supply case ramps VDD from 0 to 1.2 V in 10 us with en tied "
+              "to VDD and is timed from the end of the ramp. Each time runs until every output common mode is within 10 mV of 0.70 V and the "
+              "voltage across the Bias block's reference resistor within 10% of its operating-point value, for good. The en-low current is "
+              "the whole bench's draw from VDD (the Bias block, the vcm divider and the three op-amps) just before the en edge, with the input "
+              "source at 0.90 V connected.", "",
+              "| Corner | Start-up from en (us) | Start-up from the supply (us) | en low (uA) | Of which op-amps 1, 2, 3 (nA) | Missed |",
+              "|---|---|---|---|---|---|"]
+    for name, row in starts.items():
+        each = ", ".join(f"{1e3 * value:.1f}" for value in row["opamps_off_ua"])
+        lines.append(f"| {name} | {row['startup_en_us']:.2f} | {row['startup_supply_us']:.2f} | {row['idd_off_ua']:.3f} | {each} | "
+                     f"{', '.join(corner_misses(row)) or 'none'} |")
+    lines += ["", "Targets: both start-up times within 10 us, at most 1 uA from VDD with en low.", ""]
     return "\n".join(lines)
 
 
@@ -425,12 +543,14 @@ def main(argv=None) -> int:
             key = (corner["name"], mode, gain_end, input_cm) if mode == "op" else (corner["name"], probe, mode, gain_end, input_cm)
             results[key] = result
     table = figures(results)
+    starts = corner_figures(results)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "konbrik", "benches"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    text = report(table, "python3 benches/inplace.py", f"{head or 'an unknown commit'}{' with uncommitted changes' if dirty else ''}")
+    command = " ".join(["python3 benches/inplace.py", *(argv if argv is not None else sys.argv[1:])])
+    text = report(table, starts, command, f"{head or 'an unknown commit'}{' with uncommitted changes' if dirty else ''}")
     Path(args.out).write_text(text)
     print(text)
-    return 1 if any(misses(row) for row in table.values()) else 0
+    return 1 if any(misses(row) for row in table.values()) or any(corner_misses(row) for row in starts.values()) else 0
 
 
 if __name__ == "__main__":

@@ -116,3 +116,20 @@ def test_tt_reference_against_the_weak_inversion_formula(tmp_path):
     assert 0 < figures["startup_c_tt"] < 10e-6
     assert 0 < figures["startup_d_tt"] < 10e-6
     assert figures["ioff_tt"] < 10e-9
+
+
+BIAS_FIELDS = ("current", "ratio", "slope", "unit_w", "unit_l", "nmos_w", "nmos_l", "nmos_fingers", "pmos_w", "pmos_l")
+
+
+def test_each_field_rejects_bool_text_and_nan_on_its_own_name():
+    for field in BIAS_FIELDS:
+        for value in (True, "4", None, float("nan")):
+            with pytest.raises(RuleError) as raised:
+                Bias(**{field: value})
+            assert raised.value.field == field, (field, value)
+
+
+def test_upper_limits_of_the_resistor_unit():
+    Bias(unit_w=1.0, unit_l=20.0, current=2.5e-6)
+    rejects(lambda: Bias(unit_w=10.01), "unit_w", "to 10 um")
+    rejects(lambda: Bias(unit_l=50.01), "unit_l", "to 50 um")

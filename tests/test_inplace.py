@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import inplace  # noqa: E402
-from inplace import BenchError, crossover, overshoot, parse_op, read_complex  # noqa: E402
+from inplace import (BenchError, corner_misses, crossover, misses, overshoot, parse_figures, parse_op, read_complex,  # noqa: E402
+                     worst_output_cm)
 
 
 def two_pole(gain, first, second, frequencies):
@@ -123,3 +124,73 @@ def test_op_amp_current_against_its_designed_branches():
         designed = 2 * (cell.sink * unit - returned) + (cell.tail + cell.cmfb) * unit + lift
         assert -result[f"i(vdd{k})"] == pytest.approx(designed, rel=0.25)
     assert reference > 0
+
+
+# OUTPUT COMMON MODE AND CORNER FIGURES
+def passing_row(**changes) -> dict:
+    row = {"gain_db": 70.0, "dm_ugb_mhz": 30.0, "dm_pm_deg": 60.0, "cm_pm_deg": 60.0, "summing_min": 0.89, "summing_max": 0.91,
+           "tail_mv": 150.0, "tail_low_cm_mv": 110.0, "current_ua": 50.0, "output_cm": 0.70}
+    return row | changes
+
+
+def test_a_passing_row_misses_nothing():
+    assert misses(passing_row()) == []
+
+
+def test_worst_output_common_mode_in_either_order():
+    assert worst_output_cm([0.695, 0.703]) == 0.695
+    assert worst_output_cm([0.703, 0.695]) == 0.695
+    assert worst_output_cm([0.7041, 0.6962]) == 0.7041
+    assert worst_output_cm([0.6962, 0.7041]) == 0.7041
+    with pytest.raises(BenchError, match="no operating point"):
+        worst_output_cm([])
+
+
+@pytest.mark.parametrize("level, missed", [(0.7099, False), (0.7101, True), (0.6901, False), (0.6899, True), (float("nan"), True)])
+def test_output_common_mode_just_inside_and_past_10_mv(level, missed):
+    assert ("output common mode" in misses(passing_row(output_cm=level))) == missed
+
+
+@pytest.mark.parametrize("tail, missed", [(90.1, False), (89.9, True)])
+def test_tail_at_the_low_input_common_mode_just_past_90_mv(tail, missed):
+    assert ("tail at 0.85 V input" in misses(passing_row(tail_low_cm_mv=tail))) == missed
+
+
+def test_start_up_and_en_low_current_just_past_their_limits():
+    good = {"startup_en_us": 9.99, "startup_supply_us": 9.99, "idd_off_ua": 0.999}
+    assert corner_misses(good) == []
+    assert corner_misses(good | {"startup_en_us": 10.01}) == ["start-up from en"]
+    assert corner_misses(good | {"startup_supply_us": 10.01}) == ["start-up from the supply"]
+    assert corner_misses(good | {"idd_off_ua": 1.001}) == ["en-low current"]
+    assert corner_misses(good | {"startup_en_us": 1e9, "idd_off_ua": float("nan")}) == ["start-up from en", "en-low current"]
+
+
+def test_figure_lines_missing_garbled_or_twice_fail():
+    assert parse_figures("startup_en_us = 2.5\nidd_off_ua = 0.3\n", ["startup_en_us", "idd_off_ua"]) == {
+        "startup_en_us": 2.5, "idd_off_ua": 0.3}
+    with pytest.raises(BenchError, match="no figure for idd_off_ua"):
+        parse_figures("startup_en_us = 2.5\n", ["startup_en_us", "idd_off_ua"])
+    with pytest.raises(BenchError, match="unreadable"):
+        parse_figures("startup_en_us = \n", ["startup_en_us"])
+    with pytest.raises(BenchError, match="twice"):
+        parse_figures("startup_en_us = 2.5\nstartup_en_us = 2.6\n", ["startup_en_us"])
+
+
+# SECOND SIMULATION AND HAND CALCULATION
+def test_output_common_mode_at_tt_sits_at_the_divider_level():
+    corner = [item for item in inplace.corners() if item["name"] == "tt"][0]
+    result = inplace.run(corner, 0, "op", "mid", inplace.SUMMING)
+    divider = 1.2 * 7 / 12  # RCMB over RCMT + RCMB, before the drop across the divider's enable switch
+    assert result["v(vcm)"] == pytest.approx(divider, abs=5e-3)
+    for k in (1, 2, 3):
+        level = (result[f"v(o{k}p)"] + result[f"v(o{k}n)"]) / 2
+        assert level == pytest.approx(result["v(vcm)"], abs=2e-3)
+
+
+def test_en_low_current_of_the_start_up_run_matches_the_operating_point():
+    corner = [item for item in inplace.corners() if item["name"] == "fast_hot"][0]
+    start = inplace.run(corner, 0, "en", "high", inplace.SUMMING)
+    off = inplace.run(corner, 0, "off", "high", inplace.SUMMING)
+    total = -1e6 * sum(off[name] for name in ("i(vdd1)", "i(vdd2)", "i(vdd3)", "i(vsup)"))
+    assert total > 0.01
+    assert start["idd_off_ua"] == pytest.approx(total, rel=0.05)

@@ -16,6 +16,14 @@ def thermal_voltage(kelvin: float = ROOM) -> float:
     return BOLTZMANN * kelvin / CHARGE
 
 
+def whole(value) -> bool:
+    return type(value) is int
+
+
+def number(value) -> bool:
+    return type(value) in (int, float) and value == value
+
+
 def length(value: float) -> str:
     return f"{value:g}u"
 
@@ -49,24 +57,24 @@ class Bias(Cell):
         return max(1, round(self.resistance / unit))
 
     def check(self):
-        self.require(isinstance(self.current, float) and 0.5e-6 <= self.current <= 10e-6, "current",
+        self.require(number(self.current) and 0.5e-6 <= self.current <= 10e-6, "current",
                      "from 0.5 to 10 uA, so that the pair stays in weak inversion")
-        self.require(isinstance(self.ratio, int) and not isinstance(self.ratio, bool) and 2 <= self.ratio <= 32, "ratio",
-                     "a whole number from 2 to 32")
-        self.require(isinstance(self.slope, float) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
-        self.require(self.unit_w >= 0.5 - 1e-9, "unit_w", "at least 0.5 um (Rppd.a)")
-        self.require(self.unit_l >= 0.5 - 1e-9, "unit_l", "at least 0.5 um (the kit's rppd minL)")
+        self.require(whole(self.ratio) and 2 <= self.ratio <= 32, "ratio", "a whole number from 2 to 32")
+        self.require(number(self.slope) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
+        self.require(number(self.unit_w) and 0.5 - 1e-9 <= self.unit_w <= 10.0, "unit_w", "from 0.5 um (Rppd.a) to 10 um")
+        self.require(number(self.unit_l) and 0.5 - 1e-9 <= self.unit_l <= 50.0, "unit_l", "from 0.5 um (the kit's rppd minL) to 50 um")
         for field in ("nmos_w", "pmos_w"):
-            self.require(0.15 <= getattr(self, field) <= 10.0, field, "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
+            value = getattr(self, field)
+            self.require(number(value) and 0.15 <= value <= 10.0, field, "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
         for field in ("nmos_l", "pmos_l"):
-            self.require(0.13 <= getattr(self, field) <= 10.0, field, "length from 0.13 to 10 um (kit Lmin 0.13 um)")
+            value = getattr(self, field)
+            self.require(number(value) and 0.13 <= value <= 10.0, field, "length from 0.13 to 10 um (kit Lmin 0.13 um)")
         for field in ("unit_w", "unit_l", "nmos_w", "nmos_l", "pmos_w", "pmos_l"):
             value = getattr(self, field)
             self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
-        self.require(isinstance(self.nmos_fingers, int) and not isinstance(self.nmos_fingers, bool) and 1 <= self.nmos_fingers <= 16,
-                     "nmos_fingers", "from 1 to 16")
-        self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")
+        self.require(whole(self.nmos_fingers) and 1 <= self.nmos_fingers <= 16, "nmos_fingers", "from 1 to 16")
         self.require(abs(round(self.pmos_w / 0.02) * 0.02 - self.pmos_w) < 1e-9, "pmos_w", "a multiple of 20 nm, because the mirror splits it in two fingers")
+        self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")
 
     def mirror(self) -> MosMirror:
         """The PMOS side of the core and the output copies, one branch each, two fingers a branch."""
