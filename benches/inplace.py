@@ -75,8 +75,8 @@ def lift_units(values: dict) -> list[int]:
     return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
 
 
-SIZES = {"sink": (10, 12, 8), "null": (2, 2, 4), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (12, 10, 16)}  # per op-amp
-COMMON = {"integrator_w": 0.3, "integrator": 0.5e-12}
+SIZES = {"sink": (10, 12, 8), "null": (2, 2, 4), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (12, 8, 16), "integrator_w": (2.5, 1.5, 2.5)}  # per op-amp
+COMMON = {}
 
 
 def opamps(values: dict | None = None) -> list[HbtOpamp]:

@@ -110,8 +110,9 @@ def test_voltage_injection_in_ngspice_matches_the_hand_calculation(tmp_path):
     assert margin == pytest.approx(expected_margin, abs=1.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: op-amp 1 draws 45.7 uA at tt against 34.8 uA from its designed branches, "
-                   "because the sinks at 0.7 V carry about 1.3 times their mirror ratio against the diode at 0.17 V")
+@pytest.mark.xfail(strict=True, reason="listed miss: op-amp 1 draws 46.1 uA at tt against 34.8 uA from its designed branches, "
+                   "because the sinks at 0.7 V carry about 1.3 times their mirror ratio against the diode at 0.15 V; the PI CMFB "
+                   "removed the output common-mode error but leaves the sinks' ratio as it was")
 def test_op_amp_current_against_its_designed_branches():
     corner = [item for item in inplace.corners() if item["name"] == "tt"][0]
     result = inplace.run(corner, 0, "op", "mid", inplace.SUMMING)
@@ -121,7 +122,7 @@ def test_op_amp_current_against_its_designed_branches():
         unit = 2.34e-6 / 2  # the bias block's output into a diode of two units, by its own run
         returned = -result[f"i(voup{k})"]
         lift = 2 * (inplace.VDD - result[f"v(y{k}p)"]) / (cell.lift * inplace.unit_ohms())
-        designed = 2 * (cell.sink * unit - returned) + (cell.tail + cell.cmfb) * unit + lift
+        designed = 2 * (cell.sink * unit - returned) + (cell.tail + cell.cmfb + cell.integral) * unit + lift
         assert -result[f"i(vdd{k})"] == pytest.approx(designed, rel=0.25)
     assert reference > 0
 
@@ -171,7 +172,9 @@ def test_figure_lines_missing_garbled_or_twice_fail():
     with pytest.raises(BenchError, match="no figure for idd_off_ua"):
         parse_figures("startup_en_us = 2.5\n", ["startup_en_us", "idd_off_ua"])
     with pytest.raises(BenchError, match="unreadable"):
-        parse_figures("startup_en_us = \n", ["startup_en_us"])
+        parse_figures("startup_en_us = 2.5us\n", ["startup_en_us"])
+    with pytest.raises(BenchError, match="no figure"):
+        parse_figures("idd_off_ua = \n", ["idd_off_ua"])
     with pytest.raises(BenchError, match="twice"):
         parse_figures("startup_en_us = 2.5\nstartup_en_us = 2.6\n", ["startup_en_us"])
 

@@ -124,7 +124,7 @@ def test_en_low_gates_every_branch():
     lines = {line.split()[0]: line.split() for line in HbtOpamp().netlist()}
     for node in ("ca", "cb", "vcmfb", "cd", "ad", "ar"):
         assert lines[f"XMU{node.upper()}"][1:5] == [node, "en", "VDD", "VDD"]
-    assert lines["XMUHOLD"][1:4] == ["hold", "en", "inp"]
+    assert lines["XMUHOLD"][1:4] == ["hold", "en", "ar"]
     assert lines["XMBO"][1:4] == ["ib", "enb", "VSS"]
     assert lines["XMFT"][1:4] == ["foot", "en", "VSS"]
     bias = lines["XBIAS"]

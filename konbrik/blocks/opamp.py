@@ -77,11 +77,11 @@ class HbtOpamp(Cell):
     output_w: float = 20.0  # second-stage PMOS width, um
     output_l: float = 0.5
     bias_l: float = 4.0  # bias mirror length; fingers follow it so that W/L stays 10 a unit
-    cmfb_w: float = 4.0  # proportional and integral pairs, um, in weak inversion
+    cmfb_w: float = 4.0  # proportional pair, um, in weak inversion
     cmfb_l: float = 1.0
-    integral_w: float = 1.0  # integral pair, um, in strong inversion for a wide input range
-    integral_l: float = 10.0
-    integrator_w: float = 6.0  # tail of the slow sensing pair at the bias length, a small fraction of a unit
+    integral_w: float = 4.0  # integral pair, um
+    integral_l: float = 1.0
+    integrator_w: float = 2.5  # tail of the slow sensing pair at the bias length, a small fraction of a unit
     switch_w: float = 8.0  # PMOS switch above the lift resistors
     foot_w: float = 20.0  # NMOS switch below the bias mirror
 
@@ -144,7 +144,7 @@ class HbtOpamp(Cell):
         second = {"w": f"{self.output_w:g}u", "l": f"{self.output_l:g}u", "ng": 4}
         pair = {"w": f"{self.cmfb_w:g}u", "l": f"{self.cmfb_l:g}u", "ng": 1}
         integral = {"w": f"{self.integral_w:g}u", "l": f"{self.integral_l:g}u", "ng": 1}
-        small_p = {"w": "1u", "l": "2u", "ng": 1}
+        small_p = {"w": "8u", "l": "1u", "ng": 1}
         switch = {"w": "0.5u", "l": "0.13u", "ng": 1}
         sources = ("sa", "sb") if self.degeneration else ("ct", "ct")
 
@@ -162,10 +162,11 @@ class HbtOpamp(Cell):
         ]
 
         # CMFB
-        # The proportional pair sets the loop's crossover. The integral pair compares the held output of a
-        # slow, active-loaded sensing pair with a quiet replica of its diode (ar), so that at DC the outputs
-        # sit at vcm whatever the tail and load ratios. The sensing pair's own diode (ad) is not used as the
-        # reference because it follows vsense with a pole near 1 MHz and costs the loop its margin.
+        # The proportional pair sets the crossover. The integral pair steers its tail between the load
+        # diode and cd as the integrator CI charges, so that at DC the outputs sit at vcm whatever the tail
+        # and load ratios. CI floats between the sensing pair's output (hold) and a replica of its diode (ar),
+        # so that supply steps and start-up move both gates alike. The sensing pair's own diode (ad) must
+        # not be the reference, because it follows vsense near the crossover and costs the loop its margin.
         lines += [
             self.resistors("RS", self.sense).instance("SENSE", ["outp", "vsense", "outn", "vsense", "VSS"]),
             mim("CSP", "outp", "vsense", self.bypass),
@@ -182,14 +183,16 @@ class HbtOpamp(Cell):
             spice_line("MAH", "pmos", ["hold", "ad", "VDD", "VDD"], small_p),
             spice_line("MRT", "nmos", ["ar", "ib", "foot", "VSS"], {"w": f"{self.integrator_w:g}u", "l": f"{self.bias_l:g}u", "ng": 1}),
             spice_line("MRD", "pmos", ["ar", "ar", "VDD", "VDD"], small_p | {"m": 2}),
-            mim("CI", "hold", "VSS", self.integrator),
+            mim("CI", "hold", "ar", self.integrator),
         ]
         if self.degeneration:
             lines.append(self.resistors("RD", self.degeneration).instance("DEGEN", ["sa", "ct", "sb", "ct", "VSS"]))
 
         # ENABLE
-        # With en low every PMOS gate is pulled to VDD and the bias diode to VSS, and the lift
-        # resistors are cut at the top, so that nothing conducts from VDD.
+        # With en low the PMOS gates are pulled to VDD, the bias diode to VSS and the lifts are cut at the top.
+        # The foot switch opens the mirror's sources too, because its wide low-Vt devices otherwise leak
+        # about 1.7 uA per op-amp at fast_hot through the input pair. CI is shorted, so that the
+        # integral pair starts balanced.
         lines += [
             spice_line("MLS", "pmos", ["lt", "enb", "VDD", "VDD"], {"w": f"{self.switch_w:g}u", "l": "0.13u", "ng": 2}),
             spice_line("MBO", "nmos", ["ib", "enb", "VSS", "VSS"], switch),
@@ -197,5 +200,5 @@ class HbtOpamp(Cell):
         ]
         lines += [spice_line(f"MU{node.upper()}", "pmos", [node, "en", "VDD", "VDD"], switch)
                   for node in ("ca", "cb", "vcmfb", "cd", "ad", "ar")]
-        lines.append(spice_line("MUHOLD", "pmos", ["hold", "en", "inp", "VDD"], switch))
+        lines.append(spice_line("MUHOLD", "pmos", ["hold", "en", "ar", "VDD"], switch))
         return lines
