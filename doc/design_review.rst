@@ -104,3 +104,32 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
        The op-amp's in-place bench at 0.85 V input gives 111 to 121 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level), above the 90 mV that the fix asks for.
        Not built yet: the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.
+   * - DR-12 Static output common-mode error of -34 to +42 mV
+     - high
+     - The output common modes settled at 0.666 to 0.684 V at the cold corners and 0.726 to 0.742 V at the hot ones, because the input-pair tail and the CMFB tail sat at different drain voltages and the CMFB needed about 40 mV to balance the 8% difference in their ratio.
+     - The CMFB gains an integral path (a slow sensing pair, a floating 1 pF integrator and a pair that steers one bias unit into the load diode), so that at DC the outputs sit at vcm whatever the tail and load ratios.
+     - At schematic level, ``python3 benches/inplace.py --workers 3`` at commit 531a008 (doc/opamp_figures.md) gives the output common mode farthest from 0.70 V over both gain ends and 0.85, 0.90 and 0.95 V input, 0.6976 to 0.6985 V at every corner, with every other op-amp target met.
+       Not built yet: the ac bench's output common-mode figure on the extracted filter.
+   * - DR-13 A supply-ramp start-up left no time
+     - medium
+     - The reference divider follows VDD, so the output reached 0.70 V ±10 mV only 9.86 µs into the 10 µs ramp, and a goal timed from the start of the ramp left 0.14 µs.
+     - A supply start-up is timed from the moment the supply reaches 1.2 V and an en start-up from the en edge, both against fixed targets. The divider is kept, because the supply is 1.2 V at every corner and a bandgap-derived 0.70 V would spread by more than the 10 mV window untrimmed (doc/opamp.md).
+     - benches/startup.ctl, its tests on tests/cases/startup_rc.sp, and the in-place bench at commit 531a008 (doc/opamp_figures.md, schematic level): 1.78 to 6.05 µs from the en edge and 0.50 to 1.20 µs from the end of the ramp.
+       Not built yet: the filter's start-up bench in sign-off and its goal, which will include benches/startup.ctl.
+   * - DR-14 Passband peaking at its limit at slow_cold
+     - medium
+     - Trimmed by scaling C1, C2 and CF as ideal cap_cmim, the schematic filter peaks by 1.006 dB at slow_cold. The op-amps' crossovers in place ranged from 20.5 to 50 MHz, 0.64 to 1.56 of typical, where the plan assumed 0.83 to 1.23.
+     - The Q pre-distortion is set for the worst corner, and the op-amps' bandwidth spread is narrowed where the budget allows.
+     - The op-amps' crossovers in place are now 21.3 to 48.5 MHz (doc/opamp_figures.md, commit 531a008), so the spread is unchanged.
+       Not built yet: the passband_peaking row at every corner from the ac bench.
+   * - DR-15 With en low the filter draws 19 to 38 µA
+     - medium
+     - The lift resistors kept conducting into the driving stage, the wide low-Vt bias mirrors leaked microamps at ff 85 °C with their gates at 0 V, and the reference divider drew 3.8 µA.
+     - The lifts are cut by a PMOS switch, the bias mirror's sources by a foot switch, the PMOS gates are pulled to VDD and the divider is switched off by enb.
+     - The in-place bench at commit 531a008 reads the whole bench's draw from VDD with en low and the input source at 0.90 V (doc/opamp_figures.md, schematic level): 0.52 µA at fast_hot and at most 0.073 µA at the other corners.
+       Not built yet: the start-up bench's en-low current on the extracted filter.
+   * - DR-16 The op-amp note gave the wrong lift for op-amp 3
+     - low
+     - The note gave 6 units, the netlist had 10.
+     - The note is corrected.
+     - doc/opamp.md gives 22, 32 and 10 units, read against ``inplace.opamps()`` at commit 531a008.
