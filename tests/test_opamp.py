@@ -77,6 +77,12 @@ def variants():
     return found
 
 
+def test_every_field_but_the_label_has_a_short_name():
+    assert {field.name for field in dataclasses.fields(HbtOpamp)} - {"label"} == set(FIELDS)
+    shorts = [short for short, *_ in FIELDS.values()]
+    assert len(set(shorts)) == len(shorts)
+
+
 def test_every_variant_has_its_own_name():
     cells = variants()
     names = [cell.name for cell in cells]
