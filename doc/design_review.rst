@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11) and one later review case (R2-1), each with the test or run that will cover it.
+The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16) and one later review case (R2-1), each with the test or run that covers it or will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
 Most covering runs exist only at schematic level so far. The repository holds the primitives with their views and sign-off, the guard-ring check, the Bias block and the op-amp schematic with their own benches, but no filter, no filter bench and no extracted op-amp.
 
@@ -44,7 +44,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
-     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. The tails keep at least 131 mV at 0.90 V input, and the summing nodes hold 0.90 V ±0.03 V but for op-amp 3, which reaches 0.864 V at fast_cold and 0.930 V at slow_hot at the ends of the gain code.
+     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. In the run at commit 531a008 the tails keep at least 138 mV at 0.90 V input and 120 mV at 0.85 V input, and the summing nodes stay within 0.875 to 0.913 V.
        Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
      - high
@@ -53,7 +53,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
        Even the planned current gives only 51° and 52° at the fast corners.
      - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
        The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
-     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). The differential margins and crossovers hold, but the CMFB margin is 53.1 and 54.9 degrees for op-amp 3 at fast_hot and fast_cold and 54.7 degrees for op-amp 2 at fast_hot.
+     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). In the run at commit 531a008 the crossovers are 21.3 MHz and more, the differential margins 64.0 degrees and more and the CMFB margins 55.9 degrees and more (op-amp 2 at fast_hot).
    * - DR-6 Ambiguous gain row
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
@@ -94,7 +94,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
      - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
-     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). Op-amp 3 draws 80.0 µA at fast_hot, over 75 µA.
+     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). In the run at commit 531a008 the most is 70.4 µA (op-amp 3 at fast_hot).
    * - R2-1 Low input common mode starves op-amp 1's tail
      - high
      - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
