@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11) and one later review case (R2-1), each with the test or run that will cover it.
+The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16) and one later review case (R2-1), each with the test or run that covers it or will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
 Most covering runs exist only at schematic level so far. The repository holds the primitives with their views and sign-off, the guard-ring check, the Bias block and the op-amp schematic with their own benches, but no filter, no filter bench and no extracted op-amp.
 
@@ -44,7 +44,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
-     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. The tails keep at least 131 mV at 0.90 V input, and the summing nodes hold 0.90 V ±0.03 V but for op-amp 3, which reaches 0.864 V at fast_cold and 0.930 V at slow_hot at the ends of the gain code.
+     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. In the run at commit 531a008 the tails keep at least 138 mV at 0.90 V input and 120 mV at 0.85 V input, and the summing nodes stay within 0.875 to 0.913 V.
        Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
      - high
@@ -53,7 +53,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
        Even the planned current gives only 51° and 52° at the fast corners.
      - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
        The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
-     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). The differential margins and crossovers hold, but the CMFB margin is 53.1 and 54.9 degrees for op-amp 3 at fast_hot and fast_cold and 54.7 degrees for op-amp 2 at fast_hot.
+     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). In the run at commit 531a008 the crossovers are 21.3 MHz and more, the differential margins 64.0 degrees and more and the CMFB margins 55.9 degrees and more (op-amp 2 at fast_hot).
    * - DR-6 Ambiguous gain row
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
@@ -94,7 +94,7 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
      - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
-     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). Op-amp 3 draws 80.0 µA at fast_hot, over 75 µA.
+     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). In the run at commit 531a008 the most is 70.4 µA (op-amp 3 at fast_hot).
    * - R2-1 Low input common mode starves op-amp 1's tail
      - high
      - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
@@ -104,3 +104,32 @@ Most covering runs exist only at schematic level so far. The repository holds th
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
        The op-amp's in-place bench at 0.85 V input gives 111 to 121 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level), above the 90 mV that the fix asks for.
        Not built yet: the ac and tran benches at both ends of the input common-mode range. The rule stands in the build:opamp row of signoff/pending.
+   * - DR-12 Static output common-mode error of -34 to +42 mV
+     - high
+     - The output common modes settled at 0.666 to 0.684 V at the cold corners and 0.726 to 0.742 V at the hot ones, because the input-pair tail and the CMFB tail sat at different drain voltages and the CMFB needed about 40 mV to balance the 8% difference in their ratio.
+     - The CMFB gains an integral path (a slow sensing pair, a floating 1 pF integrator and a pair that steers one bias unit into the load diode), so that at DC the outputs sit at vcm whatever the tail and load ratios.
+     - At schematic level, ``python3 benches/inplace.py --workers 3`` at commit 531a008 (doc/opamp_figures.md) gives the output common mode farthest from 0.70 V over both gain ends and 0.85, 0.90 and 0.95 V input, 0.6976 to 0.6985 V at every corner, with every other op-amp target met.
+       Not built yet: the ac bench's output common-mode figure on the extracted filter.
+   * - DR-13 A supply-ramp start-up left no time
+     - medium
+     - The reference divider follows VDD, so the output reached 0.70 V ±10 mV only 9.86 µs into the 10 µs ramp, and a goal timed from the start of the ramp left 0.14 µs.
+     - A supply start-up is timed from the moment the supply reaches 1.2 V and an en start-up from the en edge, both against fixed targets. The divider is kept, because the supply is 1.2 V at every corner and a bandgap-derived 0.70 V would spread by more than the 10 mV window untrimmed (doc/opamp.md).
+     - benches/startup.ctl, its tests on tests/cases/startup_rc.sp, and the in-place bench at commit 531a008 (doc/opamp_figures.md, schematic level): 1.78 to 6.05 µs from the en edge and 0.50 to 1.20 µs from the end of the ramp.
+       Not built yet: the filter's start-up bench in sign-off and its goal, which will include benches/startup.ctl.
+   * - DR-14 Passband peaking at its limit at slow_cold
+     - medium
+     - Trimmed by scaling C1, C2 and CF as ideal cap_cmim, the schematic filter peaks by 1.006 dB at slow_cold. The op-amps' crossovers in place ranged from 20.5 to 50 MHz, 0.64 to 1.56 of typical, where the plan assumed 0.83 to 1.23.
+     - The Q pre-distortion is set for the worst corner, and the op-amps' bandwidth spread is narrowed where the budget allows.
+     - The op-amps' crossovers in place are now 21.3 to 48.5 MHz (doc/opamp_figures.md, commit 531a008), so the spread is unchanged.
+       Not built yet: the passband_peaking row at every corner from the ac bench.
+   * - DR-15 With en low the filter draws 19 to 38 µA
+     - medium
+     - The lift resistors kept conducting into the driving stage, the wide low-Vt bias mirrors leaked microamps at ff 85 °C with their gates at 0 V, and the reference divider drew 3.8 µA.
+     - The lifts are cut by a PMOS switch, the bias mirror's sources by a foot switch, the PMOS gates are pulled to VDD and the divider is switched off by enb.
+     - The in-place bench at commit 531a008 reads the whole bench's draw from VDD with en low and the input source at 0.90 V (doc/opamp_figures.md, schematic level): 0.52 µA at fast_hot and at most 0.073 µA at the other corners.
+       Not built yet: the start-up bench's en-low current on the extracted filter.
+   * - DR-16 The op-amp note gave the wrong lift for op-amp 3
+     - low
+     - The note gave 6 units, the netlist had 10.
+     - The note is corrected.
+     - doc/opamp.md gives 22, 32 and 10 units, read against ``inplace.opamps()`` at commit 531a008.
