@@ -16,14 +16,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from konbrik.blocks import Bias, HbtOpamp  # noqa: E402
-from konbrik.filters import synthesize  # noqa: E402
-from konbrik.filters.synthesis import unit_length  # noqa: E402
+from konbrik.blocks.elliptic_lpf import EllipticLpf  # noqa: E402
+from konbrik.blocks.trim import BW_BITS, GAIN_BITS  # noqa: E402
+from konbrik.filters.synthesis import unit_length, unit_resistance  # noqa: E402
 from konbrik.blocks.opamp import UNIT_LENGTH, mim  # noqa: E402
 from konbrik.kit import spice_line  # noqa: E402
 from konbrik.write.spice import definitions  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "elliptic_lpf.limits.toml"
-GAIN_STEP_DB = 2.6  # gain bank reach each side of 36 dB
+FILTER = EllipticLpf()
+BW_CODE = 14  # 26 + 14 units of 62.5 fF, the synthesis' 2.5 pF
+GAIN_CODES = {"high": 2 ** GAIN_BITS - 1, "mid": 2 ** (GAIN_BITS - 1), "low": 0}  # ends and middle of the gain code
+OUTPUTS = {1: ("o1p", "o1n"), 2: ("o2p", "o2n"), 3: ("outp", "outn")}  # the block's output nets of each op-amp
 SUMMING = 0.90
 OUTPUT = 0.70
 VDD = 1.2
@@ -48,41 +52,21 @@ def corners() -> list[dict]:
 # SIZING
 def unit_ohms() -> float:
     """One 0.5 by 10 um rppd unit by the synthesis' resistor model."""
-    from konbrik.filters.synthesis import HEAD, SHEET, WIDTH_BIAS
-    return SHEET * UNIT_LENGTH / (0.5 + WIDTH_BIAS) + 2 * HEAD / 0.5
-
-
-def even(value: float) -> int:
-    return max(2, 2 * round(value / 2))
+    return unit_resistance(UNIT_LENGTH)
 
 
 def resistor_values(gain_end: str = "high") -> dict:
-    design = synthesize()
-    ohms = dict(design.ohms)
+    """The block's network values, with RX at an end or the middle of the gain code and C at the bench's code."""
+    ohms = FILTER.ohms()
     ohms["R2"] = ohms["R3"] = ohms["R"]
     ohms["R6"] = ohms["R1"]
-    scale = {"high": 10 ** (-GAIN_STEP_DB / 20), "mid": 1.0, "low": 10 ** (GAIN_STEP_DB / 20)}[gain_end]
-    ohms["RX"] = ohms["RX"] * scale
-    ohms["C"] = design.capacitance
-    ohms["CF"] = design.feedback_capacitance
+    ohms["RX"] = FILTER.gain_bank().ohms(GAIN_CODES[gain_end])
+    ohms["C"] = ohms["CF"] = (FILTER.bank().fixed + BW_CODE) * 62.5e-15
     return ohms
 
 
-def lift_units(values: dict) -> list[int]:
-    """Units that hold each summing node at 0.90 V against the resistors to op-amp outputs, op-amp 3 at the middle gain code."""
-    pull = (SUMMING - OUTPUT)
-    currents = [pull / values["R1"] + pull / values["R2"], pull / values["R3"], pull / values["RX"] + pull / values["RF"]]
-    return [even((VDD - SUMMING) / current / unit_ohms()) for current in currents]
-
-
-SIZES = {"sink": (10, 12, 8), "null": (2, 2, 4), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (12, 8, 16), "integrator_w": (2.5, 1.5, 2.5)}  # per op-amp
-COMMON = {}
-
-
-def opamps(values: dict | None = None) -> list[HbtOpamp]:
-    lifts = lift_units(values or resistor_values("mid"))
-    return [HbtOpamp(label=f"opamp{index + 1}", lift=lifts[index],
-                     **{field: sizes[index] for field, sizes in SIZES.items()}, **COMMON) for index in range(3)]
+def opamps() -> list[HbtOpamp]:
+    return FILTER.opamps()
 
 
 # DECK
@@ -90,27 +74,24 @@ def rppd(name: str, a: str, b: str, ohms: float) -> str:
     return spice_line(name, "rppd", [a, b, "0"], {"w": "0.5u", "l": f"{unit_length(ohms):.3f}u", "b": 0})
 
 
-def network(values: dict, x: dict) -> list[str]:
-    """The filter around the three op-amps; x[k] names op-amp k's summing nodes on the network side."""
-    r, r1, r4, rf, rx = values["R"], values["R1"], values["R4"], values["RF"], values["RX"]
-    c, cf = values["C"], values["CF"]
+def block(mode: str, probe: int) -> list[str]:
+    """The filter's own netlist, opened for the bench: each op-amp's pins through probe sources, its supply and outputs
+    through current probes, and the reference through a step source."""
     lines = []
-    for side, other in (("p", "n"), ("n", "p")):
-        s1, s2, s3 = x[1][other], x[2][other], x[3][other]  # an input on side p feeds the inverting pin
-        lines += [
-            rppd(f"R4{side}", f"in{side}", s1, r4),
-            rppd(f"R2{side}", f"o2{other}", s1, r),
-            rppd(f"R1{side}", f"o1{side}", s1, r1),
-            mim(f"C1{side}", f"o1{side}", s1, c),
-            rppd(f"R3{side}", f"o1{side}", s2, r),
-            rppd(f"R6{side}", f"in{side}", s2, r1),
-            mim(f"C2{side}", f"o2{side}", s2, c),
-            rppd(f"RXI{side}", f"in{side}", s3, rx),
-            rppd(f"RXO{side}", f"o2{side}", s3, rx),
-            rppd(f"RF{side}", f"o3{side}", s3, rf),
-            mim(f"CF{side}", f"o3{side}", s3, cf),
-            f"CL{side} o3{side} 0 1p",
-        ]
+    for line in FILTER.netlist():
+        words = line.split()
+        if words[0].startswith("XOP"):
+            k = int(words[0][3:])
+            nets = dict(zip(HbtOpamp.ports, words[1:-1]))
+            if (nets["inp"], nets["inn"], (nets["outp"], nets["outn"])) != (f"s{k}p", f"s{k}n", OUTPUTS[k]):
+                raise BenchError(f"op-amp {k} of the filter is not wired as the bench expects: {line}")
+            nets |= {"inp": f"y{k}p", "inn": f"y{k}n", "outp": f"{OUTPUTS[k][0]}_pin", "outn": f"{OUTPUTS[k][1]}_pin", "VDD": f"vdd{k}"}
+            line = " ".join([words[0], *nets.values(), words[-1]]) + (" cmac=1" if (mode == "cm" and probe == k) else "")
+        elif words[0] == "XREF":
+            if words[1] != "vcm":
+                raise BenchError(f"the filter's reference does not drive vcm: {line}")
+            line = " ".join([words[0], "vcmd", *words[2:]])
+        lines.append(line)
     return lines
 
 
@@ -133,12 +114,12 @@ def reference(mode: str) -> list[str]:
 
 def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> str:
     """mode: op, off (en low), dm (differential loop of op-amp `probe`), cm (its CMFB loop), step, or en and supply (start-up)."""
-    values = resistor_values(gain_end)
-    cells = opamps()
-    x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
-    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner)]
-    text = subcircuits([Bias(), *cells])
+    x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
+    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner),
+             ".option noopiter"]  # as the ac bench: plain Newton iterations do not converge on the whole filter
+    text = subcircuits(FILTER.children())
+    cells = opamps()
     if mode == "cm":
         for device in ("XMCS vcmfb vsense ", "XMAS ad vsense "):
             if text.count(device) != len(cells):
@@ -147,18 +128,22 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
         text = text.replace("XMAS ad vsense ", "XMAS ad vsg ")
         text = text.replace(f"{PORTS}\n", f"{PORTS} params: cmac=0\n")
     lines.append(text)
-    lines += [*supplies(mode), f"VCMI cmi 0 dc {input_cm}",
+
+    # SOURCES
+    # The codes follow the supply, so that the logic sees legal levels during a supply ramp too.
+    step = " pulse(0 20m 1u 10n 10n 1 2)" if mode == "step" else ""
+    gain = GAIN_CODES[gain_end]
+    lines += [*supplies(mode), "VGND VSS 0 dc 0", f"VCMI cmi 0 dc {input_cm}",
               "EINP inp cmi vdiff 0 0.5", "EINN inn cmi vdiff 0 -0.5", "VDIFF vdiff 0 dc 0",
-              "XBIAS vdd 0 en ib1 ib2 ib3 bias",
-              *reference(mode)]
-    for k, cell in enumerate(cells, start=1):
+              f"VCMSTEP vcm vcmd dc 0{step}"]
+    lines += [f"EBW{bit} bw{bit} 0 vdd 0 {(BW_CODE >> bit) & 1}" for bit in range(BW_BITS)]
+    lines += [f"EGAIN{bit} gain{bit} 0 vdd 0 {(gain >> bit) & 1}" for bit in range(GAIN_BITS)]
+    for k in (1, 2, 3):
         dm = 0.5 if (mode == "dm" and probe == k) else 0.0
-        lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}"]
-        lines += [f"VDD{k} vdd{k} vdd dc 0" if mode in STARTUP else f"VDD{k} vdd{k} 0 dc 1.2",
-                  f"VOUP{k} o{k}p_pin o{k}p dc 0", f"VOUN{k} o{k}n_pin o{k}n dc 0",
-                  f"XOP{k} {y[k]['p']} {y[k]['n']} o{k}p_pin o{k}n_pin vcm ib{k} en enb vdd{k} 0 {cell.name}"
-                  + (" cmac=1" if (mode == "cm" and probe == k) else "")]
-    lines += network(values, x)
+        p, n = OUTPUTS[k]
+        lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}",
+                  f"VDD{k} vdd{k} vdd dc 0", f"VOUP{k} {p}_pin {p} dc 0", f"VOUN{k} {n}_pin {n} dc 0"]
+    lines += ["CLP outp 0 1p", "CLN outn 0 1p", *block(mode, probe)]
     if mode in STARTUP:
         lines += startup_control(mode)
     lines.append(".end")
@@ -173,14 +158,13 @@ STARTUP_SPAN = 30e-6
 def supplies(mode: str) -> list[str]:
     """The supply and the enable; enb is driven as en's complement, as the filter's own inverter will."""
     if mode == "off":
-        return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 0", "VENB enb 0 dc 1.2"]
+        return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 0"]
     if mode == "en":
         edge = STARTUP["en"]
-        return ["VSUP vdd 0 dc 1.2", f"VEN en 0 dc 1.2 pwl(0 0 {edge:g} 0 {edge + 10e-9:g} 1.2)",
-                f"VENB enb 0 dc 0 pwl(0 1.2 {edge:g} 1.2 {edge + 10e-9:g} 0)"]
+        return ["VSUP vdd 0 dc 1.2", f"VEN en 0 dc 1.2 pwl(0 0 {edge:g} 0 {edge + 10e-9:g} 1.2)"]
     if mode == "supply":
-        return [f"VSUP vdd 0 dc 1.2 pwl(0 0 {STARTUP['supply']:g} 1.2)", "VEN en vdd dc 0", "VENB enb 0 dc 0"]
-    return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", "VENB enb 0 dc 0"]
+        return [f"VSUP vdd 0 dc 1.2 pwl(0 0 {STARTUP['supply']:g} 1.2)", "VEN en vdd dc 0"]
+    return ["VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2"]
 
 
 def startup_control(mode: str) -> list[str]:
@@ -189,7 +173,7 @@ def startup_control(mode: str) -> list[str]:
     lines = [".control", "op", f"let startup_value = {reference_drop}", "set startup_ref_value = $&startup_value",
              f"tran 10n {STARTUP_SPAN:g}", f"let startup_event = {STARTUP[mode]:g}", f"let startup_ref = {reference_drop}",
              "let startup_ref_op = $startup_ref_value", "let startup_idd = -i(vsup)"]
-    lines += [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
+    lines += [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
     lines += ["set startup_outputs = ( cm1 cm2 cm3 )", f"set startup_case = {mode}"]
     if mode == "en":
         lines.append("set startup_off")
@@ -242,14 +226,15 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
         raise BenchError("PDK_ROOT is not set")
     kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if mode == "op":
-        nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v(o{k}p) v(o{k}n) i(vdd{k}) i(voup{k}) i(voun{k})" for k in (1, 2, 3))
+        nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v({OUTPUTS[k][0]}) v({OUTPUTS[k][1]}) i(vdd{k}) i(voup{k}) i(voun{k})"
+                         for k in (1, 2, 3))
         analysis = f"op\nprint {nodes} i(vsup) v(vcm)"
     elif mode == "off":
         analysis = "op\nprint i(vdd1) i(vdd2) i(vdd3) i(vsup)"
     elif mode in STARTUP:
         analysis = ""
     elif mode == "step":
-        analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v(o{k}p) + v(o{k}n)) / 2" for k in (1, 2, 3)]
+        analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
                               + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
     else:
         # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
@@ -422,7 +407,7 @@ def figures(results: dict) -> dict:
             row["tail_low_cm_mv"] = 1e3 * min(ops[(end, 0.85)][f"v(xop{k}.e)"] for end in ("high", "low"))
             row["summing_low_cm"] = min(ops[(end, 0.85)][f"v(y{k}p)"] for end in ("high", "low"))
             row["current_ua"] = 1e6 * max(-op[f"i(vdd{k})"] for op in at_nominal)
-            row["output_cm"] = worst_output_cm([(op[f"v(o{k}p)"] + op[f"v(o{k}n)"]) / 2 for op in ops.values()])
+            row["output_cm"] = worst_output_cm([(op[f"v({OUTPUTS[k][0]})"] + op[f"v({OUTPUTS[k][1]})"]) / 2 for op in ops.values()])
             row["return_ua"] = 1e6 * max(-op[f"i(voup{k})"] for op in at_nominal)
             for mode in ("dm", "cm"):
                 readings = []

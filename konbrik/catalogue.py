@@ -1,5 +1,6 @@
 """The cells that are built and signed off, at the sizes that sign-off lists."""
 
+from .blocks.elliptic_lpf import EllipticLpf
 from .primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
 
 
@@ -42,3 +43,8 @@ def edges() -> list:
         CmimBank(unit=2.0, fixed=2, switch=0.62, tie=10.0, ring=2.0),
         CmimBank(unit=20.0, fixed=0),
     ]
+
+
+def schematics() -> list:
+    """Blocks whose layout is not drawn yet; only their SPICE view is written and signed off against the specification."""
+    return [EllipticLpf()]

@@ -116,7 +116,7 @@ def test_voltage_injection_in_ngspice_matches_the_hand_calculation(tmp_path):
 def test_op_amp_current_against_its_designed_branches():
     corner = [item for item in inplace.corners() if item["name"] == "tt"][0]
     result = inplace.run(corner, 0, "op", "mid", inplace.SUMMING)
-    reference = -result["i(vsup)"]  # the bias block; its reference is a fifth of its supply current
+    rest = -result["i(vsup)"] + sum(result[f"i(vdd{k})"] for k in (1, 2, 3))  # the Bias block, the reference and the logic
     values = inplace.resistor_values("mid")
     for k, cell in enumerate(inplace.opamps(), start=1):
         unit = 2.34e-6 / 2  # the bias block's output into a diode of two units, by its own run
@@ -124,7 +124,7 @@ def test_op_amp_current_against_its_designed_branches():
         lift = 2 * (inplace.VDD - result[f"v(y{k}p)"]) / (cell.lift * inplace.unit_ohms())
         designed = 2 * (cell.sink * unit - returned) + (cell.tail + cell.cmfb + cell.integral) * unit + lift
         assert -result[f"i(vdd{k})"] == pytest.approx(designed, rel=0.25)
-    assert reference > 0
+    assert rest > 0
 
 
 # OUTPUT COMMON MODE AND CORNER FIGURES
@@ -183,10 +183,11 @@ def test_figure_lines_missing_garbled_or_twice_fail():
 def test_output_common_mode_at_tt_sits_at_the_divider_level():
     corner = [item for item in inplace.corners() if item["name"] == "tt"][0]
     result = inplace.run(corner, 0, "op", "mid", inplace.SUMMING)
-    divider = 1.2 * 7 / 12  # RCMB over RCMT + RCMB, before the drop across the divider's enable switch
+    divider = 1.2 * 14 / 24  # the reference's bottom units over all its units, before the drop across its enable switch
     assert result["v(vcm)"] == pytest.approx(divider, abs=5e-3)
     for k in (1, 2, 3):
-        level = (result[f"v(o{k}p)"] + result[f"v(o{k}n)"]) / 2
+        p, n = inplace.OUTPUTS[k]
+        level = (result[f"v({p})"] + result[f"v({n})"]) / 2
         assert level == pytest.approx(result["v(vcm)"], abs=2e-3)
 
 
@@ -194,6 +195,6 @@ def test_en_low_current_of_the_start_up_run_matches_the_operating_point():
     corner = [item for item in inplace.corners() if item["name"] == "fast_hot"][0]
     start = inplace.run(corner, 0, "en", "high", inplace.SUMMING)
     off = inplace.run(corner, 0, "off", "high", inplace.SUMMING)
-    total = -1e6 * sum(off[name] for name in ("i(vdd1)", "i(vdd2)", "i(vdd3)", "i(vsup)"))
+    total = -1e6 * off["i(vsup)"]  # the whole filter, op-amps included
     assert total > 0.01
     assert start["idd_off_ua"] == pytest.approx(total, rel=0.05)

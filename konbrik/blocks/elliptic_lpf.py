@@ -14,7 +14,8 @@ VDD = 1.2
 LONG_UNIT = 10.0  # um, the 0.5 um wide rppd unit of R, R1 and RF, as in the op-amps
 SHORT_UNIT = 500.0  # ohms, the unit of R4 and of the gain bank
 GROUPS = {"R1": "DAMP", "R2": "LOOP", "R3": "INTEG", "R4": "INPUT", "R6": "FEED", "RF": "FB"}  # rppd groups, letters only
-SIZES = {"sink": (10, 12, 10), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (10, 10, 12)}  # op-amps 1 to 3
+SIZES = {"sink": (10, 12, 8), "null": (2, 2, 4), "miller": (0.36e-12, 0.42e-12, 0.42e-12), "degeneration": (12, 8, 16),
+         "integrator_w": (2.5, 1.5, 2.5)}  # op-amps 1 to 3
 
 
 def connect(cell: Cell, name: str, **nets) -> str:
