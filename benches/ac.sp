@@ -7,7 +7,10 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 * The operating point starts from gmin stepping at once, because plain
 * Newton iterations never converge on this network and cost a third of the time.
 * reltol of 1e-4 moves no printed figure in its fifth digit and saves a fifth more.
-.option noopiter reltol=1e-4
+* The shunt of 1e12 ohm on every node lets the operating point converge where the
+* op-amps' CMFB integrators left it failing (fast_hot at 0.85 V input); it moves
+* the supply current by 3 nA at tt.
+.option noopiter reltol=1e-4 rshunt=1e12
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}

@@ -117,7 +117,7 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
     x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
     lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner),
-             ".option noopiter"]  # as the ac bench: plain Newton iterations do not converge on the whole filter
+             ".option noopiter rshunt=1e12"]  # as the ac bench, for the operating point of the whole filter
     text = subcircuits(FILTER.children())
     cells = opamps()
     if mode == "cm":
