@@ -65,10 +65,10 @@ def corner_table(runs: dict, source: str) -> list[str]:
     return lines
 
 
-def replace(text: str, tables: list[list[str]]) -> str:
+def replace(text: str, tables: list[list[str]], marker: str = MARKER) -> str:
     """Each table stands in place of one marked table of the document, in order."""
     lines = text.split("\n")
-    starts = [index for index, line in enumerate(lines) if line.startswith(MARKER)]
+    starts = [index for index, line in enumerate(lines) if line.startswith(marker)]
     if len(starts) != len(tables):
         raise ValueError(f"the document holds {len(starts)} marked tables, not {len(tables)}")
     for start, table in reversed(list(zip(starts, tables))):
