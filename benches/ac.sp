@@ -14,10 +14,12 @@ Vdd vdd 0 dc {vdd}
 Ven en 0 dc {vdd}
 
 * INPUT
-* Half a volt on each side in antiphase, so the differential input is 1.
+* Half a volt on each side in antiphase, so the differential input is 1. One
+* source drives both sides, because the noise analysis refers to a single source.
 Vicm icm 0 dc {vicm}
-Vinp inp icm dc 0 ac 0.5
-Vinn inn icm dc 0 ac 0.5 180
+Vin drive 0 dc 0 ac 1
+Einp inp icm drive 0 0.5
+Einn inn icm drive 0 -0.5
 
 * CODES
 Vbw0 bw0 0 dc {vdd * (floor(bwcode / 1) - 2 * floor(bwcode / 2))}
@@ -93,6 +95,9 @@ if $?trim_done
   end
   let ac_cm_worst = ac_cm_worst * 1e3
   echo "output_cm_worst_mv = $&ac_cm_worst"
+
+  * INPUT OFFSET AND NOISE
+  .include $ROOT/benches/input_referred.ctl
 else
   echo "ac: no figures, the trim search failed"
 end

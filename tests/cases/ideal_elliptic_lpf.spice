@@ -3,6 +3,7 @@
 .param c_unit = 62.5f  bw_slope = 1  gain_step = 0.75  opamp_gain = 1e6
 .param tail1 = 0.30  tail2 = 0.30  tail3 = 0.30
 .param lift1 = 0  lift2 = 0  lift3 = 0  cm_offset1 = 0  cm_offset2 = 0  cm_offset3 = 0
+.param input_offset = 0
 
 .subckt ideal_opamp inp inn outp outn vcm ib en enb VDD VSS params: tail = 0.3 cm_offset = 0 supply = 20u
 Vcm ocm vcm dc {cm_offset}
@@ -27,7 +28,10 @@ Bextra a b I = i(Vsense) * (v(scale) - 1)
 Bres a b I = v(a, b) * v(scale) / {r}
 .ends
 
-.subckt elliptic_lpf inp inn outp outn bw0 bw1 bw2 bw3 bw4 gain0 gain1 gain2 en VDD VSS
+.subckt elliptic_lpf pin inn outp outn bw0 bw1 bw2 bw3 bw4 gain0 gain1 gain2 en VDD VSS
+
+* INPUT OFFSET
+Voffset inp pin dc {input_offset}
 
 * CODES
 Bbw bw_scale VSS V = 26 + {bw_slope} * ((v(bw0) > 0.6 ? 1 : 0) + 2 * (v(bw1) > 0.6 ? 1 : 0) + 4 * (v(bw2) > 0.6 ? 1 : 0) + 8 * (v(bw3) > 0.6 ? 1 : 0) + 16 * (v(bw4) > 0.6 ? 1 : 0))
