@@ -42,8 +42,9 @@ end
 
 * NOISE
 * The input-referred density is integrated here by the trapezoid rule, because
-* ngspice's own inoise_total reads 1.2 dB high on the filter at 20 points a
-* decade. A run that fails leaves const as the current plot.
+* ngspice's own inoise_total at 20 points a decade read 1.2 dB above the
+* converged integral on the filter schematic at tt. A run that fails leaves
+* const as the current plot.
 noise v(outp, outn) $input_source dec $input_points $input_fstart $input_fstop
 strcmp input_plot $curplot const
 if $input_plot ne 0
@@ -52,7 +53,10 @@ if $input_plot ne 0
   let input_freq = real(frequency)
   let input_size = length(input_density)
   if input_size > 1
-    let input_area = mean((input_density[1, input_size - 1] + input_density[0, input_size - 2]) * (input_freq[1, input_size - 1] - input_freq[0, input_size - 2])) * (input_size - 1) / 2
+    let input_last = input_size - 1
+    let input_sums = input_density[1, input_last] + input_density[0, input_last - 1]
+    let input_steps = input_freq[1, input_last] - input_freq[0, input_last - 1]
+    let input_area = mean(input_sums * input_steps) * input_last / 2
     if input_area > 0
       let const.input_noise = sqrt(input_area)
     end
