@@ -85,6 +85,13 @@ def test_noiseless_circuit_prints_no_noise_figure(tmp_path):
     assert found["offset_in_mv"] == pytest.approx(0, abs=1e-9)
 
 
+# A negative resistor has a negative thermal density, as a fully-on nfet_g5v0d10v5 of the kit does.
+def test_negative_density_prints_no_noise_figure(tmp_path):
+    found, log = run(tmp_path, r_noise=-10e3)
+    assert "no noise figure" in log
+    assert "noise_in_dbm" not in found
+
+
 def test_missing_source_prints_no_figure(tmp_path):
     found, log = run(tmp_path, "set input_source = vnone")
     assert "no offset figure" in log and "no noise figure" in log
