@@ -1,11 +1,9 @@
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_trim import bench, figures
+from test_trim import bench, figures, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "ideal_noise_resistor.sp"
@@ -22,9 +20,7 @@ def run(tmp_path: Path, settings: str = "", **params) -> tuple[dict[str, float],
     text = "\n".join(lines).replace("set num_threads=1", f"set num_threads=1\n{settings}")
     deck = tmp_path / "run.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                          env={**os.environ, "ROOT": str(ROOT)})
-    log = done.stdout + "\n" + done.stderr
+    log = ngspice(deck)
     return figures(log), log
 
 
