@@ -14,20 +14,15 @@ FAULTS = ROOT / "tests" / "faults"
 CONFIG = ROOT / "signoff" / "elliptic_lpf.toml"
 MSB = ("msb_bandwidth", "msb_half_bandwidth", "msb_one_bank")
 
-# The op-amp on this branch has no en and enb ports, so the filter's own connect()
-# would refuse it. The probe swaps it for one that only names each instance's cell.
+# The probe lists which bank design each capacitor instance of the filter takes.
 PROBE = """
 import json
-import konbrik.blocks.elliptic_lpf as block
+from konbrik.blocks.elliptic_lpf import EllipticLpf
 from konbrik.primitives import CmimBank
 
-block.connect = lambda cell, name, **nets: f"{name} {cell.name}"
-banks = {}
-for line in block.EllipticLpf().netlist():
-    name, cell = line.split()
-    if cell.startswith("cmim_bank"):
-        banks[name] = cell
-cells = {item.name: item.spice() for item in block.EllipticLpf().parts().values() if isinstance(item, CmimBank)}
+block = EllipticLpf()
+banks = {line.split()[0][1:]: line.split()[-1] for line in block.netlist() if line.split()[-1].startswith("cmim_bank")}
+cells = {item.name: item.spice() for item in block.parts().values() if isinstance(item, CmimBank)}
 print(json.dumps({"banks": banks, "cells": cells}))
 """
 
@@ -75,7 +70,7 @@ def test_fault_entry(fault):
     entry = entries[fault]
     assert entry["patch"] == f"tests/faults/{fault}.patch"
     assert entry["fails"] == "spec:bandwidth"
-    assert "filter_view.py" in entry["build"]
+    assert entry["build"] == "make update"
 
 
 # BANKS OF THE FILTER
