@@ -67,10 +67,13 @@ if $?tran_runs_max eq 0
   set tran_runs_max = 6
 end
 if $?tran_rise_max eq 0
-  set tran_rise_max = 2
+  set tran_rise_max = 1.25
 end
 if $?tran_tol_db eq 0
-  set tran_tol_db = 0.05
+  set tran_tol_db = 0.1
+end
+if $?tran_ratio_min eq 0
+  set tran_ratio_min = 1.03
 end
 
 * STATE
@@ -211,10 +214,15 @@ while tran_runs < $tran_runs_max
     let tran_comp_low = tran_log_comp[tran_low]
     let tran_comp_high = tran_log_comp[tran_high]
     let tran_ratio = tran_log_tone[tran_high] / tran_log_tone[tran_low]
-    if abs(tran_comp_low - 1) <= $tran_tol_db or abs(tran_comp_high - 1) <= $tran_tol_db or tran_ratio <= 1.02
+    if abs(tran_comp_low - 1) <= $tran_tol_db or abs(tran_comp_high - 1) <= $tran_tol_db or tran_ratio <= $tran_ratio_min
       set tran_done
       break
     end
+  end
+  if tran_high < 0 and tran_log_tone[tran_now] >= tran_tone_max * 0.999
+    echo "tran: no p1db figure, compression stays below 1 dB up to $tran_max_mvpp mVpp of linear output"
+    set tran_failed
+    break
   end
   if tran_runs >= $tran_runs_max
     if tran_high >= 0
@@ -224,11 +232,6 @@ while tran_runs < $tran_runs_max
       echo "tran: no p1db figure, compression stays below 1 dB in $&tran_runs transient runs"
       set tran_failed
     end
-    break
-  end
-  if tran_high < 0 and tran_log_tone[tran_now] >= tran_tone_max * 0.999
-    echo "tran: no p1db figure, compression stays below 1 dB up to $tran_max_mvpp mVpp of linear output"
-    set tran_failed
     break
   end
 

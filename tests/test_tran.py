@@ -123,42 +123,50 @@ def test_swings_of_the_stand_in(tmp_path):
     assert found["opamp3_high_v"] > 0.7 > found["opamp3_low_v"]
 
 
-def test_first_amplitude_does_not_move_the_figure(tmp_path):
+@pytest.mark.parametrize("first", [1600, 3000])
+def test_first_amplitude_does_not_move_the_figure(tmp_path, first):
     plain, _ = bench(tmp_path)
-    moved, log = bench(tmp_path, settings={"tran_first_mvpp": 900})
+    moved, log = bench(tmp_path, settings={"tran_first_mvpp": first})
     assert moved["p1db_out_mvpp"] == pytest.approx(plain["p1db_out_mvpp"], rel=0.003), log
 
 
 # RANGE
 # The linear output at the 1 dB point is 2 volts x1 times the small-signal gain, with x1 = 0.7127
-# and 35.87 dB. 50.5 mV puts it at 4431 mVpp, inside the range of 4800, and 58 mV at 5089, past it.
+# and 35.87 dB. 50.5 mV puts it at 4477 mVpp, inside the range of 4800, and 58 mV at 5141, past it.
+# The search starts at 4000 mVpp here, so that the run count plays no part.
 def test_one_db_just_inside_the_range(tmp_path):
-    found, log = bench(tmp_path, tanh_volts=50.5e-3)
+    found, log = bench(tmp_path, settings={"tran_first_mvpp": 4000}, tanh_volts=50.5e-3)
     assert found["p1db_in_mvpp"] == pytest.approx(hand(50.5e-3)["p1db_in_mvpp"], rel=0.003), log
     assert found["tran_runs"] <= 6
 
 
 @pytest.mark.parametrize("volts", [58e-3, 10.0], ids=["just_past", "far_past"])
 def test_no_compression_in_range_gives_no_figure(tmp_path, volts):
-    found, log = bench(tmp_path, tanh_volts=volts)
+    found, log = bench(tmp_path, settings={"tran_first_mvpp": 4000}, tanh_volts=volts)
     assert_failed(found, log, "compression stays below 1 dB up to 4800 mVpp of linear output")
     assert found["tran_runs"] <= 6
     assert max(comp for _, _, comp in runs(log)) < 1
 
 
+def test_no_compression_from_the_usual_start(tmp_path):
+    found, log = bench(tmp_path, tanh_volts=10.0)
+    assert_failed(found, log, "compression stays below 1 dB up to 4800 mVpp of linear output")
+    assert found["tran_runs"] == 6
+
+
 # RUN LIMIT
-# With the range opened, a 1 dB point far above the first amplitude is climbed in steps of at most
-# 2 (2000, 4000, 8000 and 16000 mVpp of linear output), then on the fitted power. At 0.2 V the point
-# (285 mVpp in) is closed by the sixth run. At 0.25 V (356 mVpp in) the sixth run stops short at
-# 0.997 dB, and a seventh is never made.
+# With the range opened, a 1 dB point well above the first amplitude is climbed in steps of at most
+# 1.25 (2000, 2500, 3125 and 3906 mVpp of linear output), then on the fitted square law. At 50 mV
+# the point (71.4 mVpp in) is closed by the sixth run. At 55 mV (78.5 mVpp in) the sixth run stops
+# short at 0.999 dB, and a seventh is never made.
 def test_one_db_found_at_the_sixth_run(tmp_path):
-    found, log = bench(tmp_path, settings={"tran_max_mvpp": 1e6}, tanh_volts=0.2)
+    found, log = bench(tmp_path, settings={"tran_max_mvpp": 1e6}, tanh_volts=50e-3)
     assert found["tran_runs"] == 6, log
-    assert found["p1db_in_mvpp"] == pytest.approx(hand(0.2)["p1db_in_mvpp"], rel=0.003)
+    assert found["p1db_in_mvpp"] == pytest.approx(hand(50e-3)["p1db_in_mvpp"], rel=0.003)
 
 
 def test_one_db_past_the_sixth_run_fails(tmp_path):
-    found, log = bench(tmp_path, settings={"tran_max_mvpp": 1e6}, tanh_volts=0.25)
+    found, log = bench(tmp_path, settings={"tran_max_mvpp": 1e6}, tanh_volts=55e-3)
     assert_failed(found, log, "compression stays below 1 dB in 6 transient runs")
     assert found["tran_runs"] == 6
     assert len(runs(log)) == 6
