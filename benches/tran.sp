@@ -41,7 +41,7 @@ set num_threads=1
 
 * SETTINGS
 * One period of the tone is taken after 3 us. The slowest decay of the trimmed
-* filter (about 1 us) leaves less than 1e-4 of the start-up step by then.
+* filter is about 1 us, and later periods move the fundamental by less than 1e-4.
 if $?tran_freq eq 0
   set tran_freq = 100e3
 end
@@ -93,15 +93,14 @@ let tran_tone = $tran_small_mvpp / 1000
 let tran_tone_max = 0
 let tran_low = 0
 let tran_high = -1
+let tran_runs_due = $tran_runs_max
 unset tran_done
-unset tran_failed
 if $?trim_done eq 0
-  set tran_failed
+  let tran_runs_due = 0
   echo "tran: no p1db figure, the trim search failed"
 end
 
-if $?tran_failed eq 0
-while tran_runs < $tran_runs_max
+while tran_runs < tran_runs_due
 
   * TRANSIENT RUN
   destroy all
@@ -180,7 +179,6 @@ while tran_runs < $tran_runs_max
   let tran_in = tran_tone * 1000
   if tran_measured ne 1
     echo "tran: no p1db figure, run $&tran_runs at $&tran_in mVpp in could not be measured, no output wave or no tone in it"
-    set tran_failed
     break
   end
   let tran_now = tran_row
@@ -221,7 +219,6 @@ while tran_runs < $tran_runs_max
   end
   if tran_high < 0 and tran_log_tone[tran_now] >= tran_tone_max * 0.999
     echo "tran: no p1db figure, compression stays below 1 dB up to $tran_max_mvpp mVpp of linear output"
-    set tran_failed
     break
   end
   if tran_runs >= $tran_runs_max
@@ -230,7 +227,6 @@ while tran_runs < $tran_runs_max
       set tran_done
     else
       echo "tran: no p1db figure, compression stays below 1 dB in $&tran_runs transient runs"
-      set tran_failed
     end
     break
   end
@@ -281,12 +277,11 @@ while tran_runs < $tran_runs_max
     let tran_tone = tran_tone_max
   end
 end
-end
 
 * RESULT
 * The 1 dB point is taken on a power of the amplitude through the bracket's
-* ends, or on its square from the upper end while the lower end is the
-* small-signal run.
+* ends, or on its square from the upper end when the lower end is hardly
+* compressed (the small-signal run, for one).
 echo "tran_runs = $&const.tran_runs"
 if $?tran_done
   setplot const
