@@ -5,8 +5,10 @@ Channel filter 1 dB compression at 100 kHz after trim
 .param gaincode = 3
 .param tone_vpp = 0  ; differential input, peak to peak
 
-* The operating point starts from gmin stepping at once, as in the ac bench.
-.option noopiter noinit reltol=1e-4
+* Newton iterations come first, unlike the ac bench. With noopiter and reltol
+* 1e-4 the operating point at slow_hot and bandwidth code 5 fails every kind
+* of stepping and the transient op runs past the time-out.
+.option noinit reltol=1e-4
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}
