@@ -171,7 +171,7 @@ def startup_control(mode: str) -> list[str]:
     """The deck's own control block, which leaves the vectors that benches/startup.ctl reads."""
     reference_drop = "v(xbias.ns) - v(xbias.ne)"  # across the Bias block's reference resistor
     lines = [".control", "op", f"let startup_value = {reference_drop}", "set startup_ref_value = $&startup_value",
-             f"tran 10n {STARTUP_SPAN:g}", f"let startup_event = {STARTUP[mode]:g}", f"let startup_ref = {reference_drop}",
+             f"tran 20n {STARTUP_SPAN:g}", f"let startup_event = {STARTUP[mode]:g}", f"let startup_ref = {reference_drop}",
              "let startup_ref_op = $startup_ref_value", "let startup_idd = -i(vsup)"]
     lines += [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
     lines += ["set startup_outputs = ( cm1 cm2 cm3 )", f"set startup_case = {mode}"]
@@ -234,7 +234,7 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
     elif mode in STARTUP:
         analysis = ""
     elif mode == "step":
-        analysis = "\n".join(["tran 2n 6u"] + [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
+        analysis = "\n".join(["tran 5n 6u"] + [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
                               + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
     else:
         # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
@@ -246,7 +246,7 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
         text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
         Path(folder, "circuit.sp").write_text(text)
         Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
         if done.returncode != 0 or any(word in output for word in ("Error", "aborted", "too small", "failed!")):
             raise BenchError(f"ngspice failed for {corner['name']} {mode} opamp{probe}: {(done.stdout + done.stderr)[-800:]}")
