@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds update test check-guard-ring pytest signoff draw bank-table clean
+.PHONY: all install views gds update test check-guard-ring pytest signoff draw bank-table lpf-table clean
 
 all: install update
 
@@ -51,6 +51,11 @@ draw:
 # the trim bank's tables in doc/cmim_bank.md, from the bank runs that make test leaves
 bank-table:
 	$(PYTHON) benches/bank_table.py
+
+# the filter's tables in doc/elliptic_lpf.md, from the bench runs that make test leaves
+RUN ?= the last sign-off run
+lpf-table:
+	$(PYTHON) benches/lpf_table.py --source "$(RUN)"
 
 clean:
 	rm -rf build spec

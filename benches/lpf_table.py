@@ -28,10 +28,25 @@ AC_ROWS = [
     ("Lowest tail (mV)", "tail_min_v", "1000"),
     ("Worst output common mode (mV from 0.70 V)", "output_cm_worst_mv", "{:.1f}"),
     ("AC runs (bandwidth, gain)", ("ac_runs", "bw_runs", "gain_runs"), "{:.0f} ({:.0f}, {:.0f})"),
+    ("Input noise, 1 kHz to 1 MHz (dBm)", "noise_in_dbm", "{:.2f}"),
+]
+TRAN_ROWS = [
+    ("1 dB compression, output (mVpp)", "p1db_out_mvpp", "{:.0f}"),
+    ("1 dB compression, input (mVpp)", "p1db_in_mvpp", "{:.1f}"),
+    ("Op-amp 3 outputs, lowest and highest (V)", ("opamp3_low_v", "opamp3_high_v"), "{:.3f}, {:.3f}"),
+    ("Op-amp 2 outputs, lowest and highest (V)", ("opamp2_low_v", "opamp2_high_v"), "{:.3f}, {:.3f}"),
+    ("Peak differential swing of op-amps 1, 2, 3 (mV)", ("opamp1_peak_mv", "opamp2_peak_mv", "opamp3_peak_mv"), "{:.0f}, {:.0f}, {:.0f}"),
+    ("Transient runs", "tran_runs", "{:.0f}"),
+]
+STARTUP_ROWS = [
+    ("Start-up from the en edge (us)", "startup_en_us", "{:.2f}"),
+    ("Start-up from the supply reaching 1.2 V (us)", "startup_supply_us", "{:.2f}"),
+    ("Supply current with en low (uA)", "idd_off_ua", "{:.3f}"),
 ]
 SPREAD = [("-3 dB bandwidth (kHz)", "f3db_khz"), ("Attenuation at 2 MHz (dB)", "att_2mhz_db"),
           ("Attenuation at 3 MHz (dB)", "att_3mhz_db"), ("Gain at 10 kHz (dB)", "gain_db"),
-          ("Passband peaking (dB)", "peaking_db"), ("Bandwidth code", "bw_code"), ("Gain code", "gain_code")]
+          ("Passband peaking (dB)", "peaking_db"), ("Bandwidth code", "bw_code"), ("Gain code", "gain_code"),
+          ("Input offset (mV)", "offset_in_mv"), ("Input noise (dBm)", "noise_in_dbm")]
 
 
 def cell(values: dict, figure, form: str, where: str) -> str:
@@ -67,7 +82,8 @@ def run_table(runs: dict, columns: list, source: str) -> list[str]:
     lines = [f"{MARKER} from {source} -->", "| Run | " + " | ".join(label for label, _, _ in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for where, values in runs.items():
-        lines.append(f"| {where.replace('_vicm_', ', ')} V | " + " | ".join(cell(values, figure, form, where) for _, figure, form in columns) + " |")
+        corner, _, level = where.partition("_vicm_")
+        lines.append(f"| {corner}, {level or '0.90'} V | " + " | ".join(cell(values, figure, form, where) for _, figure, form in columns) + " |")
     return lines
 
 
@@ -87,12 +103,16 @@ def main(argv=None) -> int:
     parser.add_argument("--source", required=True, help="the run that made the figures, as the document names it")
     args = parser.parse_args(argv)
 
-    ac = Path(args.runs) / "ac"
+    runs = Path(args.runs)
+    ac = runs / "ac"
     corners = runs_of(ac, list(CORNERS))
     samples = list(runs_of(ac, [f"tt_sample_{index}" for index in range(1, SAMPLES + 1)]).values())
     input_cm = runs_of(ac, [f"{corner}_vicm_{level}" for corner in CORNERS for level in ("0.85", "0.95")])
+    compression = runs_of(runs / "tran", [f"{corner}{level}" for corner in CORNERS for level in ("", "_vicm_0.85", "_vicm_0.95")])
     tables = [corner_table(corners, list(CORNERS), AC_ROWS, args.source), run_table(input_cm, INPUT_CM, args.source),
-              spread_table(samples, args.source)]
+              spread_table(samples, args.source),
+              run_table(compression, TRAN_ROWS, args.source),
+              corner_table(runs_of(runs / "startup", list(CORNERS)), list(CORNERS), STARTUP_ROWS, args.source)]
     doc = Path(args.doc)
     doc.write_text(replace(doc.read_text(), tables, MARKER))
     print(f"{doc}: {len(tables)} tables from {args.runs}")

@@ -12,6 +12,7 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 | `make test` | Builds every view afresh into build/, runs the guard-ring check and pytest, and then `signoff run signoff/elliptic_lpf.toml` whole |
 | `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run |
 | `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
+| `make lpf-table RUN=text` | Writes the tables of doc/elliptic_lpf.md from the filter's bench runs that `make test` leaves in build/signoff/, naming the run by the given text |
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
 
@@ -33,7 +34,7 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | rppd_array_w0p5_l4_ra4s_rb4s, rppd_array_w1_l2_ra2p_rb3s | `RppdArray(w=0.5, l=4.0, groups=(("RA", 4, "series"), ("RB", 4, "series")))` and a mixed one | RAA RAB RBA RBB VSS |
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 
-The Bias block and the three op-amps (HbtOpamp) exist as schematics with their own benches (`ngspice -b benches/bias_startup.sp` after writing build/bias.spice, and `python3 benches/inplace.py`); their layouts are not drawn yet.
+The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). Only its SPICE view is written so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
 
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the fourteen regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
@@ -45,9 +46,9 @@ The guard-ring cells are test structures. A ring is signed off around one kit de
 
 | Folder | Contents |
 |---|---|
-| konbrik/ | the library: cell base, kit access, routing, writers, primitives, blocks (Bias, HbtOpamp) and the filter's transfer function and synthesis |
+| konbrik/ | the library: cell base, kit access, routing, writers, primitives, blocks (Bias, HbtOpamp, EllipticLpf and its trim cells) and the filter's transfer function and synthesis |
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ and faults/, and draw_sizes.py, which `make draw` runs |
-| benches/ | ngspice decks and bench scripts: the trim bank's capacitance and the generator of its tables, the bias start-up, the op-amps in place and the input common-mode study |
-| doc/ | design review, the trim bank's characterisation, the bias and op-amp notes and figures |
+| benches/ | ngspice decks and bench scripts: the filter's ac, tran and startup benches with the trim search, input-referred noise and offset and start-up measurements that they include, the trim bank's capacitance, the bias start-up, the op-amps in place, the input common-mode study, and the generators of the notes' tables |
+| doc/ | design review, the filter note, the trim bank's characterisation, the bias and op-amp notes and figures |
