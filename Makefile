@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds update test check-guard-ring pytest signoff draw bank-table lpf-table clean
+.PHONY: all install views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table clean
 
 all: install update
 
@@ -21,6 +21,10 @@ install:
 views:
 	rm -rf build/gds $(VIEWS)
 	$(PYTHON) -m konbrik.build --cells $(VIEWS)/cells --lef $(VIEWS)/lef --gds build/gds
+
+# only the SPICE views of the blocks without a layout, written into cells/; the kit is not loaded
+schematics:
+	$(PYTHON) -m konbrik.build --schematics --cells cells
 
 update: views
 	rm -f cells/*.spice lef/*.lef

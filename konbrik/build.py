@@ -15,7 +15,7 @@ def write_views(cells: list, spice_folder: Path, lef_folder: Path, gds_folder: P
 
     A cell in schematics has no layout yet, so only its SPICE view is written.
     """
-    kit = default_kit()
+    kit = default_kit() if cells else None
     for folder in (spice_folder, lef_folder, gds_folder):
         Path(folder).mkdir(parents=True, exist_ok=True)
     written = {}
@@ -41,7 +41,11 @@ def main(argv=None) -> int:
     parser.add_argument("--cells", default="cells", help="folder of the SPICE views")
     parser.add_argument("--lef", default="lef", help="folder of the LEF views")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts")
+    parser.add_argument("--schematics", action="store_true", help="write only the SPICE views of the blocks without a layout")
     args = parser.parse_args(argv)
+    if args.schematics:
+        write_views([], Path(args.cells), Path(args.lef), Path(args.gds), tuple(catalogue.schematics()))
+        return 0
     write_views(catalogue.cells() + catalogue.edges(), Path(args.cells), Path(args.lef), Path(args.gds), tuple(catalogue.schematics()))
     return 0
 

@@ -69,8 +69,8 @@ def test_fault_entry(fault):
     entries = {entry.get("name"): entry for entry in tomllib.loads(CONFIG.read_text())["fault"]}
     entry = entries[fault]
     assert entry["patch"] == f"tests/faults/{fault}.patch"
-    assert entry["fails"] == "spec:bandwidth"
-    assert entry["build"] == "make update"
+    assert entry["fails"] == "spec:bandwidth/schematic"
+    assert entry["build"] == "make schematics"
 
 
 # BANKS OF THE FILTER
