@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 import pytest
 
@@ -25,3 +27,17 @@ def rejects(factory, field, words):
         factory()
     assert raised.value.field == field
     assert words in str(raised.value)
+
+
+KIT_MODELS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+
+
+def kit_devices_only(text: str) -> None:
+    """Every instance of a SPICE view is a kit device or a subcircuit that the view defines."""
+    subcircuits = set(re.findall(r"^\.subckt (\S+)", text, re.M))
+    for line in text.splitlines():
+        if not line or line.startswith(("*", ".")):
+            continue
+        assert line[0] == "X", f"not a subcircuit instance: {line}"
+        model = [word for word in line.split() if "=" not in word][-1]
+        assert model in KIT_MODELS or model in subcircuits, line

@@ -3,11 +3,10 @@ import re
 
 import pytest
 
-from conftest import rejects
+from conftest import kit_devices_only, rejects
 from konbrik.blocks.elliptic_lpf import GROUPS, EllipticLpf
 from konbrik.blocks.trim import CmReference, GainBank, TrimLogic
 
-KIT_MODELS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
 @pytest.fixture(scope="module")
@@ -36,13 +35,7 @@ def test_ports_in_order(text):
 
 
 def test_netlist_holds_only_kit_devices_and_cells(text):
-    subcircuits = set(re.findall(r"^\.subckt (\S+)", text, re.M))
-    for line in text.splitlines():
-        if not line or line.startswith(("*", ".")):
-            continue
-        assert line[0] == "X", f"not a subcircuit instance: {line}"
-        model = [word for word in line.split() if "=" not in word][-1]
-        assert model in KIT_MODELS or model in subcircuits, line
+    kit_devices_only(text)
 
 
 def test_every_subcircuit_is_defined_once(text):

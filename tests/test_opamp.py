@@ -4,11 +4,10 @@ import re
 
 import pytest
 
-from conftest import rejects
+from conftest import kit_devices_only, rejects
 from konbrik.blocks import HbtOpamp
 from konbrik.blocks.opamp import FIELDS
 
-KIT_MODELS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 PORTS = "inp inn outp outn vcm ib en enb VDD VSS"
 
 
@@ -106,13 +105,7 @@ def test_name_is_a_legal_subcircuit_name():
 # NETLIST
 def test_netlist_holds_only_kit_devices_and_its_parts():
     text = HbtOpamp(label="opamp1").spice()
-    subcircuits = set(re.findall(r"^\.subckt (\S+)", text, re.M))
-    for line in text.splitlines():
-        if not line or line.startswith(("*", ".")):
-            continue
-        assert line[0] == "X", f"not a subcircuit instance: {line}"
-        model = [word for word in line.split() if "=" not in word][-1]
-        assert model in KIT_MODELS or model in subcircuits, line
+    kit_devices_only(text)
     assert re.search(rf"^\.subckt hbt_opamp1 {PORTS}$", text, re.M)
 
 

@@ -1,16 +1,15 @@
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from test_trim import figures, ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "ideal_tanh.spice"
 BENCH = ROOT / "benches" / "tran.sp"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 RUN = re.compile(r"^tran: run \d+ at (\S+) mVpp in, (\S+) mVpp out, (\S+) dB compression$")
 SWINGS = [f"opamp{k}_{name}" for k in (1, 2, 3) for name in ("peak_mv", "high_v", "low_v")]
 
@@ -51,23 +50,6 @@ def test_hand_value_against_series():
 
 
 # RUNNING
-def ngspice(deck: Path) -> str:
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True,
-                          env={**os.environ, "ROOT": str(ROOT)})
-    return done.stdout + "\n" + done.stderr
-
-
-def figures(log: str) -> dict[str, float]:
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and not match[1].startswith("trim_"):
-            name, value = match.groups()
-            assert name not in found, f"{name} printed twice"
-            found[name] = float(value)
-    return found
-
-
 def runs(log: str) -> list[tuple[float, float, float]]:
     return [tuple(map(float, match.groups())) for match in map(RUN.match, log.splitlines()) if match]
 
