@@ -59,7 +59,7 @@ We kept the divider rather than a reference that does not follow VDD. The supply
 
 ## Bench
 
-benches/inplace.py places the three op-amps in the filter network at every corner. The network is built from the synthesis' resistor and capacitor values as kit rppd and cap_cmim devices, so it moves with the corner like the real filter. The Bias block feeds the op-amps, and the gated divider makes vcm. The bench runs on schematic netlists, not extracted ones.
+benches/inplace.py places the three op-amps in the filter at every corner. It now runs on the filter block's own netlist (EllipticLpf, doc/elliptic_lpf.md), opened at each op-amp's pins, supply and outputs, with the banks at bandwidth code 14 and the gain code at its ends. The Bias block feeds the op-amps, and the block's gated divider makes vcm. The bench runs on schematic netlists, not extracted ones. The figures of doc/opamp_figures.md come from the earlier form of the bench at commit 531a008, which built the network from single kit rppd and cap_cmim devices of the synthesis' values, and they have not been rerun on the block.
 
 - The differential loop of each op-amp is opened by a voltage source in series with its input pins. The crossover and phase margin are read at the last 0 dB crossing, because op-amp 1's loop contains the biquad's own integrator loop.
 - The CMFB loop is opened at vsense, in front of the gates of both the proportional and the sensing pair, which draw no current.
