@@ -163,6 +163,13 @@ def test_trim_cells_just_past_their_limits():
     rejects(lambda: CmReference(unit_l=50.01), "unit_l", "50 um")
 
 
+@pytest.mark.parametrize("shift", [0.5, 0.93, 1.0, 1.05, 1.08, 1.1, 1.37, 2.0])
+def test_every_legal_q_shift_writes_its_netlist(shift):
+    lpf = EllipticLpf(q_shift=shift)
+    kit_devices_only(lpf.spice())
+    assert all(count % 2 == 0 for _, _, count in lpf.resistors().values())
+
+
 def test_names_tell_variants_apart():
     assert GainBank().name != GainBank(switch_w=4.0).name
     assert GainBank().name != GainBank(step=6).name

@@ -1,11 +1,10 @@
 import dataclasses
 
-from ..cell import Cell
+from ..cell import Cell, is_number
 from ..filters.synthesis import SHIFT_RANGE, synthesize, unit_length, unit_resistance
 from ..primitives import CmimBank, RppdArray
 from .bias import Bias
 from .opamp import UNIT_LENGTH, HbtOpamp
-from ..cell import is_number
 from .trim import BW_BITS, GAIN_BITS, CmReference, GainBank, TrimLogic, variant
 
 SUMMING = 0.90  # V, op-amp inputs
@@ -28,7 +27,8 @@ def connect(cell: Cell, name: str, **nets) -> str:
 
 
 def units(ohms: float, unit: float) -> int:
-    return max(1, round(ohms / unit))
+    """An even count of units, so that the p and n groups of one array share its centroid."""
+    return max(2, 2 * round(ohms / unit / 2))
 
 
 @dataclasses.dataclass(frozen=True)
