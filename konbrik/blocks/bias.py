@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from ..cell import Cell
+from ..cell import Cell, is_count, is_number
 from ..kit import spice_line
 from ..primitives import MosMirror
 
@@ -14,14 +14,6 @@ OUTPUTS = 3
 
 def thermal_voltage(kelvin: float = ROOM) -> float:
     return BOLTZMANN * kelvin / CHARGE
-
-
-def whole(value) -> bool:
-    return type(value) is int
-
-
-def number(value) -> bool:
-    return type(value) in (int, float) and value == value
 
 
 def length(value: float) -> str:
@@ -57,22 +49,22 @@ class Bias(Cell):
         return max(1, round(self.resistance / unit))
 
     def check(self):
-        self.require(number(self.current) and 0.5e-6 <= self.current <= 10e-6, "current",
+        self.require(is_number(self.current) and 0.5e-6 <= self.current <= 10e-6, "current",
                      "from 0.5 to 10 uA, so that the pair stays in weak inversion")
-        self.require(whole(self.ratio) and 2 <= self.ratio <= 32, "ratio", "a whole number from 2 to 32")
-        self.require(number(self.slope) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
-        self.require(number(self.unit_w) and 0.5 - 1e-9 <= self.unit_w <= 10.0, "unit_w", "from 0.5 um (Rppd.a) to 10 um")
-        self.require(number(self.unit_l) and 0.5 - 1e-9 <= self.unit_l <= 50.0, "unit_l", "from 0.5 um (the kit's rppd minL) to 50 um")
+        self.require(is_count(self.ratio) and 2 <= self.ratio <= 32, "ratio", "a whole number from 2 to 32")
+        self.require(is_number(self.slope) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
+        self.require(is_number(self.unit_w) and 0.5 - 1e-9 <= self.unit_w <= 10.0, "unit_w", "from 0.5 um (Rppd.a) to 10 um")
+        self.require(is_number(self.unit_l) and 0.5 - 1e-9 <= self.unit_l <= 50.0, "unit_l", "from 0.5 um (the kit's rppd minL) to 50 um")
         for field in ("nmos_w", "pmos_w"):
             value = getattr(self, field)
-            self.require(number(value) and 0.15 <= value <= 10.0, field, "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
+            self.require(is_number(value) and 0.15 <= value <= 10.0, field, "finger width from 0.15 to 10 um (kit Wmin 0.15 um)")
         for field in ("nmos_l", "pmos_l"):
             value = getattr(self, field)
-            self.require(number(value) and 0.13 <= value <= 10.0, field, "length from 0.13 to 10 um (kit Lmin 0.13 um)")
+            self.require(is_number(value) and 0.13 <= value <= 10.0, field, "length from 0.13 to 10 um (kit Lmin 0.13 um)")
         for field in ("unit_w", "unit_l", "nmos_w", "nmos_l", "pmos_w", "pmos_l"):
             value = getattr(self, field)
             self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
-        self.require(whole(self.nmos_fingers) and 1 <= self.nmos_fingers <= 16, "nmos_fingers", "from 1 to 16")
+        self.require(is_count(self.nmos_fingers) and 1 <= self.nmos_fingers <= 16, "nmos_fingers", "from 1 to 16")
         self.require(abs(round(self.pmos_w / 0.02) * 0.02 - self.pmos_w) < 1e-9, "pmos_w", "a multiple of 20 nm, because the mirror splits it in two fingers")
         self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")
 

@@ -1,6 +1,6 @@
 import dataclasses
 
-from ..cell import Cell
+from ..cell import Cell, is_count, is_number
 from ..kit import spice_line
 from ..primitives import HbtPair, MosMirror, RppdArray
 from ..primitives.hbt_pair import EMITTERS
@@ -16,14 +16,6 @@ def mim(name: str, top: str, bottom: str, farads: float) -> str:
         side = (area - 0.16 * side) ** 0.5 / 1.5 ** 0.5
     side = round(side / 0.01) * 0.01
     return spice_line(name, "cmim", [top, bottom], {"w": f"{side:g}u", "l": f"{side:g}u"})
-
-
-def whole(value) -> bool:
-    return type(value) is int
-
-
-def number(value) -> bool:
-    return type(value) in (int, float) and value == value
 
 
 def on_grid(value: float, step: float) -> bool:
@@ -111,12 +103,12 @@ class HbtOpamp(Cell):
             value = getattr(self, field)
             if kind == "count":
                 parity = "an even count" if step == 2 else "a whole count"
-                self.require(whole(value) and low <= value <= high and value % step == 0, field, f"{parity} from {low} to {high}")
+                self.require(is_count(value) and low <= value <= high and value % step == 0, field, f"{parity} from {low} to {high}")
             elif kind == "farad":
-                self.require(number(value) and low <= value <= high and on_grid(value, step), field,
+                self.require(is_number(value) and low <= value <= high and on_grid(value, step), field,
                              f"from {low * 1e15:g} to {high * 1e15:g} fF in whole fF")
             else:
-                self.require(number(value) and low <= value <= high and on_grid(value, step), field,
+                self.require(is_number(value) and low <= value <= high and on_grid(value, step), field,
                              f"from {low:g} to {high:g} um on a {step * 1e3:g} nm grid")
         self.require(self.bias_l in (1.0, 2.0, 4.0, 8.0), "bias_l", "1, 2, 4 or 8 um, so that the mirror's fingers stay even")
         self.require((self.cmfb + self.integral) % 2 == 0, "integral", "a count that makes cmfb + integral even, for the load mirror's diode")
