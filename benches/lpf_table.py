@@ -7,6 +7,10 @@ from pathlib import Path
 
 from bank_table import figures, replace
 
+from konbrik.blocks.elliptic_lpf import EllipticLpf
+from konbrik.blocks.trim import BW_BITS, GAIN_BITS
+from konbrik.filters.synthesis import unit_resistance
+
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
 SAMPLES = 30
 GENERATOR = "python3 benches/lpf_table.py"
@@ -92,6 +96,28 @@ INPUT_CM = [("Bandwidth code", "bw_code", "{:.0f}"), ("f3db (kHz)", "f3db_khz", 
             ("Lowest summing node (V)", "summing_min_v", "{:.3f}"), ("Lowest tail (mV)", "tail_min_v", "1000")]
 
 
+def network_table(lpf: EllipticLpf) -> list[str]:
+    """Units and tt values of the network, from the synthesis' model of the kit's rppd."""
+    lines = [f"{MARKER} from the synthesis -->", "| Element | Units | Value at tt |", "|---|---|---|"]
+    resistors = lpf.resistors()
+    for label, name in (("R2, R3", "R"), ("R1, R6", "R1"), ("R4", "R4"), ("RF", "RF")):
+        length, ohms, count = resistors[name]
+        lines.append(f"| {label} | {count} of {length:g} µm | {ohms * count / 1e3:.1f} kΩ |")
+    gain = lpf.gain_bank()
+    length = gain.array().l
+    unit = unit_resistance(length)
+    segments = ", ".join(str(units) for units in gain.segments[:-1]) + f" and {gain.segments[-1]}"
+    high, low = (unit * gain.ohms(code) / gain.unit for code in (2 ** GAIN_BITS - 1, 0))
+    lines.append(f"| RX | {gain.base} of {length:g} µm and segments of {segments} units | "
+                 f"{high / 1e3:.1f} to {low / 1e3:.1f} kΩ over the gain code |")
+    bank = lpf.bank()
+    step = bank.unit_ff
+    top = 2 ** BW_BITS - 1
+    lines.append(f"| C1, C2, CF | {bank.fixed} fixed units and the code of {step:.1f} fF units | "
+                 f"{bank.fixed * step / 1e3:.2f} to {(bank.fixed + top) * step / 1e3:.2f} pF over the bandwidth code |")
+    return lines
+
+
 def runs_of(folder: Path, names: list[str]) -> dict:
     return {name: figures(folder / name / "run.log") for name in names}
 
@@ -109,7 +135,7 @@ def main(argv=None) -> int:
     samples = list(runs_of(ac, [f"tt_sample_{index}" for index in range(1, SAMPLES + 1)]).values())
     input_cm = runs_of(ac, [f"{corner}_vicm_{level}" for corner in CORNERS for level in ("0.85", "0.95")])
     compression = runs_of(runs / "tran", [f"{corner}{level}" for corner in CORNERS for level in ("", "_vicm_0.85", "_vicm_0.95")])
-    tables = [corner_table(corners, list(CORNERS), AC_ROWS, args.source), run_table(input_cm, INPUT_CM, args.source),
+    tables = [network_table(EllipticLpf()), corner_table(corners, list(CORNERS), AC_ROWS, args.source), run_table(input_cm, INPUT_CM, args.source),
               spread_table(samples, args.source),
               run_table(compression, TRAN_ROWS, args.source),
               corner_table(runs_of(runs / "startup", list(CORNERS)), list(CORNERS), STARTUP_ROWS, args.source)]

@@ -83,7 +83,7 @@ def test_gain_banks_feed_the_first_order_stage(text):
 
 def test_lift_units_hold_the_summing_nodes_by_hand(lpf):
     values = lpf.ohms()
-    unit = 260 * 10 / 0.506 + 140  # a 0.5 by 10 um rppd unit by the synthesis' model
+    unit = 260 * 10 / 0.512 + 140  # a 0.5 by 10 um rppd unit by the synthesis' model
     first = (1.2 - 0.9) / (0.2 / values["R1"] + 0.2 / values["R"]) / unit
     assert lpf.lifts()[0] == 2 * round(first / 2)
 

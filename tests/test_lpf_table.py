@@ -51,4 +51,12 @@ def test_a_sample_without_a_figure_fails():
 
 def test_the_note_holds_one_marked_place_per_table():
     markers = [line for line in DOC.read_text().splitlines() if line.startswith(lpf_table.MARKER)]
-    assert len(markers) == 5
+    assert len(markers) == 6
+
+
+def test_network_table_gives_kit_values():
+    lpf = lpf_table.EllipticLpf()
+    table = lpf_table.network_table(lpf)
+    length, ohms, count = lpf.resistors()["R"]
+    assert table[3] == f"| R2, R3 | {count} of {length:g} µm | {count * ohms / 1e3:.1f} kΩ |"
+    assert ohms == pytest.approx(260 * 10 / 0.512 + 140)

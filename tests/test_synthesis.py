@@ -1,9 +1,15 @@
 import math
+import os
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from konbrik.filters.elliptic import Response, scaled, thesis
-from konbrik.filters.synthesis import network, synthesize, unit_length
+from konbrik.filters.synthesis import network, synthesize, unit_length, unit_resistance
+
+UNITS = Path(__file__).resolve().parent / "cases" / "rppd_units.sp"
 
 PLAN = {"R": 115.7e3, "R1": 210e3, "R4": 9.2e3, "RF": 189e3, "RX": 39.8e3}
 
@@ -45,7 +51,7 @@ def test_network_rebuilds_the_target(design):
 # ROUNDED VALUES
 def test_every_resistor_is_whole_units(design):
     assert design.unit_ohms == 1000.0
-    assert design.unit_length == pytest.approx((1000 - 2 * 35 / 0.5) * 0.506 / 260, abs=1e-9)
+    assert design.unit_length == pytest.approx((1000 - 2 * 35 / 0.5) * 0.512 / 260, abs=1e-9)
     for name, count in design.units.items():
         assert isinstance(count, int) and count >= 1
         assert abs(design.ideal[name] / design.unit_ohms - count) <= 0.5, name
@@ -104,7 +110,7 @@ def test_high_q_shortens_r1(design):
         ({"capacitance": 0.0}, "capacitance"),
         ({"feedback_capacitance": 0.0}, "feedback_capacitance"),
         ({"unit_ohms": 0.0}, "unit_ohms"),
-        ({"unit_ohms": 396.0}, "unit_ohms"),
+        ({"unit_ohms": 393.0}, "unit_ohms"),
         ({"gain_db": 0.0}, "gain_db"),
         ({"gain_db": 22.4}, "gain_db"),
         ({"gain_db": float("nan")}, "gain_db"),
@@ -125,11 +131,37 @@ def test_bad_input_refused(arguments, name):
 
 @pytest.mark.parametrize(
     "arguments",
-    [{"unit_ohms": 398.0}, {"gain_db": 22.6}, {"bandwidth_shift": 0.5}, {"bandwidth_shift": 2.0}, {"q_shift": 0.5}, {"q_shift": 2.0}],
+    [{"unit_ohms": 395.0}, {"gain_db": 22.6}, {"bandwidth_shift": 0.5}, {"bandwidth_shift": 2.0}, {"q_shift": 0.5}, {"q_shift": 2.0}],
 )
 def test_limits_accepted(arguments):
     assert synthesize(**arguments).f3db > 0
 
 
 def test_shortest_unit_is_the_kit_minimum():
-    assert unit_length(396.0) < 0.5 < unit_length(398.0)
+    assert unit_length(393.0) < 0.5 < unit_length(395.0)
+
+
+# KIT DEVICES
+def kit_ohms(folder: Path) -> dict[str, float]:
+    """Ohms of the 10 um and 0.7 um units of tests/cases/rppd_units.sp, from an ngspice operating point."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    control = (f"* rppd units\n.control\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {kit / 'models'} )\n"
+               f"osdi {kit / 'osdi' / 'r3_cmc.osdi'}\nsource {UNITS}\nop\n"
+               "let long_ohms = -0.1 / i(v10)\nlet short_ohms = -0.1 / i(v07)\nprint long_ohms short_ohms\n.endc\n")
+    (folder / "run.sp").write_text(control)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-500:]
+    found = dict(re.findall(r"^(long_ohms|short_ohms) = (\S+)$", done.stdout, re.M))
+    assert set(found) == {"long_ohms", "short_ohms"}, done.stdout[-500:]
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_unit_resistance_matches_kit_devices(tmp_path):
+    found = kit_ohms(tmp_path)
+    assert unit_resistance(10.0) == pytest.approx(found["long_ohms"], rel=0.002)
+    assert unit_resistance(0.7) == pytest.approx(found["short_ohms"], rel=0.002)
+
+
+def test_unit_length_inverts_unit_resistance():
+    for ohms in (400.0, 1000.0, 5218.0):
+        assert unit_resistance(unit_length(ohms)) == pytest.approx(ohms, rel=1e-12)

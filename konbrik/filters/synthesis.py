@@ -6,7 +6,7 @@ from .elliptic import Response, pole_figures, pole_pair, scaled
 
 # RPPD UNIT
 SHEET = 260.0  # ohm/sq, typical
-WIDTH_BIAS = 0.006  # um added to the drawn width
+WIDTH_BIAS = 0.006  # um added to the drawn width, twice
 HEAD = 35.0  # ohm·um, head resistance times width, at each end
 UNIT_WIDTH = 0.5  # um
 MINIMUM_LENGTH = 0.5  # um
@@ -16,14 +16,22 @@ SHIFT_RANGE = (0.5, 2.0)
 NAMES = ("R", "R1", "R4", "RF", "RX")  # R2 = R3 = R and R6 = R1
 
 
+def body_width(width: float) -> float:
+    """The width that the kit's rppd model divides the sheet resistance by.
+
+    The subcircuit widens the device by the bias in weff, and its r3_cmc model adds the same bias again as xw.
+    """
+    return width + 2 * WIDTH_BIAS
+
+
 def unit_length(ohms: float, width: float = UNIT_WIDTH) -> float:
     """Drawn rppd length (um) of one unit, heads included as the kit's model counts them."""
-    return (ohms - 2 * HEAD / width) * (width + WIDTH_BIAS) / SHEET
+    return (ohms - 2 * HEAD / width) * body_width(width) / SHEET
 
 
 def unit_resistance(length: float, width: float = UNIT_WIDTH) -> float:
     """Ohms of one rppd unit of this drawn length (um), the inverse of unit_length."""
-    return SHEET * length / (width + WIDTH_BIAS) + 2 * HEAD / width
+    return SHEET * length / body_width(width) + 2 * HEAD / width
 
 
 def number(value) -> bool:

@@ -27,16 +27,17 @@ The bench loads each output with 1 pF to ground (CLp and CLn in benches/ac.sp), 
 
 ## Network values
 
-The synthesis (konbrik/filters/synthesis.py) computes the values from the scaled thesis function, with C1 = C2 = CF = 2.5 pF at the bank's middle and R1 = R6 pre-distorted for the op-amps (q_shift = 1.1, see below). R, R1 and RF are drawn from 0.5 by 10 µm rppd units, the unit of the op-amps' own resistors, so that Q = R1/R and the real pole see one share of head resistance. R4 is too small for them and takes 0.5 by 0.7 µm units of about 500 Ω.
+The synthesis (konbrik/filters/synthesis.py) computes the values from the scaled thesis function, with C1 = C2 = CF = 2.5 pF at the bank's middle and R1 = R6 pre-distorted for the op-amps (q_shift = 1.1, see below). R, R1 and RF are drawn from 0.5 by 10 µm rppd units, the unit of the op-amps' own resistors, so that Q = R1/R and the real pole see one share of head resistance. R4 is too small for them and takes 0.5 by 0.71 µm units of about 500 Ω. Each unit's value comes from the kit's rppd model, which adds its width bias twice (once in the subcircuit's weff and again as xw in r3_cmc), so a 10 µm unit is 5,218 Ω at tt.
 
+<!-- table written by python3 benches/lpf_table.py from the synthesis -->
 | Element | Units | Value at tt |
 |---|---|---|
-| R2, R3 | 22 of 10 µm | 116.1 kΩ |
-| R1, R6 | 36 of 10 µm | 190.0 kΩ |
-| R4 | 18 of 0.7 µm | 9.0 kΩ |
-| RF | 36 of 10 µm | 190.0 kΩ |
-| RX | 58 of 0.7 µm and segments of 7, 14 and 28 units | 29.0 to 53.5 kΩ over the gain code |
-| C1, C2, CF | 26 fixed units and the code of 62.5 fF units | 1.63 to 3.56 pF over the bandwidth code |
+| R2, R3 | 22 of 10 µm | 114.8 kΩ |
+| R1, R6 | 36 of 10 µm | 187.9 kΩ |
+| R4 | 18 of 0.71 µm | 9.0 kΩ |
+| RF | 36 of 10 µm | 187.9 kΩ |
+| RX | 58 of 0.71 µm and segments of 7, 14 and 28 units | 29.0 to 53.6 kΩ over the gain code |
+| C1, C2, CF | 26 fixed units and the code of 62.5 fF units | 1.62 to 3.56 pF over the bandwidth code |
 
 ## Trim
 
