@@ -6,8 +6,8 @@ from .primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
 
 def cells() -> list:
     return [
-        GuardRing(width=None, height=None, kind="p", net="VSS", content=True),
-        GuardRing(width=None, height=None, kind="n", net="B", content=True),
+        GuardRing(kind="p", net="VSS"),
+        GuardRing(kind="n", net="B"),
         HbtPair(emitters=1),
         HbtPair(emitters=4),
         MosMirror(kind="p", w=2.0, l=1.0, fingers=2, ratios=(1, 1)),
@@ -28,8 +28,8 @@ def edges() -> list:
     a dummy's gate head close to its riser, and units under 1.26 um have TopMetal1 beyond the MIM.
     """
     return [
-        GuardRing(width=None, height=None, kind="p", ring=0.305, content=True),
-        GuardRing(width=None, height=None, kind="n", ring=2.0, net="B", content=True),
+        GuardRing(kind="p", ring=0.305),
+        GuardRing(kind="n", ring=2.0, net="B"),
         HbtPair(emitters=10, dummies=2, ring=0.465),
         MosMirror(kind="n", w=0.15, l=0.13, fingers=1, ratios=(1, 2), ring=0.305),
         MosMirror(kind="p", w=0.29, l=0.44, fingers=2, ratios=(1, 1)),

@@ -1,5 +1,7 @@
 """The base of every Konbrik cell: one frozen dataclass writes the SPICE, GDS and LEF views."""
 
+import math
+
 import klayout.db as db
 
 from . import tech
@@ -27,6 +29,12 @@ def is_count(value) -> bool:
 
 def on_grid(value: float, step: float) -> bool:
     return abs(round(value / step) * step - value) < 1e-9
+
+
+def snapped(value: float, step: float) -> float:
+    """The grid value nearest to value, as the float that its decimal reads as (49.835000000001 gives 49.835)."""
+    places = max(0, 1 - math.floor(math.log10(step)))
+    return round(round(value / step) * step, places)
 
 
 def decimal(value: float) -> str:
@@ -63,6 +71,14 @@ class Cell:
         self.require(is_number(value), field, f"a length in um, {rule}")
         self.require(low - 1e-9 <= value <= high + 1e-9, field, rule)
         self.require(on_grid(value, step), field, f"on the {step * 1000:g} nm grid{why}")
+        self.snap(field, step)
+
+    def snap(self, field: str, step: float) -> None:
+        """Stores a field that has passed its grid test as its grid value.
+
+        Float noise would otherwise give two unequal cells one name, whose views then clash in a build.
+        """
+        object.__setattr__(self, field, snapped(getattr(self, field), step))
 
     def require_count(self, field: str, low: int, high: int, rule: str) -> None:
         value = getattr(self, field)

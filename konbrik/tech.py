@@ -80,6 +80,7 @@ RULES = {
     "pSD.c": 0.18,  # enclosure of P+Activ in NWell
     "pSD.d": 0.18,  # space to N+Activ in PWell
     "pSD.j": 0.30,  # space to NFET gate
+    "pSD.l": 0.25,  # enclosed area, um2, the hole inside a p+ ring
     "NW.a": 0.62,
     "NW.b": 0.62,
     "NW.c": 0.31,  # enclosure of P+Activ

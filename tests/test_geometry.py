@@ -4,7 +4,7 @@ import pytest
 from konbrik import tech
 from konbrik.canvas import Canvas
 from konbrik.geometry import closed_loops, layer_region
-from konbrik.primitives import GuardRing, HbtPair, MosMirror
+from konbrik.primitives import HbtPair, MosMirror, Ring
 from konbrik.primitives.finger import finger, riser
 
 
@@ -61,9 +61,7 @@ def test_dummies_stand_at_both_ends(cell, kit, layout):
 
 def draw_ring(layout, kit, skip=None):
     top = layout.create_cell("ring")
-    ring = GuardRing(width=4.0, height=3.0)
-    canvas = Canvas(top, kit)
-    ring.draw_around(canvas, 0.0, 0.0, 4.0, 3.0)
+    Ring(kind="p", ring=0.5, net="VSS").draw_around(Canvas(top, kit), 0.0, 0.0, 4.0, 3.0)
     if skip is not None:
         cut = db.Region(db.DBox(*skip).to_itype(layout.dbu))
         for name in ("Activ", "Metal1"):
@@ -112,7 +110,7 @@ def test_riser_joins_its_stripe(w, kit, layout):
 @pytest.mark.parametrize("ring", [0.3, 0.305, 0.465, 1.055, 2.0])
 def test_ring_contacts_are_whole_squares(ring, kit, layout):
     top = layout.create_cell("ring")
-    GuardRing(width=3.0, height=2.0, ring=ring).draw_around(Canvas(top, kit), 0.1, 0.2, 3.1, 2.2)
+    Ring(kind="p", ring=ring).draw_around(Canvas(top, kit), 0.1, 0.2, 3.1, 2.2)
     contacts = list(layer_region(top, "Cont").each())
     assert len(contacts) > 10
     assert {(polygon.bbox().width(), polygon.bbox().height()) for polygon in contacts} == {(160, 160)}

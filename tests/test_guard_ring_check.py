@@ -8,7 +8,7 @@ from konbrik.canvas import Canvas, device_shapes
 from konbrik.cell import Cell
 from konbrik.checks.guard_ring import CheckError, check, main
 from konbrik.geometry import closed_loops
-from konbrik.primitives import GuardRing, HbtPair
+from konbrik.primitives import GuardRing, HbtPair, Ring
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,7 +31,7 @@ class ShortRing(Cell):
         for index in range(self.devices):
             clear = 3.0 if index >= self.enclosed else 0.0  # keeps the ring off the devices that it leaves out
             canvas.device("npn13G2", params, index * pitch + clear - outline.left, 0.0)
-        ring = GuardRing(width=1.0, height=1.0)
+        ring = Ring(kind="p", net="VSS")
         ring.draw_around(canvas, -0.5, outline.bottom - 0.5, self.enclosed * pitch + 0.5, outline.top + 0.5)
 
 
@@ -41,7 +41,14 @@ def save(layout, path):
 
 
 def ringed(layout, kit, net="VSS"):
-    return GuardRing(width=None, height=None, kind="p", net=net, content=True).layout(layout, kit)
+    return GuardRing(kind="p", net=net).layout(layout, kit)
+
+
+def bare_ring(layout, kit):
+    """A p+ ring around an empty 4 by 3 um box, drawn as a top cell of its own."""
+    top = layout.create_cell("ring_4x3")
+    Ring(kind="p", net="VSS").draw_around(Canvas(top, kit), 0.0, 0.0, 4.0, 3.0)
+    return top
 
 
 def own(top, name):
@@ -71,7 +78,7 @@ def test_folder_sweep_skips_cells_without_the_device(kit, layout, tmp_path, caps
     save(layout, tmp_path / "pair.gds")
     other = db.Layout()
     other.dbu = tech.DBU
-    GuardRing(width=4.0, height=3.0).layout(other, kit)
+    bare_ring(other, kit)
     save(other, tmp_path / "ring.gds")
     assert main(["--all", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -162,7 +169,7 @@ def test_unknown_cell_fails(kit, layout, tmp_path):
 
 
 def test_cell_without_the_device_fails(kit, layout, tmp_path):
-    top = GuardRing(width=4.0, height=3.0).layout(layout, kit)
+    top = bare_ring(layout, kit)
     path = save(layout, tmp_path / "ring.gds")
     with pytest.raises(CheckError, match="holds no npn13G2"):
         check(path, top.name)

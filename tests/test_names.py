@@ -3,17 +3,21 @@ from pathlib import Path
 
 import pytest
 
+from conftest import rejects
+
 from konbrik import build, catalogue
+from konbrik.blocks.bias import Bias
+from konbrik.blocks.elliptic_lpf import EllipticLpf
+from konbrik.blocks.opamp import HbtOpamp
+from konbrik.blocks.trim import GainBank, TrimLogic
 from konbrik.cell import Cell
 from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
 from konbrik.write.spice import definitions
 
-CONTENT = {"width": None, "height": None, "content": True}
-
 # another legal value of every field, one at a time
 VARIANTS = {
-    GuardRing(): {"width": 6.5, "height": 6.5, "kind": "n", "ring": 0.6, "net": "W"},
-    GuardRing(**CONTENT): {"kind": "n", "ring": 0.305, "net": "SUB"},
+    GuardRing(): {"kind": "n", "ring": 0.305, "net": "SUB"},
+    GuardRing(kind="n", net="B"): {"ring": 0.6, "net": "W"},
     HbtPair(): {"emitters": 2, "per_side": 4, "dummies": 2, "ring": 0.6},
     MosMirror(): {"kind": "n", "w": 1.5, "l": 0.5, "fingers": 4, "ratios": (1, 3), "dummies": 2, "ring": 0.6},
     RppdArray(): {"w": 1.0, "l": 3.0, "groups": (("RA", 4, "parallel"), ("RB", 4, "series")), "dummies": 2, "net": "SUB", "ring": 0.6},
@@ -43,7 +47,7 @@ def test_every_variant_has_its_own_name():
 # The cases of the review that kept the default cell's name.
 def test_review_cases_get_names_of_their_own():
     assert CmimBank(switch=0.6).name == "cmim_bank_u6p4_f26_s0p6"
-    assert GuardRing(net="W").name == "guard_ring_p_6x6_netw"
+    assert GuardRing(net="W").name == "guard_ring_p_npn13g2_netw"
     assert HbtPair(ring=0.465).name == "hbt_pair_nx1_r0p465"
 
 
@@ -100,8 +104,8 @@ def test_layout_of_two_unequal_cells_under_one_name_fails(kit, layout):
 
 
 def test_lef_of_an_equal_cell_reuses_its_layout(kit, layout):
-    top = GuardRing(width=2.0, height=2.0).layout(layout, kit)
-    assert GuardRing(width=2, height=2).lef(layout, kit).count("MACRO guard_ring_p_2x2") == 1
+    top = GuardRing(ring=2.0).layout(layout, kit)
+    assert GuardRing(ring=2).lef(layout, kit).count("MACRO guard_ring_p_npn13g2_r2") == 1
     assert layout.cells() == len([top]) + sum(1 for _ in top.each_child_cell())
 
 
@@ -115,3 +119,53 @@ def test_build_of_two_unequal_cells_under_one_name_fails(tmp_path: Path):
     with pytest.raises(ValueError, match="two different cells are named"):
         build.write_views([UPPER, LOWER], tmp_path / "cells", tmp_path / "lef", tmp_path / "gds")
     assert [path.name for path in (tmp_path / "cells").iterdir()] == [f"{UPPER.name}.spice"]
+
+
+# FLOAT NOISE
+# A value within 1e-12 of a grid step is stored as the grid value, so it is the same cell.
+NOISE = [
+    (RppdArray, "l", 49.83, 49.830000000001),
+    (RppdArray, "l", 49.83, 49.829999999999),
+    (MosMirror, "w", 0.15, 0.150000000001),
+    (MosMirror, "l", 0.13, 0.129999999999),
+    (GuardRing, "ring", 0.305, 0.305000000001),
+    (GuardRing, "ring", 0.305, 0.304999999999),
+    (CmimBank, "unit", 1.15, 1.150000000001),
+    (HbtOpamp, "output_w", 20.01, 20.010000000001),
+    (HbtOpamp, "miller", 0.36e-12, 0.36e-12 * (1 + 1e-12)),
+    (Bias, "pmos_w", 4.0, 4.000000000001),
+    (GainBank, "unit", 523.4, 523.400000000001),
+    (TrimLogic, "l", 0.14, 0.139999999999),
+]
+
+
+@pytest.mark.parametrize("kind, field, grid, noisy", NOISE, ids=[f"{kind.__name__}-{field}-{noisy!r}" for kind, field, _, noisy in NOISE])
+def test_value_off_the_grid_by_float_noise_is_the_grid_cell(kind, field, grid, noisy):
+    assert noisy != grid
+    clean, rough = kind(**{field: grid}), kind(**{field: noisy})
+    assert getattr(rough, field) == grid
+    assert rough == clean and hash(rough) == hash(clean) and rough.name == clean.name
+    text = "\n".join(definitions([clean, rough]))
+    assert text.count(f".subckt {clean.name} ") == 1
+
+
+def test_build_of_a_cell_and_its_noisy_twin_writes_one_view(tmp_path: Path):
+    cells = [RppdArray(l=49.83), RppdArray(l=49.830000000001), GuardRing(ring=0.305), GuardRing(ring=0.304999999999)]
+    build.write_views(cells, tmp_path / "cells", tmp_path / "lef", tmp_path / "gds")
+    names = sorted(path.name for path in (tmp_path / "cells").iterdir())
+    assert names == sorted(f"{cell.name}.spice" for cell in cells[::2])
+
+
+# Float fields the name holds to their last digit
+def test_filter_q_shift_off_its_grid_is_refused():
+    assert EllipticLpf(q_shift=1.101).name != EllipticLpf(q_shift=1.102).name
+    rejects(lambda: EllipticLpf(q_shift=1.1003), "q_shift", "0.001 grid")
+    rejects(lambda: EllipticLpf(q_shift=1.1004), "q_shift", "0.001 grid")
+
+
+def test_bias_values_get_names_of_their_own():
+    assert Bias(current=3e-6).name == "bias_i3000"
+    assert Bias(current=3e-6).name != Bias().name != Bias(slope=1.4).name
+    rejects(lambda: Bias(current=2.5004e-6), "current", "1 nA grid")
+    rejects(lambda: Bias(slope=1.3605), "slope", "0.001 grid")
+    assert Bias(current=2.5e-6 + 1e-18) == Bias()

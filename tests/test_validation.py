@@ -1,9 +1,9 @@
 import pytest
 
 from conftest import rejects
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
-
-CONTENT = {"width": None, "height": None, "content": True}
+from konbrik.blocks.trim import GainBank
+from konbrik.canvas import Canvas
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, Ring, RppdArray
 
 
 # GUARD RING
@@ -15,33 +15,76 @@ def test_ring_width_just_past_its_limits():
     rejects(lambda: GuardRing(ring=0.302), "ring", "5 nm grid")
 
 
-def test_ring_box_just_past_its_limits():
-    GuardRing(width=0.68, height=0.68)
-    GuardRing(width=100.0, height=100.0)
-    rejects(lambda: GuardRing(width=0.675), "width", "two contact pitches")
-    rejects(lambda: GuardRing(height=0.675), "height", "two contact pitches")
-    rejects(lambda: GuardRing(width=100.005), "width", "100 um")
+def test_ring_around_an_empty_box_is_refused():
+    assert GuardRing().content is True
+    rejects(lambda: GuardRing(content=False), "content", "holds no device")
+    rejects(lambda: GuardRing(width=6.0, height=6.0, content=False), "content", "cannot be compared in LVS")
 
 
-def test_ring_off_grid_and_unknown_kind():
-    rejects(lambda: GuardRing(width=6.002), "width", "grid")
+def test_ring_with_content_takes_no_box():
+    GuardRing(kind="n", net="B")
+    rejects(lambda: GuardRing(width=6.0), "width", "left unset")
+    rejects(lambda: GuardRing(height=0.68), "height", "left unset")
+    rejects(lambda: GuardRing(kind="p", net="B"), "net", "terminals")
+    rejects(lambda: GuardRing(kind="n", net="s"), "net", "terminals")
+
+
+def test_ring_unknown_kind():
     rejects(lambda: GuardRing(kind="x"), "kind", "'p'")
     rejects(lambda: GuardRing(kind=["p"]), "kind", "'p'")
 
 
-def test_ring_with_content_takes_no_box():
-    GuardRing(**CONTENT)
-    rejects(lambda: GuardRing(width=6.0, height=None, content=True), "width", "left unset")
-    rejects(lambda: GuardRing(**CONTENT | {"kind": "p", "net": "B"}), "net", "terminals")
-
-
 def test_ring_garbled_values():
-    rejects(lambda: GuardRing(width="6"), "width", "a length")
-    rejects(lambda: GuardRing(width=True), "width", "a length")
     rejects(lambda: GuardRing(ring="0.5"), "ring", "a length")
+    rejects(lambda: GuardRing(ring=True), "ring", "a length")
+    rejects(lambda: GuardRing(ring=None), "ring", "a length")
+    rejects(lambda: GuardRing(width="6"), "width", "left unset")
+    rejects(lambda: GuardRing(kind=None), "kind", "'p'")
     rejects(lambda: GuardRing(net="V SS"), "net", "plain net name")
     rejects(lambda: GuardRing(net=None), "net", "plain net name")
-    rejects(lambda: GuardRing(content=1), "content", "True or False")
+    for value in (1, "yes", None):
+        rejects(lambda: GuardRing(content=value), "content", "holds no device")
+
+
+# RING AROUND A BOX
+def ring_box(kit, layout, width, height, kind="p"):
+    Ring(kind=kind).draw_around(Canvas(layout.create_cell("box"), kit), 0.1, 0.2, 0.1 + width, 0.2 + height)
+
+
+@pytest.mark.parametrize("width, height", [(0.69, 0.715), (0.715, 0.69), (0.68, 0.725), (0.725, 0.68), (0.7, 0.7)])
+def test_p_ring_with_a_psd_hole_at_the_limit_is_drawn(width, height, kit, layout):
+    ring_box(kit, layout, width, height)
+
+
+@pytest.mark.parametrize("width, height", [(0.69, 0.71), (0.71, 0.69), (0.68, 0.72), (0.72, 0.68)])
+def test_p_ring_with_a_psd_hole_just_under_the_limit_is_refused(width, height, kit, layout):
+    with pytest.raises(ValueError, match="pSD.l"):
+        ring_box(kit, layout, width, height)
+
+
+def test_n_ring_has_no_psd_hole_limit(kit, layout):
+    ring_box(kit, layout, 0.69, 0.685, kind="n")
+    ring_box(kit, layout, 0.68, 0.68, kind="n")
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("width, height", [(0.675, 2.0), (2.0, 0.675)])
+def test_ring_box_under_two_contact_pitches_is_refused(kind, width, height, kit, layout):
+    with pytest.raises(ValueError, match="two contact pitches"):
+        ring_box(kit, layout, width, height, kind)
+
+
+@pytest.mark.parametrize("corner", ["0.8", True, None])
+def test_ring_box_garbled_corner_is_refused(corner, kit, layout):
+    with pytest.raises(ValueError, match="four coordinates"):
+        Ring().draw_around(Canvas(layout.create_cell("box"), kit), 0.0, 0.0, corner, 1.0)
+
+
+@pytest.mark.parametrize("field, value", [("kind", "x"), ("kind", None), ("ring", "0.5"), ("ring", True), ("ring", None),
+                                          ("ring", 0.295), ("ring", 2.005), ("net", None), ("net", "V SS")])
+def test_ring_garbled_fields_are_refused(field, value):
+    with pytest.raises(ValueError, match=f"Ring.{field} = "):
+        Ring(**{field: value})
 
 
 # HBT PAIR
@@ -90,6 +133,12 @@ def test_mirror_counts_limits():
     rejects(lambda: MosMirror(dummies=True), "dummies", "1 to 4")
 
 
+def test_mirror_row_of_one_finger_is_refused():
+    MosMirror(fingers=1, ratios=(2,))
+    MosMirror(fingers=2, ratios=(1,))
+    rejects(lambda: MosMirror(fingers=1, ratios=(1,)), "fingers", "at least two fingers")
+
+
 def test_mirror_ratio_list_must_allow_a_common_centroid():
     MosMirror(fingers=1, ratios=(1, 2))
     rejects(lambda: MosMirror(fingers=1, ratios=(1, 1)), "ratios", "odd finger count")
@@ -106,6 +155,18 @@ def test_mirror_row_just_past_its_limits():
     rejects(lambda: MosMirror(fingers=1, ratios=(201, 2)), "ratios", "from 1 to 200")
     rejects(lambda: MosMirror(fingers=2, ratios=(1,) * 9), "ratios", "1 to 8")
     rejects(lambda: MosMirror(fingers=2, ratios=(200, 57)), "ratios", "512 fingers")
+
+
+
+# GAIN BANK
+# The name holds the unit to 0.001 ohm, so finer values are refused.
+def test_gain_bank_unit_just_past_its_grid():
+    assert GainBank(unit=500.001).name == "gain_bank_u500p001"
+    rejects(lambda: GainBank(unit=500.0005), "unit", "0.001 ohm grid")
+    rejects(lambda: GainBank(unit=500.0015), "unit", "0.001 ohm grid")
+    rejects(lambda: GainBank(unit="500"), "unit", "400 ohm")
+    rejects(lambda: GainBank(unit=True), "unit", "400 ohm")
+    rejects(lambda: GainBank(unit=None), "unit", "400 ohm")
 
 
 # EVERY CELL WITH A RING

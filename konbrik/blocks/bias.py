@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from ..cell import Cell, is_count, is_number
+from ..cell import Cell, decimal, is_count, is_number, on_grid
 from ..kit import spice_line
 from ..primitives import MosMirror
 
@@ -35,8 +35,20 @@ class Bias(Cell):
     pmos_w: float = 4.0  # mirror and output copies, um
     pmos_l: float = 2.0
 
-    name = "bias"
     ports = ("VDD", "VSS", "en") + tuple(f"ibp{index + 1}" for index in range(OUTPUTS))
+
+    @property
+    def name(self) -> str:
+        """bias, then each field that differs from its default, the current in nA."""
+        short = {"current": "i", "ratio": "k", "slope": "n", "unit_w": "uw", "unit_l": "ul", "nmos_w": "nw", "nmos_l": "nl",
+                 "nmos_fingers": "nf", "pmos_w": "pw", "pmos_l": "pl"}
+        parts = ["bias"]
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if value != field.default:
+                text = f"{round(value * 1e9)}" if field.name == "current" else decimal(value) if isinstance(value, float) else f"{value}"
+                parts.append(f"{short[field.name]}{text}")
+        return "_".join(parts).replace(".", "p")
 
     @property
     def resistance(self) -> float:
@@ -52,7 +64,11 @@ class Bias(Cell):
         self.require(is_number(self.current) and 0.5e-6 <= self.current <= 10e-6, "current",
                      "from 0.5 to 10 uA, so that the pair stays in weak inversion")
         self.require(is_count(self.ratio) and 2 <= self.ratio <= 32, "ratio", "a whole number from 2 to 32")
+        self.require(on_grid(self.current * 1e9, 1.0), "current", "on a 1 nA grid, the last digit that the cell name holds")
+        self.snap("current", 1e-9)
         self.require(is_number(self.slope) and 1.0 <= self.slope <= 2.0, "slope", "from 1.0 to 2.0")
+        self.require(on_grid(self.slope, 0.001), "slope", "on a 0.001 grid, the last digit that the cell name holds")
+        self.snap("slope", 0.001)
         self.require(is_number(self.unit_w) and 0.5 - 1e-9 <= self.unit_w <= 10.0, "unit_w", "from 0.5 um (Rppd.a) to 10 um")
         self.require(is_number(self.unit_l) and 0.5 - 1e-9 <= self.unit_l <= 50.0, "unit_l", "from 0.5 um (the kit's rppd minL) to 50 um")
         for field in ("nmos_w", "pmos_w"):
@@ -64,6 +80,7 @@ class Bias(Cell):
         for field in ("unit_w", "unit_l", "nmos_w", "nmos_l", "pmos_w", "pmos_l"):
             value = getattr(self, field)
             self.require(abs(round(value / 0.01) * 0.01 - value) < 1e-9, field, "a multiple of 10 nm")
+            self.snap(field, 0.01)
         self.require(is_count(self.nmos_fingers) and 1 <= self.nmos_fingers <= 16, "nmos_fingers", "from 1 to 16")
         self.require(abs(round(self.pmos_w / 0.02) * 0.02 - self.pmos_w) < 1e-9, "pmos_w", "a multiple of 20 nm, because the mirror splits it in two fingers")
         self.require(self.units <= 40, "current", "at most 40 rppd units in the reference resistor")

@@ -1,6 +1,6 @@
 import dataclasses
 
-from ..cell import Cell, is_number
+from ..cell import Cell, is_number, on_grid
 from ..filters.synthesis import SHIFT_RANGE, synthesize, unit_length, unit_resistance
 from ..primitives import CmimBank, RppdArray
 from .bias import Bias
@@ -49,6 +49,8 @@ class EllipticLpf(Cell):
     def check(self):
         low, high = SHIFT_RANGE
         self.require(is_number(self.q_shift) and low <= self.q_shift <= high, "q_shift", f"from {low} to {high}")
+        self.require(on_grid(self.q_shift, 0.001), "q_shift", "on a 0.001 grid, the last digit that the cell name holds")
+        self.snap("q_shift", 0.001)
         self.require_count("gain_base", 2, 200, "a count from 2 to 200")
         self.require(self.gain_base % 2 == 0, "gain_base", "an even count, because the segments take the odd one")
         self.require_count("gain_step", 1, 50, "a whole count from 1 to 50")

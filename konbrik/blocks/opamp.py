@@ -110,6 +110,8 @@ class HbtOpamp(Cell):
             else:
                 self.require(is_number(value) and low <= value <= high and on_grid(value, step), field,
                              f"from {low:g} to {high:g} um on a {step * 1e3:g} nm grid")
+            if kind != "count":
+                self.snap(field, step)
         self.require(self.bias_l in (1.0, 2.0, 4.0, 8.0), "bias_l", "1, 2, 4 or 8 um, so that the mirror's fingers stay even")
         self.require((self.cmfb + self.integral) % 2 == 0, "integral", "a count that makes cmfb + integral even, for the load mirror's diode")
 

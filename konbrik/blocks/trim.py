@@ -1,6 +1,6 @@
 import dataclasses
 
-from ..cell import Cell, decimal, is_number
+from ..cell import Cell, decimal, is_number, on_grid
 
 
 def variant(base: str, cell, short: dict) -> str:
@@ -18,6 +18,7 @@ from ..primitives import RppdArray
 BW_BITS = 5
 GAIN_BITS = 3
 SEGMENTS = ("SA", "SB", "SC")  # groups of the gain segments, LSB first
+OHM_STEP = 0.001  # grid of the gain bank's unit
 
 
 @dataclasses.dataclass(frozen=True)
@@ -41,6 +42,8 @@ class GainBank(Cell):
         self.require(self.base % 2 == 0, "base", "an even count, because the segments take the odd one")
         self.require_count("step", 1, 50, "a whole count from 1 to 50")
         self.require(is_number(self.unit) and 400.0 <= self.unit <= 20000.0, "unit", "from 400 ohm (rppd minL 0.5 um) to 20 kohm")
+        self.require(on_grid(self.unit, OHM_STEP), "unit", f"on a {OHM_STEP:g} ohm grid, the last digit that the cell name holds")
+        self.snap("unit", OHM_STEP)
         self.require_length("switch_w", 0.3, 10.0, "a finger from 0.3 to 10 um")
         self.require_length("switch_l", 0.13, 1.0, "from Lmin 0.13 to 1 um")
 

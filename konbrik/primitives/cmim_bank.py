@@ -7,7 +7,7 @@ from ..cell import Cell, um
 from ..kit import spice_line
 from ..place import point_symmetric
 from .finger import SPACE, finger, finger_width, riser
-from .guard_ring import GuardRing, check_ring
+from .guard_ring import Ring, check_ring
 
 BITS = 5
 WEIGHTS = tuple(2 ** bit for bit in range(BITS))
@@ -251,7 +251,7 @@ class CmimBank(Cell):
         box_right = max(item.outline.right for item, *_ in fingers) + 0.6
         box_top = ceiling - 0.3
         box_bottom = side_guards[-1] - 0.1 - 0.6
-        GuardRing(kind="n", ring=self.ring, net="VDD").draw_around(canvas, box_left, box_bottom, box_right, box_top)
+        Ring(kind="n", ring=self.ring, net="VDD").draw_around(canvas, box_left, box_bottom, box_right, box_top)
 
         spans = {}
         for item, left, right_net, gate in fingers:

@@ -4,7 +4,7 @@ from .. import route, tech
 from ..canvas import Canvas, device_shapes
 from ..cell import Cell, um
 from ..kit import spice_line
-from .guard_ring import GuardRing, check_ring
+from .guard_ring import Ring, check_ring
 
 EMITTERS = (1, 10)  # kit range of Nx for npn13G2
 PER_SIDE = 16
@@ -68,7 +68,7 @@ class HbtPair(Cell):
             centres.setdefault(side, []).append(tech.snap(x + emitter.center().x))
 
         # guard ring
-        ring = GuardRing(width=1.0, height=1.0, kind="p", ring=self.ring, net="VSS")
+        ring = Ring(kind="p", ring=self.ring, net="VSS")
         x1 = -GAP
         x2 = len(order) * pitch + GAP
         y1 = outline.bottom - GAP

@@ -6,7 +6,7 @@ from ..cell import Cell, is_count, um
 from ..kit import spice_line
 from ..place import spread
 from .finger import HEAD, finger, finger_pitch, riser
-from .guard_ring import GuardRing, check_ring
+from .guard_ring import Ring, check_ring
 
 KINDS = {"p": ("pmos", "n"), "n": ("nmos", "p")}  # PCell, guard-ring kind
 GAP = 0.6  # device outline to the guard ring's diffusion
@@ -62,6 +62,7 @@ class MosMirror(Cell):
                      "ratios", f"a tuple of 1 to {BRANCHES} whole numbers from 1 to {RATIO}")
         self.require(sum(count % 2 for count in self.counts) <= 1, "ratios", "at most one branch with an odd finger count, for a common centroid")
         self.require(sum(self.counts) <= ROW, "ratios", f"at most {ROW} fingers in the row with fingers = {self.fingers}")
+        self.require(sum(self.counts) >= 2, "fingers", "at least two fingers in the row, because the gate strap joins two gates")
         self.require_count("dummies", 1, 4, "from 1 to 4 at each end")
         check_ring(self)
 
@@ -91,7 +92,7 @@ class MosMirror(Cell):
         first = floor - 0.18 - BUS_PITCH
         levels = {"S": first} | {f"D{index + 1}": first - (index + 1) * BUS_PITCH for index in range(len(self.ratios))}
         bottom = min(levels.values()) - WIRE / 2
-        ring = GuardRing(kind=ring_kind, ring=self.ring, net="B")
+        ring = Ring(kind=ring_kind, ring=self.ring, net="B")
         x1, y1, x2, y2 = left - GAP, bottom - GAP, right + GAP, top + GAP
         ring.draw_around(canvas, x1, y1, x2, y2)
         outside = x2 + self.ring + 1.0

@@ -6,7 +6,7 @@ from ..canvas import Canvas, device_shapes
 from ..cell import Cell, decimal, is_count, um
 from ..kit import spice_line
 from ..place import spread
-from .guard_ring import GuardRing, check_ring
+from .guard_ring import Ring, check_ring
 
 SIZES = {"w": (0.5, 5.0, "from 0.5 um (Rppd.a) to 5 um"), "l": (0.5, 50.0, "from 0.5 um (the kit's rppd minL) to 50 um")}
 CONNECTIONS = {"series": "s", "parallel": "p"}
@@ -166,7 +166,7 @@ class RppdArray(Cell):
         top = max(y for side, y, _, _ in tracks.values() if side == "top") + WIRE / 2
         bottom = min(y for side, y, _, _ in tracks.values() if side == "bottom") - WIRE / 2
         x1, y1, x2, y2 = left - GAP, bottom - GAP, right + GAP, top + GAP
-        GuardRing(ring=self.ring, net=self.net).draw_around(canvas, x1, y1, x2, y2)
+        Ring(kind="p", ring=self.ring, net=self.net).draw_around(canvas, x1, y1, x2, y2)
 
         # straps and ports
         width = tech.snap(self.w - 0.14)  # via array inside the Metal1 head

@@ -26,8 +26,8 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 
 | Cell | Dataclass | Ports |
 |---|---|---|
-| guard_ring_p_npn13g2 | `GuardRing(None, None, kind="p", content=True)` | C B E VSS |
-| guard_ring_n_pmos_netb | `GuardRing(None, None, kind="n", net="B", content=True)` | D G S B |
+| guard_ring_p_npn13g2 | `GuardRing(kind="p")` | C B E VSS |
+| guard_ring_n_pmos_netb | `GuardRing(kind="n", net="B")` | D G S B |
 | hbt_pair_nx1, hbt_pair_nx4 | `HbtPair(emitters=1)`, `HbtPair(emitters=4)` | CA CB BA BB E VSS |
 | pmos_mirror_1_1_w2, pmos_mirror_1_4_w2 | `MosMirror(kind="p", w=2.0, ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
 | nmos_mirror_1_2 | `MosMirror(kind="n", ratios=(1, 2))` | D1 D2 G S B |
@@ -38,9 +38,11 @@ The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.
 
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the fourteen regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
-A cell's name holds every field that differs from its default. Net and group names enter it in lower case, as SPICE reads them, and writing two unequal cells under one name raises a ValueError.
+A cell's name holds every field that differs from its default. Net and group names enter it in lower case, as SPICE reads them, and writing two unequal cells under one name raises a ValueError. A length within 1e-9 um of its grid is stored as the grid value, so that float noise (49.830000000001) gives the same cell and the same name as the grid value.
 
-The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS.
+The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS. GuardRing therefore refuses `content=False`.
+
+The other primitives draw their tap rings through `Ring(kind, ring, net)`, which is not a cell. Its `draw_around` raises a ValueError for a box under two contact pitches (0.68 um) on a side. A p+ ring also grows its pSD 0.1 um into the box, and the hole of (width - 0.2) by (height - 0.2) um must meet pSD.l, the kit's least pSD enclosed area of 0.25 um2.
 
 ## Repository
 
