@@ -9,7 +9,8 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 * reltol of 1e-4 moves no printed figure in its fifth digit and saves a fifth more.
 * The shunt of 1e12 ohm on every node lets the operating point converge where the
 * op-amps' CMFB integrators left it failing (fast_hot at 0.85 V input); it moves
-* the supply current by 3 nA at tt.
+* the supply current by 3 nA at tt. KLU is not used, because its gmin stepping
+* fails on some mismatch samples, where the sparse solver converges.
 .option noopiter reltol=1e-4 rshunt=1e12
 
 * SUPPLY AND ENABLE
@@ -43,6 +44,9 @@ CLn outn 0 1p
 set num_threads=1
 
 * SEARCH
+* It starts at the typical corner's codes, where every mismatch sample has landed.
+set trim_bw_start = 11
+set trim_gain_start = 4
 .include $ROOT/benches/trim.ctl
 
 * FIGURES

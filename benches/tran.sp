@@ -40,6 +40,9 @@ CLn outn 0 1p
 set num_threads=1
 
 * TRIM
+* As in the ac bench, from the typical corner's codes.
+set trim_bw_start = 11
+set trim_gain_start = 4
 .include $ROOT/benches/trim.ctl
 
 * SETTINGS
@@ -108,8 +111,10 @@ while tran_runs < tran_runs_due
   * TRANSIENT RUN
   destroy all
   setplot const
-  alterparam tone_vpp = $&tran_tone
-  reset
+  * The tone is altered in place, because a reset parses the whole deck again.
+  let tran_amplitude = tran_tone / 4
+  alter @vinp[sin] = [ 0 $&tran_amplitude $tran_freq ]
+  alter @vinn[sin] = [ 0 -$&tran_amplitude $tran_freq ]
   tran $tran_step $tran_stop $tran_start $tran_step
 
   * FIGURES OF THE RUN

@@ -1,7 +1,7 @@
 * SETTINGS
-* The including deck drives the codes from .param bwcode and gaincode, feeds
-* a differential input of 1 and names the outputs outp and outn. It may set
-* any of these before the include.
+* The including deck drives the codes from the sources Vbw0 to Vbw4 and Vgain0
+* to Vgain2 at the level of its source Vdd, feeds a differential input of 1 and
+* names the outputs outp and outn. It may set any of these before the include.
 if $?trim_units eq 0
   set trim_units = 26
 end
@@ -25,6 +25,13 @@ if $?trim_bw_runs eq 0
 end
 if $?trim_gain_runs eq 0
   set trim_gain_runs = 4
+end
+* The search starts from these codes and measures its way from there.
+if $?trim_bw_start eq 0
+  set trim_bw_start = 15
+end
+if $?trim_gain_start eq 0
+  set trim_gain_start = 3
 end
 * A linear grid of 10 kHz steps holds 10 kHz, 2 MHz and 3 MHz exactly.
 if $?trim_points eq 0
@@ -66,8 +73,10 @@ let trim_log_att_high = vector(trim_log_size) * 0
 let trim_log_peaking = vector(trim_log_size) * 0
 let trim_row = 0
 let trim_measured = 0
-let trim_bw = floor($trim_bw_last / 2)
-let trim_gain = floor($trim_gain_last / 2)
+let trim_bw = $trim_bw_start
+let trim_gain = $trim_gain_start
+let trim_supply = @vdd[dc]
+let trim_weights = 2 ^ vector(5)
 let trim_phase = 1
 let trim_run_due = 1
 let trim_runs = 0
@@ -82,9 +91,8 @@ while trim_phase < 3
   if trim_run_due
 
     * AC RUN
-    alterparam bwcode = $&trim_bw
-    alterparam gaincode = $&trim_gain
-    reset
+    * The code sources are altered in place, because a reset parses the whole deck again.
+    .include $ROOT/benches/trim_codes.ctl
     ac lin $trim_points $trim_fstart $trim_fstop
 
     * FIGURES OF THE RUN
@@ -292,8 +300,6 @@ if $?trim_failed eq 0
   let trim_peaking_result = trim_log_peaking[trim_row]
   let trim_bw_left_high = $trim_bw_last - trim_bw
   let trim_gain_left_high = $trim_gain_last - trim_gain
-  alterparam bwcode = $&trim_bw
-  alterparam gaincode = $&trim_gain
-  reset
+  .include $ROOT/benches/trim_codes.ctl
   set trim_done
 end

@@ -55,11 +55,21 @@ def codes_run(log: str) -> list[tuple[int, int]]:
     return [(int(match[1]), int(match[2])) for match in map(RUN.match, log.splitlines()) if match]
 
 
-def bench(tmp_path: Path, **params) -> tuple[dict[str, float], str]:
-    """benches/ac.sp on the stand-in, as signoff runs a deck: a header, the cell, then the deck without its title."""
+START = "set trim_bw_start = 11\nset trim_gain_start = 4\n"  # the ac bench's start, the typical corner's codes
+
+
+def bench(tmp_path: Path, start: tuple[int, int] = (15, 3), **params) -> tuple[dict[str, float], str]:
+    """benches/ac.sp on the stand-in, as signoff runs a deck: a header, the cell, then the deck without its title.
+
+    The search starts from the middle codes unless start names others, because the hand cases below
+    walk from there.
+    """
     body = BENCH.read_text().split("\n", 1)[1]
+    assert body.count(START) == 1
+    body = body.replace(START, f"set trim_bw_start = {start[0]}\nset trim_gain_start = {start[1]}\n")
     overrides = "".join(f".param {name} = {value!r}\n" for name, value in params.items())
     text = f"* ac bench on the ideal stand-in\n.param vdd = 1.2\n.include $ROOT/tests/cases/{STAND_IN.name}\n{overrides}{body}"
+    tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "run.sp"
     deck.write_text(text)
     log = ngspice(deck)
@@ -133,6 +143,25 @@ def test_bandwidth_lands_on_hand_code(tmp_path, nominal, product, expected):
     runs = codes_run(log)
     assert runs[0] == (15, 3)
     assert {expected - 1, expected, expected + 1} <= {bw for bw, gain in runs}
+
+
+# A start on the answer measures it and its four neighbours, in 5 runs.
+def test_start_on_the_answer_takes_five_runs(tmp_path, nominal):
+    found, log = bench(tmp_path, start=(14, 3), c_unit=c_unit(23958, nominal[0]))
+    assert (found["bw_code"], found["gain_code"]) == (14, 3), log
+    assert codes_run(log) == [(14, 3), (13, 3), (15, 3), (14, 2), (14, 4)]
+    assert (found["ac_runs"], found["bw_runs"], found["gain_runs"]) == (5, 3, 2)
+
+
+# From the ac bench's own start (11, 4), 647.5 kHz predicts code 14 and 36.90 dB at gain code 4
+# predicts 3, so the search lands where it does from the middle, on the same run's figures.
+def test_start_moves_the_runs_but_not_the_figures(tmp_path, nominal):
+    middle, _ = bench(tmp_path / "middle", c_unit=c_unit(23958, nominal[0]))
+    found, log = bench(tmp_path / "typical", start=(11, 4), c_unit=c_unit(23958, nominal[0]))
+    assert codes_run(log)[:2] == [(11, 4), (14, 4)]
+    for name in ROWS + ("bw_code", "gain_code"):
+        assert found[name] == middle[name], name
+    assert found["ac_runs"] == 6
 
 
 # 35400 = 600 kHz times 59 puts the answer at code 33, and 13800 (times 23) at code -3.
