@@ -106,9 +106,12 @@ class Cell:
     def layout(self, layout: db.Layout, kit: Kit | None = None) -> db.Cell:
         return gds.draw_top(self, layout, kit or default_kit())
 
+    def drawn_in(self, layout: db.Layout, kit: Kit | None = None) -> db.Cell:
+        """The cell's top cell in this layout, drawn on first use."""
+        return gds.drawn(self, layout) or self.layout(layout, kit)
+
     def lef(self, layout: db.Layout | None = None, kit: Kit | None = None) -> str:
         if layout is None:
             layout = db.Layout()
             layout.dbu = tech.DBU
-        top = gds.drawn(self, layout) or self.layout(layout, kit)
-        return lef.abstract(top)
+        return lef.abstract(self.drawn_in(layout, kit))

@@ -3,7 +3,7 @@
 import math
 
 from . import tech
-from .canvas import Canvas
+from .canvas import Canvas, Pin
 
 CUTS = {
     # cut: (size, space, enclosure by the layer below, enclosure by the layer above)
@@ -81,3 +81,79 @@ def label(canvas: Canvas, name: str, metal: str, x1: float, y1: float, x2: float
     """A port: pin shape and text on the metal, recorded for the top cell and the LEF."""
     x1, y1, x2, y2 = (tech.snap(value) for value in (x1, y1, x2, y2))
     canvas.pin(name, metal, x1, y1, x2, y2)
+
+
+# LAYER ROLES
+ACROSS = "Metal2"  # horizontal inside a block
+ALONG = "Metal3"  # vertical inside a block
+BETWEEN = "Metal4"  # between blocks
+BOTTOM_PLATE = "Metal5"  # MIM bottom plates only
+TRUNK = "TopMetal1"  # MIM top plates and trunks
+TRACK = 0.5  # pitch of the vertical tracks
+TRACK_WIRE = 0.28  # leaves Mn.b between a wire and the via pad on the next track
+
+
+def tracks(start: float, count: int) -> list[float]:
+    """The first count track centres at or beyond start, on the track grid of the canvas."""
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise ValueError(f"tracks: count = {count!r}, a whole number from 1")
+    first = math.ceil(round(start / TRACK, 6)) * TRACK
+    return [round(first + index * TRACK, 6) for index in range(count)]
+
+
+def lift(canvas: Canvas, pin: Pin, metal: str) -> tuple:
+    """The vias from a pin's metal to another metal at the pin's centre; returns the centre."""
+    x, y = (tech.snap(value) for value in pin.centre)
+    if pin.layer not in STACK or metal not in STACK:
+        raise ValueError(f"no via from {pin.layer} to {metal} for pin {pin.name}")
+    if pin.layer != metal:
+        low, high = sorted((pin.layer, metal), key=STACK.index)
+        stack(canvas, x, y, low, high)
+    return x, y
+
+
+def stack(canvas: Canvas, x: float, y: float, bottom: str, top: str) -> None:
+    """A via stack whose inner metals get pads of the Mn.d area, because no wire lands on them."""
+    via(canvas, x, y, bottom, top)
+    side = math.ceil(round(math.sqrt(tech.RULES["Mn.d"]) / tech.GRID, 6)) * tech.GRID
+    for metal in STACK[STACK.index(bottom) + 1:STACK.index(top)]:
+        canvas.box(metal, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def across(canvas: Canvas, pin: Pin, x: float) -> tuple:
+    """A Metal2 wire from a pin's centre to x, as wide as the pin is tall; returns its far end."""
+    start, y = lift(canvas, pin, ACROSS)
+    x1, y1, x2, y2 = pin.box
+    if tech.snap(x) != start:
+        hwire(canvas, ACROSS, start, x, y, tech.snap(y2 - y1) if pin.layer == ACROSS else TRACK_WIRE)
+    return tech.snap(x), y
+
+
+def along(canvas: Canvas, pin: Pin, y: float) -> tuple:
+    """A Metal3 wire from a pin's centre to y; returns its far end."""
+    x, start = lift(canvas, pin, ALONG)
+    if tech.snap(y) != start:
+        vwire(canvas, ALONG, x, start, y, TRACK_WIRE)
+    return x, tech.snap(y)
+
+
+def corner(canvas: Canvas, pin: Pin, x: float, y: float) -> tuple:
+    """Metal2 across from a pin to the track at x, then Metal3 along that track to y."""
+    x, level = across(canvas, pin, x)
+    via(canvas, x, level, ACROSS, ALONG)
+    if tech.snap(y) != level:
+        vwire(canvas, ALONG, x, level, y, TRACK_WIRE)
+    return x, tech.snap(y)
+
+
+def bus(canvas: Canvas, pins: list, y: float) -> tuple:
+    """Joins pins of one net: Metal3 from each down or up to y and a Metal2 wire along y; returns its span."""
+    if len(pins) < 2:
+        raise ValueError(f"a bus joins two pins or more, got {len(pins)}")
+    xs = []
+    for pin in pins:
+        x, level = along(canvas, pin, y)
+        via(canvas, x, level, ACROSS, ALONG)
+        xs.append(x)
+    hwire(canvas, ACROSS, min(xs), max(xs), y, TRACK_WIRE)
+    return min(xs), max(xs), tech.snap(y)
