@@ -1,6 +1,7 @@
 """The cells that are built and signed off, at the sizes that sign-off lists."""
 
 from .blocks.elliptic_lpf import EllipticLpf
+from .blocks.mirror_twins import MirrorTwins
 from .primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
 
 
@@ -17,6 +18,7 @@ def cells() -> list:
         RppdArray(w=1.0, l=2.0, groups=(("RA", 2, "parallel"), ("RB", 3, "series"))),
         CmimBank(unit=6.4, fixed=26),
         CmimBank(unit=2.0, fixed=4),
+        MirrorTwins(kind="n"),
     ]
 
 
@@ -26,6 +28,7 @@ def edges() -> list:
     Ring widths of 0.305, 0.465 and 1.055 um put a ring's centre line between grid points.
     Fingers under 0.3 um have stripes shorter than their Activ, lengths under 0.45 um bring
     a dummy's gate head close to its riser, and units under 1.26 um have TopMetal1 beyond the MIM.
+    The p twins are the other value that MirrorTwins takes.
     """
     return [
         GuardRing(kind="p", ring=0.305),
@@ -42,6 +45,7 @@ def edges() -> list:
         CmimBank(unit=2.0, fixed=2, switch=0.15, tie=0.15, length=1.0, border=2, ring=0.305),
         CmimBank(unit=2.0, fixed=2, switch=0.62, tie=10.0, ring=2.0),
         CmimBank(unit=20.0, fixed=0),
+        MirrorTwins(kind="p"),
     ]
 
 

@@ -8,6 +8,7 @@ from conftest import rejects
 from konbrik import build, catalogue
 from konbrik.blocks.bias import Bias
 from konbrik.blocks.elliptic_lpf import EllipticLpf
+from konbrik.blocks.mirror_twins import MirrorTwins
 from konbrik.blocks.opamp import HbtOpamp
 from konbrik.blocks.trim import GainBank, TrimLogic
 from konbrik.cell import Cell
@@ -22,6 +23,7 @@ VARIANTS = {
     MosMirror(): {"kind": "n", "w": 1.5, "l": 0.5, "fingers": 4, "ratios": (1, 3), "dummies": 2, "ring": 0.6},
     RppdArray(): {"w": 1.0, "l": 3.0, "groups": (("RA", 4, "parallel"), ("RB", 4, "series")), "dummies": 2, "net": "SUB", "ring": 0.6},
     CmimBank(): {"unit": 6.0, "fixed": 24, "switch": 0.6, "tie": 0.4, "length": 0.2, "border": 2, "ring": 0.6},
+    MirrorTwins(): {"kind": "p"},
 }
 
 
@@ -55,7 +57,7 @@ def test_catalogue_names_stay():
     assert [cell.name for cell in catalogue.cells()] == [
         "guard_ring_p_npn13g2", "guard_ring_n_pmos_netb", "hbt_pair_nx1", "hbt_pair_nx4", "pmos_mirror_1_1_w2",
         "pmos_mirror_1_4_w2", "nmos_mirror_1_2", "rppd_array_w0p5_l4_ra4s_rb4s", "rppd_array_w1_l2_ra2p_rb3s",
-        "cmim_bank_u6p4_f26", "cmim_bank_u2_f4"]
+        "cmim_bank_u6p4_f26", "cmim_bank_u2_f4", "nmos_mirror_twins"]
 
 
 # TWO CELLS UNDER ONE NAME

@@ -1,9 +1,12 @@
 import dataclasses
+import re
 
 import klayout.db as db
 import pytest
 
+from conftest import rejects
 from konbrik import route, tech
+from konbrik.blocks.mirror_twins import MirrorTwins
 from konbrik.canvas import Canvas
 from konbrik.cell import Cell
 from konbrik.geometry import labels, layer_region
@@ -70,6 +73,17 @@ def test_child_used_twice_is_drawn_once(kit, layout):
     assert top.child_instances() == 2
     assert set(labels(layout.cell("tile"))) == {"A", "B"}
     assert labels(top) == {}
+
+
+def test_twins_write_one_child_definition_and_two_instances(kit, layout):
+    twins = MirrorTwins()
+    top = twins.layout(layout, kit)
+    names = [cell.name for cell in layout.each_cell()]
+    assert names.count("nmos_mirror_1_2") == 1 and top.child_instances() == 2
+    assert set(labels(top)) == set(twins.ports)
+    spice = twins.spice()
+    assert spice.count(".subckt nmos_mirror_1_2 ") == 1
+    assert re.findall(r"^(X\S+) .* nmos_mirror_1_2$", spice, re.M) == ["XL", "XR"]
 
 
 # REFUSALS
@@ -155,3 +169,10 @@ def test_bus_needs_two_pins(kit, layout):
     with pytest.raises(ValueError, match="two pins or more"):
         route.bus(canvas, [placed.pin("A")], -1.0)
 
+
+# TWINS
+def test_twins_kind_is_n_or_p():
+    assert [MirrorTwins(kind=kind).name for kind in "np"] == ["nmos_mirror_twins", "pmos_mirror_twins"]
+    assert MirrorTwins(kind="p").ports[-1] == "VDD"
+    for kind in ("N", "x", None, ["n"]):
+        rejects(lambda: MirrorTwins(kind=kind), "kind", "'n' or 'p'")
