@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from konbrik import tech
+from konbrik import route, tech
 from konbrik.canvas import Canvas, device_shapes
 from konbrik.cell import Cell
 from konbrik.checks.guard_ring import CheckError, check, main
@@ -33,6 +33,35 @@ class ShortRing(Cell):
             canvas.device("npn13G2", params, index * pitch + clear - outline.left, 0.0)
         ring = Ring(kind="p", net="VSS")
         ring.draw_around(canvas, -0.5, outline.bottom - 0.5, self.enclosed * pitch + 0.5, outline.top + 0.5)
+
+
+@dataclasses.dataclass(frozen=True)
+class Carrier(Cell):
+    """An HbtPair placed as a child, whose VSS pin is brought down on Metal3 to a port of the parent."""
+
+    net: str = "VSS"
+    joined: bool = True
+    mirror: bool = False
+
+    name = "carrier"
+
+    @property
+    def ports(self):
+        return (self.net,)
+
+    def netlist(self):
+        return []
+
+    def draw(self, canvas: Canvas):
+        pair = canvas.place(HbtPair(), 0.0, 0.0, self.mirror)
+        pin = pair.pin("VSS")
+        x = pin.centre[0]
+        end = pair.outline.bottom - 2.0
+        if self.joined:
+            route.along(canvas, pin, end)
+        else:
+            canvas.box("Metal3", x - 0.14, end, x + 0.14, end + 1.0)
+        route.label(canvas, self.net, "Metal3", x - 0.14, end, x + 0.14, end + 0.6)
 
 
 def save(layout, path):
@@ -71,6 +100,13 @@ def test_hbt_pair_passes(kit, layout, tmp_path, capsys):
     assert all(ok and reason == "ring ok" for _, ok, reason in results)
     assert main([str(path), "hbt_pair_nx1"]) == 0
     assert "MISS" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_child_ring_joined_to_the_top_vss_passes(mirror, kit, layout, tmp_path):
+    Carrier(mirror=mirror).layout(layout, kit)
+    results = check(save(layout, tmp_path / "carrier.gds"), "carrier")
+    assert [reason for _, _, reason in results] == ["ring ok"] * 6
 
 
 def test_folder_sweep_skips_cells_without_the_device(kit, layout, tmp_path, capsys):
@@ -142,6 +178,26 @@ def test_ring_labelled_with_another_net_fails(kit, layout, tmp_path):
     path = save(layout, tmp_path / "vdd.gds")
     only_miss(check(path, top.name), "labelled VDD, not VSS")
     assert check(path, top.name, ground="VDD")[0][1]
+
+
+def test_child_ring_joined_to_another_top_net_fails(kit, layout, tmp_path):
+    Carrier(net="SUB").layout(layout, kit)
+    results = check(save(layout, tmp_path / "carrier.gds"), "carrier")
+    assert {(ok, reason) for _, ok, reason in results} == {(False, "the ring's net is labelled SUB, not VSS")}
+
+
+# The child's own VSS text is one level down, and sign-off names nets from the top cell's texts only.
+def test_child_ring_with_only_its_own_vss_text_fails(kit, layout, tmp_path):
+    Carrier(joined=False).layout(layout, kit)
+    results = check(save(layout, tmp_path / "carrier.gds"), "carrier")
+    assert {(ok, reason) for _, ok, reason in results} == {(False, "no VSS text of the top cell on the ring's Metal1 net")}
+
+
+def test_child_ring_with_one_via_level_missing_fails(kit, layout, tmp_path):
+    top = Carrier().layout(layout, kit)
+    own(top, "Via2").clear()
+    results = check(save(layout, tmp_path / "carrier.gds"), "carrier")
+    assert {reason for _, _, reason in results} == {"no VSS text of the top cell on the ring's Metal1 net"}
 
 
 # CANNOT RUN

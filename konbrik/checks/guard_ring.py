@@ -73,6 +73,44 @@ def texts(top: db.Cell, metal: str) -> list[tuple[str, db.Point]]:
     return [(shape.text.string, shape.text.trans.disp) for shape in top.shapes(index).each(db.Shapes.STexts)]
 
 
+class Wiring:
+    """The flattened metal stack of a cell and the texts of the cell itself, which name its nets.
+
+    Only the top cell's texts are read, as in sign-off, so a child's own VSS text counts only
+    when its net is joined through metal and vias to a VSS text of the top cell.
+    """
+
+    def __init__(self, top: db.Cell):
+        self.metals = {metal: layer_region(top, metal) for metal in tech.METALS}
+        self.cuts = {metal: layer_region(top, tech.CUT_BELOW[metal]) for metal in tech.METALS[1:]}
+        self.texts = [(name, metal, point) for metal in tech.METALS for name, point in texts(top, metal)]
+        self.names: dict = {}
+
+    def net(self, seed: db.Polygon) -> dict:
+        """{metal: Region} of every metal piece that a Metal1 piece reaches through the vias."""
+        reached = {metal: db.Region() for metal in tech.METALS}
+        reached["Metal1"] = self.metals["Metal1"].interacting(db.Region(seed))
+        grown = True
+        while grown:
+            grown = False
+            for lower, upper in zip(tech.METALS, tech.METALS[1:]):
+                for near, far in ((lower, upper), (upper, lower)):
+                    links = self.cuts[upper].overlapping(reached[near])
+                    found = self.metals[far].overlapping(links + reached[far])
+                    if found.count() > reached[far].count():
+                        reached[far] = found
+                        grown = True
+        return reached
+
+    def labels(self, seed: db.Polygon) -> list[str]:
+        """Names of the top cell's texts on the net of a Metal1 piece."""
+        if seed not in self.names:
+            net = self.net(seed)
+            self.names[seed] = sorted({name for name, metal, point in self.texts
+                                       if any(polygon.inside(point) for polygon in net[metal].each())})
+        return self.names[seed]
+
+
 def sides(ring: db.Polygon) -> dict | None:
     """Strip, run along the side and width of each side of a rectangular ring, or None for any other shape."""
     hull = db.Polygon(list(ring.each_point_hull()))
@@ -122,7 +160,7 @@ def contact_miss(strips: dict, contacts: db.Region, dbu: float) -> tuple[str, db
     return "", on_ring
 
 
-def judge(ring: db.Polygon, box: db.Box, contacts: db.Region, straps: list, labels: list, ground: str, dbu: float) -> tuple[int, str]:
+def judge(ring: db.Polygon, box: db.Box, contacts: db.Region, straps: list, wiring: Wiring, ground: str, dbu: float) -> tuple[int, str]:
     """How far one enclosing p+ ring gets through the rules, and why it stops there."""
     strips = sides(ring)
     if strips is None:
@@ -139,12 +177,12 @@ def judge(ring: db.Polygon, box: db.Box, contacts: db.Region, straps: list, labe
     if not covering:
         return STRAP, "the Metal1 loop does not cover every ring contact"
 
-    names = sorted({name for name, point in labels for loop in covering if loop.inside(point)})
+    names = sorted({name for loop in covering for name in wiring.labels(loop)})
     if ground in names:
         return PASSED, PASS
     if names:
-        return LABEL, f"the ring is labelled {', '.join(names)}, not {ground}"
-    return LABEL, f"no {ground} label on the ring's Metal1 loop"
+        return LABEL, f"the ring's net is labelled {', '.join(names)}, not {ground}"
+    return LABEL, f"no {ground} text of the top cell on the ring's Metal1 net"
 
 
 def check_cell(top: db.Cell, ground: str = "VSS") -> list[tuple[str, bool, str]]:
@@ -159,7 +197,7 @@ def check_cell(top: db.Cell, ground: str = "VSS") -> list[tuple[str, bool, str]]
     plain = closed_loops(activ)
     contacts = layer_region(top, "Cont")
     straps = closed_loops(layer_region(top, "Metal1"))
-    labels = texts(top, "Metal1")
+    wiring = Wiring(top)
 
     results = []
     for label, box in found:
@@ -174,7 +212,7 @@ def check_cell(top: db.Cell, ground: str = "VSS") -> list[tuple[str, bool, str]]
                 reason = "no closed p+ ring outside the device"
             results.append((label, False, reason))
             continue
-        verdicts = [judge(ring, box, contacts, straps, labels, ground, dbu) for ring in around]
+        verdicts = [judge(ring, box, contacts, straps, wiring, ground, dbu) for ring in around]
         stage, reason = max(verdicts, key=lambda verdict: verdict[0])
         results.append((label, stage == PASSED, reason))
     return results
@@ -212,7 +250,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m konbrik.checks.guard_ring")
     parser.add_argument("gds", nargs="?", help="layout file")
     parser.add_argument("cell", nargs="?", help="cell to check, with its hierarchy")
-    parser.add_argument("--ground", default="VSS", help="net name that the ring's Metal1 label must carry")
+    parser.add_argument("--ground", default="VSS", help="net name that a text of the top cell must give the ring's Metal1 net")
     parser.add_argument("--all", metavar="FOLDER", help="check every layout in FOLDER whose top cell holds an npn13G2")
     args = parser.parse_args(argv)
     if args.all is not None and (args.gds or args.cell):
