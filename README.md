@@ -45,7 +45,7 @@ The guard-ring cells are test structures. A ring is signed off around one kit de
 
 The other primitives draw their tap rings through `Ring(kind, ring, net)`, which is not a cell. Its `draw_around` raises a ValueError for a box under two contact pitches (0.68 um) on a side. A p+ ring also grows its pSD 0.1 um into the box, and the hole of (width - 0.2) by (height - 0.2) um must meet pSD.l, the kit's least pSD enclosed area of 0.25 um2.
 
-A block places its children as GDS instances through `Canvas.place(child, x, y, mirror)`, which draws each child once per layout and returns its outline and pins in the parent's frame. A mirrored child is flipped about its vertical axis within the same outline. Children keep their own texts, and the parent labels its own ports, because sign-off names nets from the top cell's texts only. Routes join placed pins by name, with Metal2 across and Metal3 along a block on 0.5 um tracks. MirrorTwins holds two copies of one MosMirror (ratios 1:2), the right one mirrored, each on signal nets of its own and both rings on VSS (n) or VDD (p). It is the proof of the hierarchy in DRC and LVS.
+A block places its children as GDS instances through `Canvas.place(child, x, y, mirror)`, which draws each child once per layout and returns its outline and pins in the parent's frame. A mirrored child is flipped about its vertical axis within the same outline. Children keep their own texts, and the parent labels its own ports, because sign-off names nets from the top cell's texts only. Routes join placed pins by name, with Metal2 across and Metal3 along a block on 0.5 um tracks. MirrorTwins holds two copies of one MosMirror (ratios 1:2), the right one mirrored, each on signal nets of its own and both rings on VSS (n) or VDD (p). It is the proof of the hierarchy in DRC and LVS. The guard-ring check follows a ring's Metal1 net through the vias of the flattened layout and names it from the top cell's texts only, so an HbtPair placed in a block passes once the block joins the pair's VSS to a VSS text of its own.
 
 ## Repository
 
