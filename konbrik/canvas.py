@@ -40,10 +40,6 @@ class Placed:
         return found[0]
 
 
-def is_number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 class Canvas:
     """Draws into a klayout cell in um, through an offset and an optional mirror about x = 0."""
 
@@ -88,7 +84,8 @@ class Canvas:
         if not callable(getattr(child, "drawn_in", None)):
             raise TypeError(f"place takes a Konbrik cell, got {child!r}")
         for axis, value in (("x", x), ("y", y)):
-            if not is_number(value) or abs(tech.snap(value) - value) > 1e-9:
+            number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            if not number or abs(tech.snap(value) - value) > 1e-9:
                 raise ValueError(f"place {child.name} at {axis} = {value!r}: a length in um on the {tech.GRID * 1000:g} nm grid")
         if not isinstance(mirror, bool):
             raise ValueError(f"place {child.name} with mirror = {mirror!r}: True or False")

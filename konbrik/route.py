@@ -86,9 +86,6 @@ def label(canvas: Canvas, name: str, metal: str, x1: float, y1: float, x2: float
 # LAYER ROLES
 ACROSS = "Metal2"  # horizontal inside a block
 ALONG = "Metal3"  # vertical inside a block
-BETWEEN = "Metal4"  # between blocks
-BOTTOM_PLATE = "Metal5"  # MIM bottom plates only
-TRUNK = "TopMetal1"  # MIM top plates and trunks
 TRACK = 0.5  # pitch of the vertical tracks
 TRACK_WIRE = 0.28  # leaves Mn.b between a wire and the via pad on the next track
 
@@ -123,9 +120,9 @@ def stack(canvas: Canvas, x: float, y: float, bottom: str, top: str) -> None:
 def across(canvas: Canvas, pin: Pin, x: float) -> tuple:
     """A Metal2 wire from a pin's centre to x, as wide as the pin is tall; returns its far end."""
     start, y = lift(canvas, pin, ACROSS)
-    x1, y1, x2, y2 = pin.box
+    height = tech.snap(pin.box[3] - pin.box[1])
     if tech.snap(x) != start:
-        hwire(canvas, ACROSS, start, x, y, tech.snap(y2 - y1) if pin.layer == ACROSS else TRACK_WIRE)
+        hwire(canvas, ACROSS, start, x, y, height if pin.layer == ACROSS else TRACK_WIRE)
     return tech.snap(x), y
 
 

@@ -7,7 +7,7 @@ import pytest
 from conftest import rejects
 from konbrik import route, tech
 from konbrik.blocks.mirror_twins import MirrorTwins
-from konbrik.canvas import Canvas
+from konbrik.canvas import Canvas, Pin
 from konbrik.cell import Cell
 from konbrik.geometry import labels, layer_region
 
@@ -168,6 +168,12 @@ def test_bus_needs_two_pins(kit, layout):
     placed = canvas.place(Tile(), 0.0, 0.0)
     with pytest.raises(ValueError, match="two pins or more"):
         route.bus(canvas, [placed.pin("A")], -1.0)
+
+
+def test_pin_off_the_via_stack_raises(kit, layout):
+    canvas = Canvas(layout.create_cell("top"), kit)
+    with pytest.raises(ValueError, match="no via from TopMetal1 to Metal2"):
+        route.across(canvas, Pin("T", "TopMetal1", (0.0, 0.0, 2.0, 2.0)), 4.0)
 
 
 # TWINS
