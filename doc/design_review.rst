@@ -45,7 +45,7 @@ The covering runs are at schematic level so far. The repository holds the primit
      - Each summing node of the three op-amps gets an rppd lift resistor to VDD.
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
-     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. In the run at commit 531a008 the tails keep at least 138 mV at 0.90 V input and 120 mV at 0.85 V input, and the summing nodes stay within 0.875 to 0.913 V.
+     - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. In the run at commit edfb340 the tails keep at least 140 mV at 0.90 V input and 122 mV at 0.85 V input, and the summing nodes stay within 0.876 to 0.917 V.
        The ac bench prints the lowest summing node and the lowest tail of the trimmed filter at every corner and at 0.85 and 0.95 V input (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)): 0.891 V and 156 mV at 0.90 V input, 0.858 V and 122 mV at 0.85 V input.
        Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
@@ -55,7 +55,7 @@ The covering runs are at schematic level so far. The repository holds the primit
        Even the planned current gives only 51° and 52° at the fast corners.
      - Every second stage is biased for its own sink plus the current returned by the network, with gm2 of three times the load conductance or more and 55° at fast_hot and fast_cold.
        The op-amp data used for the Q pre-distortion come from simulation in the filter network, and each op-amp may draw 75 µA.
-     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). In the run at commit 531a008 the crossovers are 21.3 MHz and more, the differential margins 64.0 degrees and more and the CMFB margins 55.9 degrees and more (op-amp 2 at fast_hot).
+     - benches/inplace.py opens each op-amp's differential loop at its pins and its CMFB loop at the CMFB gate, inside the filter network at every corner (doc/opamp_figures.md, schematic level). In the run at commit edfb340 the crossovers are 21.3 MHz and more, the differential margins 64.3 degrees and more and the CMFB margins 56.0 degrees and more (op-amp 2 at fast_hot).
    * - DR-6 Ambiguous gain row
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
@@ -97,7 +97,7 @@ The covering runs are at schematic level so far. The repository holds the primit
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
      - Lift currents are independent of temperature, and the allowance rises to 75 µA per op-amp, with the whole block near 230 µA at fast_hot.
-     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). In the run at commit 531a008 the most is 70.4 µA (op-amp 3 at fast_hot).
+     - benches/inplace.py reports each op-amp's supply current with its lift at every corner (doc/opamp_figures.md). In the run at commit edfb340 the most is 70.4 µA (op-amp 3 at fast_hot).
    * - R2-1 Low input common mode starves op-amp 1's tail
      - high
      - At slow_cold with 0.85 V input common mode (the low end of 0.90 V ±0.05 V), the small R4 lets op-amp 1's summing nodes follow the input down to about 0.86 V.
@@ -105,36 +105,58 @@ The covering runs are at schematic level so far. The repository holds the primit
      - The tail is sized to stay saturated with 90 mV at -40 °C.
        The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
-       The op-amp's in-place bench at 0.85 V input gives 111 to 121 mV across the tails at the cold corners (doc/opamp_figures.md, schematic level), above the 90 mV that the fix asks for.
+       The op-amp's in-place bench at 0.85 V input gives 122 mV and more across the tails at the cold corners (doc/opamp_figures.md, run at commit edfb340, schematic level), above the 90 mV that the fix asks for.
        Own rows hold the ac and tran figures at 0.85 and 0.95 V input at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)). The tails keep at least 122 mV at 0.85 V input.
    * - DR-12 Static output common-mode error of -34 to +42 mV
      - high
      - The output common modes settled at 0.666 to 0.684 V at the cold corners and 0.726 to 0.742 V at the hot ones, because the input-pair tail and the CMFB tail sat at different drain voltages and the CMFB needed about 40 mV to balance the 8% difference in their ratio.
      - The CMFB gains an integral path (a slow sensing pair, a floating 1 pF integrator and a pair that steers one bias unit into the load diode), so that at DC the outputs sit at vcm whatever the tail and load ratios.
-     - At schematic level, ``python3 benches/inplace.py --workers 3`` at commit 531a008 (doc/opamp_figures.md) gives the output common mode farthest from 0.70 V over both gain ends and 0.85, 0.90 and 0.95 V input, 0.6976 to 0.6985 V at every corner, with every other op-amp target met.
+     - At schematic level, ``python3 benches/inplace.py --workers 2`` at commit edfb340 (doc/opamp_figures.md) gives the output common mode farthest from 0.70 V over both gain ends and 0.85, 0.90 and 0.95 V input, 0.6980 to 0.6989 V at every corner, with every other op-amp target met.
        The ac bench prints the worst output common mode of the three op-amps in the trimmed filter, at most 1.87 mV from 0.70 V at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
        Not built yet: the same figure on the extracted filter.
    * - DR-13 A supply-ramp start-up left no time
      - medium
      - The reference divider follows VDD, so the output reached 0.70 V ±10 mV only 9.86 µs into the 10 µs ramp, and a goal timed from the start of the ramp left 0.14 µs.
      - A supply start-up is timed from the moment the supply reaches 1.2 V and an en start-up from the en edge, both against fixed targets. The divider is kept, because the supply is 1.2 V at every corner and a bandgap-derived 0.70 V would spread by more than the 10 mV window untrimmed (doc/opamp.md).
-     - benches/startup.ctl, its tests on tests/cases/startup_rc.sp, and the in-place bench at commit 531a008 (doc/opamp_figures.md, schematic level): 1.78 to 6.05 µs from the en edge and 0.50 to 1.20 µs from the end of the ramp.
+     - benches/startup.ctl, its tests on tests/cases/startup_rc.sp, and the in-place bench at commit edfb340 (doc/opamp_figures.md, schematic level): 1.82 to 5.88 µs from the en edge and 0.45 to 1.24 µs from the end of the ramp.
        The filter's start-up bench runs in sign-off with both goals, which pass (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
    * - DR-14 Passband peaking at its limit at slow_cold
      - medium
      - Trimmed by scaling C1, C2 and CF as ideal cap_cmim, the schematic filter peaks by 1.006 dB at slow_cold. The op-amps' crossovers in place ranged from 20.5 to 50 MHz, 0.64 to 1.56 of typical, where the plan assumed 0.83 to 1.23.
      - The Q pre-distortion is set for the worst corner, and the op-amps' bandwidth spread is narrowed where the budget allows.
-     - The op-amps' crossovers in place are now 21.3 to 48.5 MHz (doc/opamp_figures.md, commit 531a008), so the spread is unchanged.
+     - The op-amps' crossovers in place are now 21.3 to 47.6 MHz (doc/opamp_figures.md, commit edfb340), so the spread is unchanged.
        R1 and R6 are pre-distorted by q_shift = 1.1 for slow_cold, and the passband_peaking row holds at every corner in the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md), at most 0.51 dB at slow_cold (0.54 dB at 0.85 V input).
    * - DR-15 With en low the filter draws 19 to 38 µA
      - medium
      - The lift resistors kept conducting into the driving stage, the wide low-Vt bias mirrors leaked microamps at ff 85 °C with their gates at 0 V, and the reference divider drew 3.8 µA.
      - The lifts are cut by a PMOS switch, the bias mirror's sources by a foot switch, the PMOS gates are pulled to VDD and the divider is switched off by enb.
-     - The in-place bench at commit 531a008 reads the whole bench's draw from VDD with en low and the input source at 0.90 V (doc/opamp_figures.md, schematic level): 0.52 µA at fast_hot and at most 0.073 µA at the other corners.
+     - The in-place bench at commit edfb340 reads the whole bench's draw from VDD with en low and the input source at 0.90 V (doc/opamp_figures.md, schematic level): 0.559 µA at fast_hot and at most 0.075 µA at the other corners.
        The filter's start-up bench holds the en-low current to 1 µA in an own row at every corner, at most 0.556 µA at fast_hot (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
        Not built yet: the same row on the extracted filter.
    * - DR-16 The op-amp note gave the wrong lift for op-amp 3
      - low
      - The note gave 6 units, the netlist had 10.
      - The note is corrected.
-     - doc/opamp.md gives 22, 32 and 10 units, read against ``inplace.opamps()`` at commit 531a008.
+     - doc/opamp.md gives 20, 32 and 10 units, read against the op-amp cell names in cells/elliptic_lpf.spice (lift20, lift32 and lift10) at commit 71debb4. The note had kept 22 units for op-amp 1 after the network's resistors were rounded to even counts.
+   * - DR-17 The banks' bottom plates sit on the summing node
+     - high
+     - In cmim_bank_u6p4_f26 every top plate is on O and the bottom plates (Metal5) are on S or on the switched nets.
+       At the kit's Magic values one 7.6 µm bottom plate carries about 1.25 fF to the substrate and 3.9 fF to Metal4 below it, which puts about 32 fF on S at code 0 and 58 fF at code 20, against a summing-node budget of 30 fF that the bank bench, reading the current into O, never sees.
+     - Every MIM is turned so that its bottom plate sits on the lower-impedance node. In a bank all bottom plates go to O over one Metal5 plane and the switched groups are the top plates.
+       S's capacitance to ground is taken from the extracted bank at codes 0, 15 and 31.
+     - Not built yet: the bank is not turned over, so neither its parasitic table from ``signoff extract`` nor the extracted filter's rows exist.
+   * - DR-18 The guard-ring check reads texts of the top cell only
+     - high
+     - The check needs a VSS text on each ring's Metal1 loop and reads texts from the top cell. Inside an op-amp the HbtPair is a placed child whose VSS text sits one level down, so each op-amp and the filter would fail the check.
+     - Children keep their texts and the parent labels its ports again. The check follows the ring's Metal1 net through the hierarchy to the top cell's VSS pin, and a bare device and a ring on another net still fail it.
+     - Not built yet: no cell places children, and the check still reads the top cell's texts.
+   * - DR-19 A dense bank breaks its own rows
+     - high
+     - At 30% MIM density neighbouring bottom plates belong to different groups, and Metal5's sidewall coupling at the 0.24 µm gap (about 1.55 fF per 7.6 µm edge, 2.5% of a unit) counts toward C at some codes only. The centre LSB's step can move by up to 6 fF against the MSB ratio row's ±2%, and code 0 already stands at +2.9% against its 3% limit.
+     - DR-17's orientation puts every bottom plate on O, which removes the coupling, and the bank's rows are rerun at the new pitch.
+     - Not built yet: the bank is not redrawn. The bank rows (bank_msb_ratio, bank_min_step, bank_fixed_hand) pass at every corner on today's bank in the sign-off run.
+   * - DR-20 The area table was not credible
+     - medium
+     - Six banks of today's design take 104,000 µm², more than the whole filter's 94,000 µm², and each op-amp's share of 7,333 µm² is mostly used by its MIM, its HbtPair and 28 to 36 sink units before any rppd or routing.
+     - The fixed part of a bank is drawn as a few large plates and only the bit array is ringed with dummies. The area table becomes about 0.10 mm² and is rebuilt from the LEF sizes of the first op-amp and the dense bank.
+     - Not built yet: no op-amp or dense bank is drawn, so no LEF size replaces the estimate.

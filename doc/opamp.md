@@ -28,7 +28,7 @@ The three op-amps share one design and differ in the fields below. The cell name
 | Integral CMFB pair | sg13_lv_nmos 4/1 µm on one bias unit |
 | Sensing pair and integrator | sg13_lv_nmos 4/1 µm on a 2.5/4 µm tail (1.5/4 µm in op-amp 2), 8/1 µm PMOS load and replica, CI of 1 pF |
 | Sense resistors and bypass | 20 rppd units (106 kΩ) and 0.5 pF a side |
-| Lift resistors | 22, 32 and 10 rppd units of 0.5 by 10 µm for op-amps 1, 2 and 3 (op-amp 3 at the middle gain code), below an 8 µm PMOS switch |
+| Lift resistors | 20, 32 and 10 rppd units of 0.5 by 10 µm for op-amps 1, 2 and 3 (op-amp 3 at the middle gain code), below an 8 µm PMOS switch |
 | Enable | 20/0.13 µm NMOS foot switch under the bias mirror, 0.5/0.13 µm pull-ups and pull-down |
 
 ## Common-mode loop
@@ -59,7 +59,7 @@ We kept the divider rather than a reference that does not follow VDD. The supply
 
 ## Bench
 
-benches/inplace.py places the three op-amps in the filter at every corner. It now runs on the filter block's own netlist (EllipticLpf, doc/elliptic_lpf.md), opened at each op-amp's pins, supply and outputs, with the banks at bandwidth code 14 and the gain code at its ends. The Bias block feeds the op-amps, and the block's gated divider makes vcm. The bench runs on schematic netlists, not extracted ones. The figures of doc/opamp_figures.md come from the earlier form of the bench at commit 531a008, which built the network from single kit rppd and cap_cmim devices of the synthesis' values, and they have not been rerun on the block.
+benches/inplace.py places the three op-amps in the filter at every corner. It now runs on the filter block's own netlist (EllipticLpf, doc/elliptic_lpf.md), opened at each op-amp's pins, supply and outputs, with the banks at bandwidth code 14 and the gain code at its ends. The Bias block feeds the op-amps, and the block's gated divider makes vcm. The bench runs on schematic netlists, not extracted ones. The figures of doc/opamp_figures.md come from this form of the bench, run on the block at commit edfb340.
 
 - The differential loop of each op-amp is opened by a voltage source in series with its input pins. The crossover and phase margin are read at the last 0 dB crossing, because op-amp 1's loop contains the biquad's own integrator loop.
 - The CMFB loop is opened at vsense, in front of the gates of both the proportional and the sensing pair, which draw no current.
@@ -75,20 +75,20 @@ The supply current of op-amp 1 is still 32% above the sum of its designed branch
 
 ## Results
 
-The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 3` at commit 531a008 on a clean tree. Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner.
+The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2` at commit edfb340 on a clean clone, in 3,586 s of processor time (30 minutes on two cores). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner.
 
 | Target | Result over the five corners |
 |---|---|
-| Output common mode within 10 mV of 0.70 V | met, 0.6976 to 0.6985 V |
-| Open-loop gain at least 60 dB | met, 63.0 to 75.5 dB |
+| Output common mode within 10 mV of 0.70 V | met, 0.6980 to 0.6989 V |
+| Open-loop gain at least 60 dB | met, 62.9 to 75.5 dB |
 | Crossover at least 20 MHz | met, 21.3 MHz and more |
-| Differential margin at least 55 degrees | met, 64.0 degrees and more |
-| CMFB margin at least 55 degrees | met, 55.9 degrees and more (op-amp 2 at fast_hot) |
-| Summing nodes 0.87 to 0.93 V | met, 0.875 to 0.913 V |
-| Tail at least 120 mV at 0.90 V input, 90 mV at 0.85 V | met, 138 mV and 120 mV |
+| Differential margin at least 55 degrees | met, 64.3 degrees and more |
+| CMFB margin at least 55 degrees | met, 56.0 degrees and more (op-amp 2 at fast_hot) |
+| Summing nodes 0.87 to 0.93 V | met, 0.876 to 0.917 V |
+| Tail at least 120 mV at 0.90 V input, 90 mV at 0.85 V | met, 140 mV and 122 mV |
 | At most 75 µA per op-amp | met, 70.4 µA at most (op-amp 3 at fast_hot) |
-| Start-up within 10 µs from en and from the supply | met, 6.05 µs at most (from en at slow_cold) |
-| en low at most 1 µA from VDD | met, 0.52 µA at fast_hot |
+| Start-up within 10 µs from en and from the supply | met, 5.88 µs at most (from en at slow_cold) |
+| en low at most 1 µA from VDD | met, 0.559 µA at fast_hot |
 
 ## Design attempts
 
