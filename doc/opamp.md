@@ -71,7 +71,7 @@ benches/inplace.py places the three op-amps in the filter at every corner. It no
 
 benches/startup.ctl is an ngspice control file that a deck includes after its own control block. It reads the vectors listed at its top and prints startup_en_us, startup_supply_us and idd_off_ua in the "name = number" form that signoff reads, so the filter's sign-off start-up bench can include the same file. Its tests run tests/cases/startup_rc.sp, an RC deck whose settling time is τ·ln(70) in closed form.
 
-The supply current of op-amp 1 is still 32% above the sum of its designed branch currents (46.1 against 34.8 µA at tt), a listed miss in tests/test_inplace.py. The sinks sit at 0.70 V against a bias diode at 0.15 V and carry about 1.3 times their ratio. The new CMFB no longer turns that ratio error into an output error, but it does not remove it.
+The supply current of op-amp 1 is still 32% above the sum of its designed branch currents (46.4 against 35.2 µA at tt, commit e0a09d4), a listed miss in tests/test_inplace.py. The sinks sit at 0.70 V against a bias diode at 0.15 V and carry about 1.3 times their ratio. The new CMFB no longer turns that ratio error into an output error, but it does not remove it.
 
 ## Results
 
