@@ -2,6 +2,7 @@ from .cmim_bank import CmimBank
 from .guard_ring import GuardRing, Ring
 from .hbt_pair import HbtPair
 from .mos_mirror import MosMirror
+from .mos_row import MosRow
 from .rppd_array import RppdArray
 
-__all__ = ["CmimBank", "GuardRing", "HbtPair", "MosMirror", "Ring", "RppdArray"]
+__all__ = ["CmimBank", "GuardRing", "HbtPair", "MosMirror", "MosRow", "Ring", "RppdArray"]

@@ -31,15 +31,19 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | hbt_pair_nx1, hbt_pair_nx4 | `HbtPair(emitters=1)`, `HbtPair(emitters=4)` | CA CB BA BB E VSS |
 | pmos_mirror_1_1_w2, pmos_mirror_1_4_w2 | `MosMirror(kind="p", w=2.0, ratios=(1, 1))`, `(1, 4)` | D1 D2 G S B |
 | nmos_mirror_1_2 | `MosMirror(kind="n", ratios=(1, 2))` | D1 D2 G S B |
+| nmos_row_w2_l1_csx2_crx2 | `MosRow(kind="n", w=2.0, devices=(("CS", 2), ("CR", 2)))`, the op-amp's CMFB pair | CSD CSG CSS CRD CRG CRS B |
+| pmos_row_w5_l0p5_opx4_onx4 | `MosRow(kind="p", w=5.0, l=0.5, devices=(("OP", 4), ("ON", 4)))`, the op-amp's second-stage pair | OPD OPG OPS OND ONG ONS B |
 | rppd_array_w0p5_l4_ra4s_rb4s, rppd_array_w1_l2_ra2p_rb3s | `RppdArray(w=0.5, l=4.0, groups=(("RA", 4, "series"), ("RB", 4, "series")))` and a mixed one | RAA RAB RBA RBB VSS |
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 | nmos_mirror_twins, pmos_mirror_twins | `MirrorTwins(kind="n")`, `MirrorTwins(kind="p")` | GL SL D1L D2L GR SR D1R D2R, and VSS (n) or VDD (p) |
 
 The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). Only its SPICE view is written so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
 
-Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the fifteen regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
+Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the twenty regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
 A cell's name holds every field that differs from its default. Net and group names enter it in lower case, as SPICE reads them, and writing two unequal cells under one name raises a ValueError. A length within 1e-9 um of its grid is stored as the grid value, so that float noise (49.830000000001) gives the same cell and the same name as the grid value.
+
+MosRow draws the devices that no other primitive holds. Each named device has its own drain, gate and source ports (the device's name followed by D, G or S), and its fingers are spread about the row's centre as in MosMirror, with dummies on B at both ends. Sources and drains run on Metal2 buses below the row. A row of one device joins its gates with a Metal1 strap, and a row of several devices takes each gate net up on Metal1 to a Metal2 bus of its own above the row. Device names are 1 to 8 capital letters, so that the cell name (`nmos_row_w2_l1_csx2_crx2`) holds each name and finger count in lower case without clashing with another row. A row holds at least two fingers, so a device that the schematic gives as one finger (the op-amp's pull-ups of w=0.5u) must be drawn as two fingers of half its width.
 
 The guard-ring cells are test structures. A ring is signed off around one kit device, whose bulk it ties, because an analog cell without a device cannot be compared in LVS. GuardRing therefore refuses `content=False`.
 
