@@ -48,8 +48,10 @@ signoff:
 # random legal sizes of every primitive through DRC, LVS and LEF; a score, not a gate
 SEED ?= 1
 COUNT ?= 25
+# ONLY names one sampler, such as mos_row_cell
+ONLY ?=
 draw:
-	$(PYTHON) tests/draw_sizes.py --seed $(SEED) --count $(COUNT) --folder build/draw
+	$(PYTHON) tests/draw_sizes.py --seed $(SEED) --count $(COUNT) --folder build/draw $(if $(ONLY),--only $(ONLY))
 
 # DOCUMENTS
 # the trim bank's tables in doc/cmim_bank.md, from the bank runs that make test leaves

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from konbrik import build
 from konbrik.cell import RuleError
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
 from konbrik.primitives import cmim_bank, guard_ring, hbt_pair, mos_mirror, rppd_array
 
 CHECKS = ("drc", "lvs", "lef")
@@ -62,6 +62,21 @@ def mos_mirror_cell(rng: random.Random) -> MosMirror:
                      dummies=rng.randint(1, 4), ring=ring(rng))
 
 
+def mos_row_cell(rng: random.Random) -> MosRow:
+    size = count(rng, 1, mos_mirror.BRANCHES)
+    names = []
+    while len(names) < size:
+        name = "".join(rng.choice("ABCDEFGHIJKLMNOPQRSTUVWXYZ") for _ in range(count(rng, 1, 8)))
+        if name not in names:
+            names.append(name)
+    counts = [2 * count(rng, 1, mos_mirror.ROW // (2 * size)) for _ in names]
+    odd = rng.randrange(size + 1)  # one device one finger short, or none
+    if odd < size:
+        counts[odd] -= 1
+    return MosRow(kind=rng.choice(tuple(mos_mirror.KINDS)), w=spread(rng, 0.15, 10.0), l=spread(rng, 0.13, 10.0),
+                  devices=tuple(zip(names, counts)), dummies=rng.randint(1, 4), ring=ring(rng))
+
+
 def rppd_array_cell(rng: random.Random) -> RppdArray:
     size = count(rng, 1, rppd_array.GROUPS)
     names = []
@@ -83,15 +98,15 @@ def cmim_bank_cell(rng: random.Random) -> CmimBank:
                     border=rng.randint(1, 2), ring=ring(rng))
 
 
-SAMPLERS = (guard_ring_cell, hbt_pair_cell, mos_mirror_cell, rppd_array_cell, cmim_bank_cell)
+SAMPLERS = (guard_ring_cell, hbt_pair_cell, mos_mirror_cell, rppd_array_cell, cmim_bank_cell, mos_row_cell)
 
 
-def draw(seed: int, total: int) -> list:
-    """total legal cells, the primitives in turn; a set that check() refuses is drawn again."""
+def draw(seed: int, total: int, samplers: tuple = SAMPLERS) -> list:
+    """total legal cells, the samplers in turn; a set that check() refuses is drawn again."""
     rng = random.Random(seed)
     cells = {}
     for index in range(total):
-        sampler = SAMPLERS[index % len(SAMPLERS)]
+        sampler = samplers[index % len(samplers)]
         for _ in range(TRIES):
             try:
                 cell = sampler(rng)
@@ -172,9 +187,12 @@ def main(argv=None) -> int:
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, default=25)
     parser.add_argument("--folder", default="build/draw")
+    parser.add_argument("--only", choices=[sampler.__name__ for sampler in SAMPLERS], action="append",
+                        help="draw only from this sampler; may be given more than once")
     args = parser.parse_args(argv)
 
-    cells = draw(args.seed, args.count)
+    samplers = tuple(sampler for sampler in SAMPLERS if not args.only or sampler.__name__ in args.only)
+    cells = draw(args.seed, args.count, samplers)
     print(f"seed {args.seed}, {len(cells)} cells")
     for cell in cells:
         print(f"  {cell!r}")

@@ -1,26 +1,38 @@
 import pytest
 
 import draw_sizes
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
 
 
 def test_draw_gives_legal_distinct_cells_of_every_primitive():
-    cells = draw_sizes.draw(11, 10)
-    assert len(cells) == 10
-    assert len({cell.name.lower() for cell in cells}) == 10
-    assert {type(cell) for cell in cells} == {CmimBank, GuardRing, HbtPair, MosMirror, RppdArray}
+    cells = draw_sizes.draw(11, 12)
+    assert len(cells) == 12
+    assert len({cell.name.lower() for cell in cells}) == 12
+    assert {type(cell) for cell in cells} == {CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray}
     for cell in cells:
         cell.check()
 
 
 def test_every_bank_has_a_run_of_its_own():
-    cells = draw_sizes.draw(11, 10)
+    cells = draw_sizes.draw(11, 12)
     runs = draw_sizes.batches(cells)
     banks = [cell for cell in cells if isinstance(cell, CmimBank)]
     assert len(runs) == 1 + len(banks) and len(banks) == 2
     assert not any(isinstance(cell, CmimBank) for cell in runs[0])
     assert [run for run in runs[1:]] == [[bank] for bank in banks]
     assert sorted(cell.name for run in runs for cell in run) == sorted(cell.name for cell in cells)
+
+
+def test_draw_from_one_sampler():
+    cells = draw_sizes.draw(4, 6, (draw_sizes.mos_row_cell,))
+    assert len(cells) == 6 and {type(cell) for cell in cells} == {MosRow}
+    assert sum(count % 2 for cell in cells for count in cell.counts) >= 1
+    assert max(len(cell.devices) for cell in cells) > 1
+
+
+def test_unknown_sampler_is_refused():
+    with pytest.raises(SystemExit):
+        draw_sizes.main(["--seed", "1", "--only", "unknown_cell"])
 
 
 def test_draw_repeats_with_its_seed():

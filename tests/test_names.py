@@ -12,7 +12,7 @@ from konbrik.blocks.mirror_twins import MirrorTwins
 from konbrik.blocks.opamp import HbtOpamp
 from konbrik.blocks.trim import GainBank, TrimLogic
 from konbrik.cell import Cell
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, RppdArray
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
 from konbrik.write.spice import definitions
 
 # another legal value of every field, one at a time
@@ -21,6 +21,8 @@ VARIANTS = {
     GuardRing(kind="n", net="B"): {"ring": 0.6, "net": "W"},
     HbtPair(): {"emitters": 2, "per_side": 4, "dummies": 2, "ring": 0.6},
     MosMirror(): {"kind": "n", "w": 1.5, "l": 0.5, "fingers": 4, "ratios": (1, 3), "dummies": 2, "ring": 0.6},
+    MosRow(): {"kind": "p", "w": 1.5, "l": 0.5, "devices": (("B", 2), ("A", 2)), "dummies": 2, "ring": 0.6},
+    MosRow(devices=(("A", 2), ("B", 1))): {"devices": (("A", 1), ("B", 2))},
     RppdArray(): {"w": 1.0, "l": 3.0, "groups": (("RA", 4, "parallel"), ("RB", 4, "series")), "dummies": 2, "net": "SUB", "ring": 0.6},
     CmimBank(): {"unit": 6.0, "fixed": 24, "switch": 0.6, "tie": 0.4, "length": 0.2, "border": 2, "ring": 0.6},
     MirrorTwins(): {"kind": "p"},
@@ -58,6 +60,18 @@ def test_catalogue_names_stay():
         "guard_ring_p_npn13g2", "guard_ring_n_pmos_netb", "hbt_pair_nx1", "hbt_pair_nx4", "pmos_mirror_1_1_w2",
         "pmos_mirror_1_4_w2", "nmos_mirror_1_2", "nmos_row_w2_l1_csx2_crx2", "pmos_row_w5_l0p5_opx4_onx4",
         "rppd_array_w0p5_l4_ra4s_rb4s", "rppd_array_w1_l2_ra2p_rb3s", "cmim_bank_u6p4_f26", "cmim_bank_u2_f4", "nmos_mirror_twins"]
+
+
+
+# A device named D or R must not read as the dummies or the ring.
+@pytest.mark.parametrize("first, second", [
+    (MosRow(devices=(("A", 2), ("D", 2))), MosRow(devices=(("A", 2),), dummies=2)),
+    (MosRow(devices=(("A", 2), ("R", 2))), MosRow(devices=(("A", 2),), ring=2.0)),
+    (MosRow(devices=(("AB", 2),)), MosRow(devices=(("A", 2), ("B", 2)))),
+    (MosRow(devices=(("AX", 2),)), MosRow(devices=(("A", 2), ("X", 2)))),
+])
+def test_rows_that_read_alike_get_names_of_their_own(first, second):
+    assert first.name.lower() != second.name.lower()
 
 
 # TWO CELLS UNDER ONE NAME

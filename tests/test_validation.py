@@ -3,7 +3,7 @@ import pytest
 from conftest import rejects
 from konbrik.blocks.trim import GainBank
 from konbrik.canvas import Canvas
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, Ring, RppdArray
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, Ring, RppdArray
 
 
 # GUARD RING
@@ -157,6 +157,64 @@ def test_mirror_row_just_past_its_limits():
     rejects(lambda: MosMirror(fingers=2, ratios=(200, 57)), "ratios", "512 fingers")
 
 
+# MOS ROW
+def test_row_sizes_just_past_the_kit_limits():
+    MosRow(w=0.15, l=0.13)
+    MosRow(w=10.0, l=10.0)
+    rejects(lambda: MosRow(w=0.14), "w", "Wmin")
+    rejects(lambda: MosRow(l=0.12), "l", "Lmin")
+    rejects(lambda: MosRow(w=10.01), "w", "10 um")
+    rejects(lambda: MosRow(l=10.01), "l", "10 um")
+    rejects(lambda: MosRow(w=2.005), "w", "10 nm")
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("kind", "x", "'p' or 'n'"), ("kind", None, "'p' or 'n'"),
+    ("w", "1", "a length"), ("w", True, "a length"), ("w", None, "a length"),
+    ("l", "1", "a length"), ("l", False, "a length"), ("l", None, "a length"),
+    ("devices", None, "a tuple"), ("devices", [("A", 2), ("B", 2)], "a tuple"), ("devices", (), "a tuple"),
+    ("devices", (("A", 2, 1),), "a tuple"), ("devices", ("A", 2), "a tuple"),
+    ("devices", (("A", "2"),), "whole numbers"), ("devices", (("A", True), ("B", 2)), "whole numbers"),
+    ("devices", (("A", 2.0),), "whole numbers"), ("devices", (("A", None),), "whole numbers"),
+    ("devices", ((None, 2),), "capital letters"), ("devices", ((True, 2),), "capital letters"),
+    ("dummies", True, "1 to 4"), ("dummies", None, "1 to 4"), ("dummies", "1", "1 to 4"),
+])
+def test_row_garbled_values_are_refused(field, value, words):
+    rejects(lambda: MosRow(**{field: value}), field, words)
+
+
+def test_row_device_names():
+    MosRow(devices=(("ABCDEFGH", 2), ("B", 2)))
+    MosRow(devices=(("DUMMYA", 2),))
+    rejects(lambda: MosRow(devices=(("ABCDEFGHI", 2),)), "devices", "1 to 8 capital letters")
+    rejects(lambda: MosRow(devices=(("", 2),)), "devices", "1 to 8 capital letters")
+    rejects(lambda: MosRow(devices=(("a", 2),)), "devices", "capital letters")
+    rejects(lambda: MosRow(devices=(("A1", 2),)), "devices", "capital letters")
+    rejects(lambda: MosRow(devices=(("A", 2), ("A", 2))), "devices", "must not repeat")
+    rejects(lambda: MosRow(devices=(("DUMMY", 2),)), "devices", "names the dummies")
+
+
+def test_row_counts_just_past_their_limits():
+    MosRow(devices=(("A", 2),))
+    MosRow(devices=(("A", 512),))
+    MosRow(devices=(("A", 256), ("B", 256)))
+    MosRow(devices=tuple((name, 2) for name in "ABCDEFGH"))
+    rejects(lambda: MosRow(devices=(("A", 1),)), "devices", "at least two fingers")
+    rejects(lambda: MosRow(devices=(("A", 0), ("B", 2))), "devices", "from 1 to 512")
+    rejects(lambda: MosRow(devices=(("A", 513),)), "devices", "from 1 to 512")
+    rejects(lambda: MosRow(devices=(("A", 256), ("B", 257))), "devices", "at most 512 fingers")
+    rejects(lambda: MosRow(devices=tuple((name, 2) for name in "ABCDEFGHK")), "devices", "1 to 8")
+    MosRow(dummies=4)
+    rejects(lambda: MosRow(dummies=0), "dummies", "1 to 4")
+    rejects(lambda: MosRow(dummies=5), "dummies", "1 to 4")
+
+
+def test_row_must_allow_a_common_centroid():
+    MosRow(devices=(("A", 1), ("B", 2)))
+    MosRow(devices=(("A", 2), ("B", 1)))
+    rejects(lambda: MosRow(devices=(("A", 1), ("B", 1))), "devices", "odd finger count")
+    rejects(lambda: MosRow(devices=(("A", 2), ("B", 3), ("C", 5))), "devices", "odd finger count")
+
 
 # GAIN BANK
 # The name holds the unit to 0.001 ohm, so finer values are refused.
@@ -170,7 +228,7 @@ def test_gain_bank_unit_just_past_its_grid():
 
 
 # EVERY CELL WITH A RING
-@pytest.mark.parametrize("cell", [HbtPair, MosMirror, RppdArray, CmimBank])
+@pytest.mark.parametrize("cell", [HbtPair, MosMirror, MosRow, RppdArray, CmimBank])
 def test_ring_width_is_judged_under_the_cell_own_field(cell):
     cell(ring=0.3)
     cell(ring=0.305)

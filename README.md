@@ -10,7 +10,7 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 |---|---|
 | `make` | Installs the Python packages that are missing, builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
 | `make test` | Builds every view afresh into build/, runs the guard-ring check and pytest, and then `signoff run signoff/elliptic_lpf.toml` whole |
-| `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run |
+| `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run. `ONLY=mos_row_cell` draws from one sampler |
 | `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
 | `make lpf-table RUN=text` | Writes the tables of doc/elliptic_lpf.md from the filter's bench runs that `make test` leaves in build/signoff/, naming the run by the given text |
 
