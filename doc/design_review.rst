@@ -149,7 +149,9 @@ The covering runs are at schematic level so far. The repository holds the primit
      - high
      - The check needs a VSS text on each ring's Metal1 loop and reads texts from the top cell. Inside an op-amp the HbtPair is a placed child whose VSS text sits one level down, so each op-amp and the filter would fail the check.
      - Children keep their texts and the parent labels its ports again. The check follows the ring's Metal1 net through the hierarchy to the top cell's VSS pin, and a bare device and a ring on another net still fail it.
-     - Not built yet: no cell places children, and the check still reads the top cell's texts.
+     - The guard-ring check follows a ring's Metal1 net through the vias of the flattened layout to the texts of the top cell. Its tests (``tests/test_guard_ring_check.py``) pass an HbtPair placed as a child whose VSS is joined to the top's VSS text, and fail the same child on another net, unjoined, or with one via level missing, as well as a bare npn13G2.
+       The hierarchy itself is proven by MirrorTwins (nmos_mirror_twins and pmos_mirror_twins), two placed copies of one MosMirror on different nets, which pass drc, lvs and lef in the sign-off run.
+       Not built yet: the op-amps' layouts, on which the check must pass.
    * - DR-19 A dense bank breaks its own rows
      - high
      - At 30% MIM density neighbouring bottom plates belong to different groups, and Metal5's sidewall coupling at the 0.24 µm gap (about 1.55 fF per 7.6 µm edge, 2.5% of a unit) counts toward C at some codes only. The centre LSB's step can move by up to 6 fF against the MSB ratio row's ±2%, and code 0 already stands at +2.9% against its 3% limit.

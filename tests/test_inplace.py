@@ -111,7 +111,7 @@ def test_voltage_injection_in_ngspice_matches_the_hand_calculation(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: op-amp 1 draws 46.4 uA at tt against 35.2 uA from its designed branches, "
-                   "because the sinks at 0.7 V carry about 1.3 times their mirror ratio against the diode at 0.15 V; the PI CMFB "
+                   "because the weak-inversion sinks at 0.7 V carry 1.38 times their mirror ratio against the diode at 0.15 V; the PI CMFB "
                    "removed the output common-mode error but leaves the sinks' ratio as it was")
 def test_op_amp_current_against_its_designed_branches():
     corner = [item for item in inplace.corners() if item["name"] == "tt"][0]

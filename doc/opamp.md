@@ -71,7 +71,17 @@ benches/inplace.py places the three op-amps in the filter at every corner. It no
 
 benches/startup.ctl is an ngspice control file that a deck includes after its own control block. It reads the vectors listed at its top and prints startup_en_us, startup_supply_us and idd_off_ua in the "name = number" form that signoff reads, so the filter's sign-off start-up bench can include the same file. Its tests run tests/cases/startup_rc.sp, an RC deck whose settling time is τ·ln(70) in closed form.
 
-The supply current of op-amp 1 is still 32% above the sum of its designed branch currents (46.4 against 35.2 µA at tt, commit e0a09d4), a listed miss in tests/test_inplace.py. The sinks sit at 0.70 V against a bias diode at 0.15 V and carry about 1.3 times their ratio. The new CMFB no longer turns that ratio error into an output error, but it does not remove it.
+The supply current of op-amp 1 is 32% above the sum of its designed branch currents (46.4 against 35.2 µA at tt, commit e0a09d4), a listed miss in tests/test_inplace.py. The bias mirror runs in weak inversion (0.150 V on the diode against a threshold of 0.182 V at tt), and its 4 µm units have an Early voltage of only about 2.4 V, so each branch's current follows its drain voltage. Short ngspice runs on copies of the in-place deck at tt split the 11.2 µA excess as follows.
+
+| Cause | Share at tt | Run that showed it |
+|---|---|---|
+| Sinks at 0.70 V against the diode at 0.15 V, 1.38 times their ratio | 8.95 µA | a copy of the diode with its drain held at 0.70 V carries 1.383 times the diode current |
+| Tail, CMFB tail and integral tail above the diode's level | 1.31 µA | the same output curve at 0.25 to 0.65 V |
+| Bias output of 2.387 µA, not the 2.34 µA of its own bench | 0.9 µA | an ideal 2.34 µA source in place of ib1 |
+| MAT and MRT, not in the test's sum | 0.10 µA | probes on both devices |
+| Foot switch | none | a copy with the switch shorted draws 46.43 µA |
+
+The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_hot, where the diode at 85 mV is below its saturation voltage). The excess is not waste. A stacked cascode that holds the sinks within 12 mV of the diode brings the ratio to 1.00 to 1.04, but with today's sink counts op-amp 1 then falls to 18.8 MHz and op-amp 2 to 17.1 MHz at slow_cold, and op-amp 2's gain to 56.3 dB. With the cascode and sinks of 14 and 16 units on op-amps 1 and 2 the current is today's and the targets checked at slow_cold and fast_hot hold. That change belongs with the op-amp's redraw and is not made yet. Op-amp 3's outputs swing down to 0.13 V, so it must keep plain sinks.
 
 ## Results
 
