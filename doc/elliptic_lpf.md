@@ -42,9 +42,11 @@ The synthesis (konbrik/filters/synthesis.py) computes the values from the scaled
 ## Trim
 
 Both codes are set by the trim search in benches/trim.ctl, which the ac and tran benches include.
-- The bandwidth code switches the same binary units into all six banks, so every pole and both zeros scale together and the notch stays where the poles put it. The -3 dB frequency goes as 1/(26 + code). The search measures at code 15, predicts the code from the measured ratio, and then measures that code and its neighbours until the code closest to 600 kHz has both neighbours measured, in at most 6 AC runs.
-- The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at gain code 3 and takes at most 4 more runs.
+- The bandwidth code switches the same binary units into all six banks, so every pole and both zeros scale together and the notch stays where the poles put it. The -3 dB frequency goes as 1/(26 + code). The search measures at a start code, predicts the code from the measured ratio, and then measures that code and its neighbours until the code closest to 600 kHz has both neighbours measured, in at most 6 AC runs.
+- The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at the start gain code and takes at most 4 more runs.
 - A chosen code at either end of its range fails the search, and the bench then prints no figure.
+
+The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the 30 mismatch samples and the input common-mode runs at tt land there. A run that starts on its answer measures it and its four neighbours in 5 AC runs, one fewer than from the middle codes (15 and 3), and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
 
 Each gain switch is sg13_lv_pmos 8/0.13 µm. Its on-resistance, from a single device with its source at 0.9 V, its gate at 0 V and its well at VDD, is 443 Ω at tt, 540 Ω at slow_cold, 351 Ω at fast_hot, 563 Ω at slow_hot and 332 Ω at fast_cold. At gain code 7 the three switches add 1.0 to 1.7 kΩ to the 29 kΩ string, about 0.3 to 0.5 dB, and the search trims it out with the rest.
 
@@ -56,101 +58,101 @@ The op-amps hold their summing nodes near 0.90 V with their lift resistors and t
 
 The ac bench (benches/ac.sp) trims each corner and then prints the figures of the locked rows at the chosen codes, the codes and their distance to the ends of the range, and the headroom figures from one operating point. The figures below are schematic figures.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit fc526a0 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | Bandwidth code (of 0 to 31) | 11 | 4 | 20 | 4 | 20 |
 | Codes left below, above | 11, 20 | 4, 27 | 20, 11 | 4, 27 | 20, 11 |
-| -3 dB bandwidth (kHz) | 597.3 | 601.0 | 594.9 | 598.5 | 600.2 |
+| -3 dB bandwidth (kHz) | 597.4 | 601.3 | 594.9 | 598.7 | 600.2 |
 | Gain code (of 0 to 7) | 4 | 4 | 4 | 3 | 5 |
 | Codes left below, above | 4, 3 | 4, 3 | 4, 3 | 3, 4 | 5, 2 |
-| Gain at 10 kHz (dB) | 36.07 | 36.14 | 35.91 | 35.93 | 36.00 |
-| Attenuation at 2 MHz (dB) | 54.7 | 51.8 | 57.8 | 53.3 | 55.7 |
-| Attenuation at 3 MHz (dB) | 46.2 | 45.9 | 46.2 | 46.6 | 45.7 |
-| Passband peaking (dB) | 0.21 | 0.51 | 0.00 | 0.41 | 0.04 |
-| Supply current (uA) | 153.3 | 101.4 | 225.6 | 161.4 | 137.8 |
-| Lowest summing node (V) | 0.894 | 0.894 | 0.894 | 0.897 | 0.891 |
+| Gain at 10 kHz (dB) | 35.89 | 35.97 | 35.75 | 35.75 | 35.84 |
+| Attenuation at 2 MHz (dB) | 54.7 | 51.7 | 57.9 | 53.4 | 55.6 |
+| Attenuation at 3 MHz (dB) | 46.0 | 45.8 | 46.1 | 46.4 | 45.5 |
+| Passband peaking (dB) | 0.20 | 0.50 | 0.00 | 0.40 | 0.04 |
+| Supply current (uA) | 153.4 | 101.4 | 225.6 | 161.4 | 137.9 |
+| Lowest summing node (V) | 0.894 | 0.894 | 0.895 | 0.898 | 0.892 |
 | Lowest tail (mV) | 248 | 156 | 329 | 326 | 158 |
 | Worst output common mode (mV from 0.70 V) | 1.9 | 1.7 | 1.7 | 1.6 | 1.8 |
-| AC runs (bandwidth, gain) | 6 (4, 2) | 6 (4, 2) | 7 (5, 2) | 6 (4, 2) | 7 (4, 3) |
-| Input noise, 1 kHz to 1 MHz (dBm) | -76.83 | -77.17 | -76.82 | -75.71 | -78.26 |
+| AC runs (bandwidth, gain) | 5 (3, 2) | 6 (4, 2) | 7 (5, 2) | 6 (4, 2) | 6 (4, 2) |
+| Input noise, 1 kHz to 1 MHz (dBm) | -76.78 | -77.13 | -76.77 | -75.66 | -78.22 |
 
 ### Input common mode
 
 Own rows of signoff/elliptic_lpf.toml repeat the bandwidth, attenuation, gain and peaking rows at 0.85 and 0.95 V input common mode.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit fc526a0 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Run | Bandwidth code | f3db (kHz) | Gain (dB) | 2 MHz (dB) | 3 MHz (dB) | Peaking (dB) | Lowest summing node (V) | Lowest tail (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.85 V | 11 | 596.7 | 36.06 | 54.7 | 46.1 | 0.23 | 0.859 | 214 |
-| tt, 0.95 V | 11 | 597.9 | 36.07 | 54.7 | 46.2 | 0.19 | 0.911 | 264 |
-| slow_cold, 0.85 V | 4 | 599.9 | 36.13 | 51.8 | 45.9 | 0.54 | 0.859 | 122 |
-| slow_cold, 0.95 V | 4 | 602.1 | 36.15 | 51.8 | 46.0 | 0.48 | 0.910 | 172 |
-| fast_hot, 0.85 V | 20 | 594.7 | 35.91 | 57.8 | 46.2 | 0.00 | 0.859 | 294 |
-| fast_hot, 0.95 V | 20 | 595.2 | 35.92 | 57.9 | 46.2 | 0.00 | 0.911 | 345 |
-| slow_hot, 0.85 V | 4 | 597.8 | 35.92 | 53.3 | 46.6 | 0.43 | 0.858 | 288 |
-| slow_hot, 0.95 V | 4 | 599.2 | 35.94 | 53.3 | 46.6 | 0.39 | 0.914 | 342 |
-| fast_cold, 0.85 V | 20 | 599.7 | 35.99 | 55.6 | 45.7 | 0.06 | 0.859 | 126 |
-| fast_cold, 0.95 V | 20 | 600.6 | 36.01 | 55.7 | 45.7 | 0.03 | 0.909 | 175 |
+| tt, 0.85 V | 11 | 596.8 | 35.89 | 54.6 | 46.0 | 0.22 | 0.859 | 214 |
+| tt, 0.95 V | 11 | 598.0 | 35.90 | 54.7 | 46.0 | 0.18 | 0.911 | 265 |
+| slow_cold, 0.85 V | 4 | 600.2 | 35.96 | 51.7 | 45.8 | 0.53 | 0.859 | 122 |
+| slow_cold, 0.95 V | 4 | 602.3 | 35.98 | 51.8 | 45.8 | 0.47 | 0.911 | 173 |
+| fast_hot, 0.85 V | 20 | 594.7 | 35.74 | 57.8 | 46.1 | 0.00 | 0.859 | 294 |
+| fast_hot, 0.95 V | 20 | 595.2 | 35.75 | 57.9 | 46.1 | 0.00 | 0.912 | 346 |
+| slow_hot, 0.85 V | 4 | 598.0 | 35.74 | 53.3 | 46.4 | 0.42 | 0.859 | 288 |
+| slow_hot, 0.95 V | 4 | 599.4 | 35.76 | 53.4 | 46.4 | 0.38 | 0.914 | 342 |
+| fast_cold, 0.85 V | 20 | 599.7 | 35.83 | 55.5 | 45.5 | 0.05 | 0.859 | 126 |
+| fast_cold, 0.95 V | 20 | 600.7 | 35.85 | 55.6 | 45.5 | 0.02 | 0.909 | 175 |
 
 ### Mismatch
 
 The mismatch rows run the ac bench on 30 samples at tt, each trimmed by the search.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit fc526a0 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Figure | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|
-| -3 dB bandwidth (kHz) | 594.42 | 595.99 | 598.12 | 0.95 |
-| Attenuation at 2 MHz (dB) | 54.13 | 54.59 | 55.06 | 0.22 |
-| Attenuation at 3 MHz (dB) | 45.76 | 45.92 | 46.11 | 0.09 |
-| Gain at 10 kHz (dB) | 35.72 | 35.82 | 35.92 | 0.05 |
-| Passband peaking (dB) | 0.13 | 0.20 | 0.23 | 0.02 |
+| -3 dB bandwidth (kHz) | 593.52 | 595.73 | 598.20 | 1.11 |
+| Attenuation at 2 MHz (dB) | 54.01 | 54.49 | 54.99 | 0.23 |
+| Attenuation at 3 MHz (dB) | 45.68 | 45.81 | 45.96 | 0.07 |
+| Gain at 10 kHz (dB) | 35.65 | 35.91 | 36.35 | 0.31 |
+| Passband peaking (dB) | 0.13 | 0.18 | 0.22 | 0.03 |
 | Bandwidth code | 11.00 | 11.00 | 11.00 | 0.00 |
-| Gain code | 4.00 | 4.00 | 4.00 | 0.00 |
-| Input offset (mV) | -8.07 | -0.73 | 6.27 | 3.00 |
-| Input noise (dBm) | -76.88 | -76.72 | -76.59 | 0.06 |
+| Gain code | 4.00 | 4.37 | 5.00 | 0.49 |
+| Input offset (mV) | -8.08 | -0.73 | 6.30 | 3.01 |
+| Input noise (dBm) | -76.83 | -76.68 | -76.57 | 0.06 |
 
 ### Compression
 
 The tran bench (benches/tran.sp) trims with the same search, then drives a 100 kHz differential tone and takes the output's fundamental by Fourier over one period from 3 to 13 µs. The gain at each amplitude is compared with a 4 mVpp run, and the amplitude search stops once the 1 dB point is bracketed within 0.1 dB or 3%, in at most six transient runs. The swing of each op-amp is interpolated at the 1 dB point between the two bracketing runs.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit fc526a0 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Run | 1 dB compression, output (mVpp) | 1 dB compression, input (mVpp) | Op-amp 3 outputs, lowest and highest (V) | Op-amp 2 outputs, lowest and highest (V) | Peak differential swing of op-amps 1, 2, 3 (mV) | Transient runs |
 |---|---|---|---|---|---|---|
-| tt, 0.90 V | 2197 | 39.4 | 0.134, 1.189 | 0.572, 0.825 | 47, 254, 1055 | 4 |
-| tt, 0.85 V | 2199 | 39.5 | 0.130, 1.189 | 0.571, 0.825 | 47, 254, 1058 | 4 |
-| tt, 0.95 V | 2196 | 39.4 | 0.138, 1.189 | 0.572, 0.825 | 47, 253, 1050 | 4 |
-| slow_cold, 0.90 V | 1977 | 35.2 | 0.229, 1.193 | 0.584, 0.812 | 42, 228, 899 | 5 |
-| slow_cold, 0.85 V | 1994 | 35.5 | 0.225, 1.194 | 0.583, 0.813 | 42, 230, 905 | 5 |
-| slow_cold, 0.95 V | 1960 | 34.8 | 0.232, 1.193 | 0.586, 0.811 | 41, 225, 893 | 5 |
-| fast_hot, 0.90 V | 2137 | 39.0 | 0.131, 1.184 | 0.574, 0.823 | 46, 248, 1050 | 5 |
-| fast_hot, 0.85 V | 2140 | 39.1 | 0.131, 1.184 | 0.574, 0.823 | 46, 248, 1051 | 5 |
-| fast_hot, 0.95 V | 2134 | 38.9 | 0.131, 1.183 | 0.575, 0.823 | 46, 248, 1050 | 5 |
-| slow_hot, 0.90 V | 2152 | 39.2 | 0.130, 1.185 | 0.567, 0.830 | 48, 263, 1053 | 5 |
-| slow_hot, 0.85 V | 2156 | 39.3 | 0.128, 1.185 | 0.567, 0.830 | 48, 263, 1056 | 5 |
-| slow_hot, 0.95 V | 2148 | 39.1 | 0.133, 1.184 | 0.568, 0.830 | 48, 262, 1050 | 5 |
-| fast_cold, 0.90 V | 2128 | 38.5 | 0.198, 1.193 | 0.581, 0.816 | 44, 235, 963 | 5 |
-| fast_cold, 0.85 V | 2146 | 38.8 | 0.206, 1.193 | 0.579, 0.817 | 44, 237, 969 | 5 |
-| fast_cold, 0.95 V | 2110 | 38.1 | 0.199, 1.193 | 0.582, 0.815 | 43, 233, 956 | 5 |
+| tt, 0.90 V | 2197 | 40.2 | 0.134, 1.189 | 0.570, 0.827 | 47, 256, 1054 | 4 |
+| tt, 0.85 V | 2199 | 40.3 | 0.131, 1.189 | 0.570, 0.827 | 47, 256, 1058 | 4 |
+| tt, 0.95 V | 2196 | 40.2 | 0.138, 1.189 | 0.571, 0.826 | 47, 256, 1050 | 4 |
+| slow_cold, 0.90 V | 1976 | 35.8 | 0.229, 1.193 | 0.583, 0.813 | 42, 230, 899 | 5 |
+| slow_cold, 0.85 V | 1993 | 36.2 | 0.225, 1.194 | 0.582, 0.814 | 42, 232, 905 | 5 |
+| slow_cold, 0.95 V | 1959 | 35.5 | 0.232, 1.193 | 0.585, 0.812 | 42, 227, 893 | 5 |
+| fast_hot, 0.90 V | 2137 | 39.8 | 0.131, 1.184 | 0.573, 0.824 | 47, 250, 1050 | 5 |
+| fast_hot, 0.85 V | 2140 | 39.9 | 0.131, 1.184 | 0.572, 0.824 | 47, 251, 1051 | 5 |
+| fast_hot, 0.95 V | 2134 | 39.7 | 0.131, 1.183 | 0.574, 0.824 | 47, 250, 1050 | 5 |
+| slow_hot, 0.90 V | 2152 | 40.0 | 0.130, 1.185 | 0.566, 0.831 | 49, 265, 1053 | 5 |
+| slow_hot, 0.85 V | 2155 | 40.1 | 0.128, 1.185 | 0.566, 0.831 | 49, 266, 1056 | 5 |
+| slow_hot, 0.95 V | 2148 | 39.9 | 0.133, 1.184 | 0.567, 0.831 | 49, 264, 1050 | 5 |
+| fast_cold, 0.90 V | 2128 | 39.2 | 0.198, 1.193 | 0.580, 0.817 | 44, 237, 962 | 5 |
+| fast_cold, 0.85 V | 2145 | 39.5 | 0.205, 1.193 | 0.578, 0.818 | 45, 239, 969 | 5 |
+| fast_cold, 0.95 V | 2110 | 38.8 | 0.198, 1.193 | 0.581, 0.816 | 44, 235, 956 | 5 |
 
-The filter compresses at op-amp 3's outputs at every corner and input common mode. Their high side reaches 1.18 to 1.19 V, within 20 mV of VDD, while op-amp 2 swings about 12 dB and op-amp 1 about 27 dB below the output. The 1 dB point lies at 1960 to 2199 mVpp, about three times the 700 mV row.
+The filter compresses at op-amp 3's outputs at every corner and input common mode. Their high side reaches 1.18 to 1.19 V, within 20 mV of VDD, while op-amp 2 swings about 12 dB and op-amp 1 about 27 dB below the output. The 1 dB point lies at 1959 to 2199 mVpp, about three times the 700 mV row.
 
 ### Start-up and en
 
 The startup bench (benches/startup.sp) runs the filter at bandwidth code 15 and gain code 3, first with en rising at 5 µs on a settled supply and then with the supply and en ramping together from 0 to 1.2 V in 10 µs. The input common mode follows the supply. Each time runs from the en edge, or from the moment the supply reaches 1.2 V, until the three op-amps' output common modes are within 10 mV of 0.70 V and the voltage across the Bias block's reference resistor is within 10% of its operating-point value, for good (benches/startup.ctl). The en-low current is the draw from VDD 10 ns before the en edge.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit fc526a0 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Start-up from the en edge (us) | 2.59 | 5.95 | 2.47 | 1.98 | 3.22 |
-| Start-up from the supply reaching 1.2 V (us) | 0.99 | 2.00 | 0.91 | 0.97 | 1.96 |
+| Start-up from the en edge (us) | 2.60 | 5.95 | 2.47 | 1.98 | 3.22 |
+| Start-up from the supply reaching 1.2 V (us) | 1.00 | 2.01 | 0.89 | 0.98 | 1.96 |
 | Supply current with en low (uA) | 0.022 | 0.001 | 0.556 | 0.075 | 0.004 |
 
 ### Input noise and offset
 
 Both are stretch rows and gate nothing. The ac bench integrates the input-referred noise density of a noise analysis from 1 kHz to 1 MHz at the trimmed codes with the trapezoid rule (benches/input_referred.ctl), and gives it as the power of that voltage into 50 Ω. ngspice's own integral read 1.2 dB above the converged value at 20 points a decade, so it is not used. The offset is the differential output at the operating point, divided by the signed DC gain of a tf analysis.
 
-The noise is -78.26 dBm at fast_cold, -76.83 dBm at tt and -75.71 dBm at slow_hot, so slow_hot misses the -76 dBm row by 0.29 dB. The plan's estimate was -78 dBm at tt and -76.7 dBm at slow_hot. The offset over the 30 samples has a mean of -0.73 mV and a sigma of 3.0 mV, so mean ±3 sigma spans -9.7 to +8.3 mV against ±1 mV. We have not yet traced which mismatch sets it.
+The noise is -78.22 dBm at fast_cold, -76.78 dBm at tt and -75.66 dBm at slow_hot, so slow_hot misses the -76 dBm row by 0.34 dB. The plan's estimate was -78 dBm at tt and -76.7 dBm at slow_hot. The offset over the 30 samples has a mean of -0.73 mV and a sigma of 3.0 mV, so mean ±3 sigma spans -9.76 to +8.29 mV against ±1 mV. Op-amp 1's npn13G2 pair sets most of it, as the plan's section Offset trim says.
 
 ## Pre-distortion
 
@@ -167,11 +169,11 @@ We kept 1.1. It leaves the slow corners at code 4, four codes above the bottom o
 ## Faults
 
 The planted faults change the shared bank design, or one bank, and must fail the bandwidth row on the schematic at some corner.
-- msb_bandwidth draws the MSB with 32 units in all six banks. The fast corners need about 46 units in all (code 20) and the search cannot find them.
-- msb_half_bandwidth draws the MSB with 8 units in all six banks. The code then no longer adds units in order (code 16 holds 8 units, code 15 holds 15), the search ends on code 15 at the fast corners, and the bandwidth there is far above 630 kHz. A search that scanned every code would have found code 28 (46 units), so this catch comes from the search's prediction, not from the bank's range.
+- msb_bandwidth draws the MSB with 32 units in all six banks. The fast corners need about 46 units in all (code 20) and no code gives them.
+- msb_half_bandwidth draws the MSB with 8 units in all six banks. The code then no longer adds units in order (code 16 holds 8 units, code 15 holds 15), and the search does not settle within its 6 runs at the fast corners. A search that scanned every code would have found code 28 (46 units), so this catch comes from the search's budget, not from the bank's range.
 - msb_one_bank draws the MSB of the p-side C1 bank alone with 8 units. The search trims it out, so it is a listed miss.
 
-In the same run msb_bandwidth and msb_half_bandwidth end on code 15 at 664.8 kHz (fast_hot) and 670.0 kHz (fast_cold), and sign-off counts both as caught. With msb_one_bank fast_hot settles on code 20 at 603.6 kHz and fast_cold on code 21 at 596.5 kHz, with 36.0 dB of gain, 56.7 dB at 2 MHz and 46.1 dB at 3 MHz, so every row holds.
+In the sign-off run of commit 71debb4 both msb_bandwidth and msb_half_bandwidth end without a settled code at fast_hot and fast_cold (the runs from code 11 walk through 680 to 753 kHz), the bench prints no bandwidth, and sign-off counts both as caught. With msb_one_bank fast_hot settles on code 20 at 603.6 kHz and fast_cold on code 21 at 596.5 kHz, with 35.8 dB of gain, 56.8 dB at 2 MHz and 46.0 dB at 3 MHz, so every row holds.
 
 ## Cost
 
