@@ -1,8 +1,8 @@
 Design review
 =============
 
-The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16) and one later review case (R2-1), each with the test or run that covers it or will cover it.
-Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels and Verification).
+The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16), its third round on the layout plan (DR-17 to DR-21) and one later review case (R2-1), each with the test or run that covers it or will cover it.
+Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels, Layout and Verification).
 The covering runs are at schematic level so far. The repository holds the primitives with their views and sign-off, the guard-ring check, and the filter block (Bias, op-amps, banks, gain banks, trim logic and reference) as a schematic, which sign-off holds to the specification with the ac, tran and startup benches. No block above the primitives is laid out, so nothing of it is extracted.
 
 .. list-table::
@@ -20,7 +20,7 @@ The covering runs are at schematic level so far. The repository holds the primit
        A half-size MSB still trimmed tt to 589 or 611 kHz and passed.
      - These rows run at the five corners without samples.
        Twin rows (bandwidth_mismatch and the others) apply the same limits to 30 samples at tt, and msb_bandwidth targets the corner row.
-     - The spec check of the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md) judges bandwidth, both attenuation rows and gain_max at the five corners and each twin on 30 samples at tt, every sample trimmed by the search. The samples' bandwidth spans 594.4 to 598.1 kHz.
+     - The spec check of the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md) judges bandwidth, both attenuation rows and gain_max at the five corners and each twin on 30 samples at tt, every sample trimmed by the search. The samples' bandwidth spans 593.5 to 598.2 kHz.
        Not built yet: the same rows on the extracted filter.
    * - DR-2 Trim range reversed and too narrow
      - high
@@ -28,7 +28,7 @@ The covering runs are at schematic level so far. The repository holds the primit
        Finite op-amp bandwidth raises the fast_cold need to about 1.30·C, the last code of the old 4-bit bank, and lowers slow_cold (12 MHz op-amps) to 0.73·C, near the 0.70·C floor.
      - Each bank is 0.65·C fixed with five binary bits of 0.025·C, covering 0.65·C to 1.425·C at 2.5% per code.
        The search reports how many codes are left to either end, and landing on an end code is a failure.
-     - The ac bench prints the chosen code and the codes left to either end at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)): codes 4 at the slow corners, 11 at tt and 20 at the fast ones, so at least 4 codes are left below and 11 above.
+     - The ac bench prints the chosen code and the codes left to either end at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)): codes 4 at the slow corners, 11 at tt and 20 at the fast ones, so at least 4 codes are left below and 11 above.
    * - DR-3 MSB fault not robust
      - medium
      - With the MSB of C1 alone at half size, fast_cold still trims to 601.5 kHz (57.7 dB at 2 MHz, 47.2 dB at 3 MHz, 36.0 dB gain) and no row fails.
@@ -36,7 +36,7 @@ The covering runs are at schematic level so far. The repository holds the primit
      - The planted fault msb_bandwidth doubles the MSB in the common CmimBank design.
        No code then falls between 1.025·C and 1.45·C, and the fast corners (1.25·C to 1.30·C) miss by 13% or more.
        The weaker cases msb_half_bandwidth and msb_one_bank are also kept as faults and stay on the list of misses as long as they pass.
-     - The ``[[fault]]`` entries msb_bandwidth, msb_half_bandwidth and msb_one_bank patch the CmimBank or one bank of the filter, rebuild the schematic views and rerun the bandwidth row at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)). The first two are caught at fast_hot and fast_cold (664.8 and 670.0 kHz at code 15). msb_one_bank is trimmed out (603.6 kHz at fast_hot, 596.5 kHz at fast_cold) and stands in signoff/pending.
+     - The ``[[fault]]`` entries msb_bandwidth, msb_half_bandwidth and msb_one_bank patch the CmimBank or one bank of the filter, rebuild the schematic views and rerun the bandwidth row at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)). The first two are caught at fast_hot and fast_cold, where the search settles on no code within its 6 runs and the bench prints no bandwidth. msb_one_bank is trimmed out (603.6 kHz at fast_hot, 596.5 kHz at fast_cold) and stands in signoff/pending.
    * - DR-4 Op-amp tails short of headroom at slow_cold
      - high
      - The input pair has VBE = 0.763 V (npn13G2, Nx = 4, 4 µA, hbt_wcs, -40 °C), which calls for 0.883 V or more at the summing node.
@@ -46,7 +46,7 @@ The covering runs are at schematic level so far. The repository holds the primit
        The lift current tracks R, not temperature, and holds the nodes at 0.90 V ±0.03 V for all corners and gain codes.
        The stage ahead of the filter must deliver a common mode of 0.90 V ±0.05 V.
      - At schematic level, benches/inplace.py (doc/opamp_figures.md) gives the summing-node levels and tail voltages of the three op-amps at every corner, both gain ends and 0.85, 0.90 and 0.95 V input. In the run at commit edfb340 the tails keep at least 140 mV at 0.90 V input and 122 mV at 0.85 V input, and the summing nodes stay within 0.876 to 0.917 V.
-       The ac bench prints the lowest summing node and the lowest tail of the trimmed filter at every corner and at 0.85 and 0.95 V input (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)): 0.891 V and 156 mV at 0.90 V input, 0.858 V and 122 mV at 0.85 V input.
+       The ac bench prints the lowest summing node and the lowest tail of the trimmed filter at every corner and at 0.85 and 0.95 V input (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)): 0.892 V and 156 mV at 0.90 V input, 0.859 V and 122 mV at 0.85 V input.
        Not built yet: the same figures from the ac bench on the extracted filter.
    * - DR-5 Output stages sized for too light a load
      - high
@@ -60,7 +60,7 @@ The covering runs are at schematic level so far. The repository holds the primit
      - medium
      - A gain trimmed to 36 dB at 10 kHz with 2 dB of peaking at slow_cold reaches 38 dB in the passband, beyond the 37.5 dB limit.
      - Gain is measured at 10 kHz, and the added locked row passband_peaking caps peaking at 1.0 dB for all corners, so the row holds under either reading.
-     - The ac bench prints the 10 kHz gain and the peaking at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)): 35.92 to 36.14 dB and at most 0.51 dB (slow_cold).
+     - The ac bench prints the 10 kHz gain and the peaking at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)): 35.75 to 35.97 dB and at most 0.50 dB (slow_cold).
    * - DR-7 Guard-ring check blind to a missing ring
      - high
      - The kit's npn13G2 PCell already contains a closed p+ ring (0.5 µm wide, 6.3 by 6.71 µm) with neither contacts nor metal.
@@ -77,7 +77,7 @@ The covering runs are at schematic level so far. The repository holds the primit
        It is run for an en edge and for a supply ramp at all corners and limited to 10 µs by a ``[[goal]]``.
        The bench also gives the supply current while en is low.
      - benches/bias_startup.sp measures both start-ups against fixed targets at every corner on the Bias block's schematic (doc/bias.md): 0.16 to 0.25 µs from en and 7.3 to 7.9 µs from the supply ramp. A reference that never starts prints 1e9.
-       The filter's start-up bench (benches/startup.sp, which includes benches/startup.ctl) runs in sign-off at every corner with its two ``[[goal]]`` entries, which pass (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)): 1.98 to 5.95 µs from the en edge and 0.91 to 2.00 µs from the end of the ramp.
+       The filter's start-up bench (benches/startup.sp, which includes benches/startup.ctl) runs in sign-off at every corner with its two ``[[goal]]`` entries, which pass (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)): 1.98 to 5.95 µs from the en edge and 0.89 to 2.01 µs from the end of the ramp.
        Not built yet: the bench on the extracted filter.
    * - DR-9 CI budget given as wall-clock time
      - high
@@ -85,14 +85,14 @@ The covering runs are at schematic level so far. The repository holds the primit
        The planned 70 trim searches (up to 24 sweeps each), the compression benches and the repeated fault runs exceed 60 minutes on 2 cores.
      - A complete signoff run must take less than 100 core-minutes.
        The bandwidth search is limited to 6 AC runs (middle code, predicted code, neighbours) and the gain search to 4, and CI is timed once on two cores.
-     - Not built yet: the two-core CI timing. On 8 cores ``.ci/run`` on a clean clone of commit fc526a0 took 27.8 minutes and 170 core-minutes, most of them in the sign-off run, which is well over the 100 that the fix asks for (doc/elliptic_lpf.md, section Cost).
+     - ``.ci/run`` on a clean clone of commit 6b2a3c1, pinned to two cores with the other six idle, took 6,958 s of processor time (116 minutes, user plus system) and 61 minutes 30 s of wall time (doc/elliptic_lpf.md, section Cost). The sign-off run took about 6,860 s of it, so the 100 minutes that the fix asks for are missed by 14 minutes on the schematic alone, before any extraction.
    * - DR-10 Noise estimate √2 too optimistic
      - low (stretch row)
      - The pair of 9.2 kΩ input resistors contributes 17.4 nV/√Hz differential, not 12.
        Including all resistors and op-amp 1, the estimate becomes -78 dBm at tt and -76.7 dBm at slow_hot, without flicker noise.
      - Noise is budgeted at slow_hot with all resistors and confirmed by a .noise analysis.
        The load devices of op-amp 1 are sized for low noise.
-     - The ac bench integrates the input-referred noise from 1 kHz to 1 MHz at the trimmed codes (benches/input_referred.ctl, compared with 4kTR of a lone resistor in tests/test_noise.py). In the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md) it is -78.26 to -75.71 dBm, and slow_hot misses the -76 dBm stretch row by 0.29 dB.
+     - The ac bench integrates the input-referred noise from 1 kHz to 1 MHz at the trimmed codes (benches/input_referred.ctl, compared with 4kTR of a lone resistor in tests/test_noise.py). In the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md) it is -78.22 to -75.66 dBm, and slow_hot misses the -76 dBm stretch row by 0.34 dB.
    * - DR-11 Op-amp 3 draws too much at fast_hot
      - low
      - The branch currents with injection (10.7, 36.7, 5.3 and 13.1 µA) sum to 65.8 µA, over the 60 µA allowed.
@@ -106,32 +106,32 @@ The covering runs are at schematic level so far. The repository holds the primit
        The ac and tran benches also run at 0.85 V and 0.95 V input common mode at every corner.
      - The case holds. benches/study_input_cm.sp (``ngspice -b benches/study_input_cm.sp``) gives VBE = 0.763 V at 4 µA (Nx = 4, hbt_wcs, -40 °C) and a summing node at 0.8585 V with 0.85 V at the input, which leaves 95.5 mV across the tail. 83% of the input shift reaches the node.
        The op-amp's in-place bench at 0.85 V input gives 122 mV and more across the tails at the cold corners (doc/opamp_figures.md, run at commit edfb340, schematic level), above the 90 mV that the fix asks for.
-       Own rows hold the ac and tran figures at 0.85 and 0.95 V input at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)). The tails keep at least 122 mV at 0.85 V input.
+       Own rows hold the ac and tran figures at 0.85 and 0.95 V input at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)). The tails keep at least 122 mV at 0.85 V input.
    * - DR-12 Static output common-mode error of -34 to +42 mV
      - high
      - The output common modes settled at 0.666 to 0.684 V at the cold corners and 0.726 to 0.742 V at the hot ones, because the input-pair tail and the CMFB tail sat at different drain voltages and the CMFB needed about 40 mV to balance the 8% difference in their ratio.
      - The CMFB gains an integral path (a slow sensing pair, a floating 1 pF integrator and a pair that steers one bias unit into the load diode), so that at DC the outputs sit at vcm whatever the tail and load ratios.
      - At schematic level, ``python3 benches/inplace.py --workers 2`` at commit edfb340 (doc/opamp_figures.md) gives the output common mode farthest from 0.70 V over both gain ends and 0.85, 0.90 and 0.95 V input, 0.6980 to 0.6989 V at every corner, with every other op-amp target met.
-       The ac bench prints the worst output common mode of the three op-amps in the trimmed filter, at most 1.87 mV from 0.70 V at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
+       The ac bench prints the worst output common mode of the three op-amps in the trimmed filter, at most 1.87 mV from 0.70 V at every corner (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)).
        Not built yet: the same figure on the extracted filter.
    * - DR-13 A supply-ramp start-up left no time
      - medium
      - The reference divider follows VDD, so the output reached 0.70 V ±10 mV only 9.86 µs into the 10 µs ramp, and a goal timed from the start of the ramp left 0.14 µs.
      - A supply start-up is timed from the moment the supply reaches 1.2 V and an en start-up from the en edge, both against fixed targets. The divider is kept, because the supply is 1.2 V at every corner and a bandgap-derived 0.70 V would spread by more than the 10 mV window untrimmed (doc/opamp.md).
      - benches/startup.ctl, its tests on tests/cases/startup_rc.sp, and the in-place bench at commit edfb340 (doc/opamp_figures.md, schematic level): 1.82 to 5.88 µs from the en edge and 0.45 to 1.24 µs from the end of the ramp.
-       The filter's start-up bench runs in sign-off with both goals, which pass (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
+       The filter's start-up bench runs in sign-off with both goals, which pass (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)).
    * - DR-14 Passband peaking at its limit at slow_cold
      - medium
      - Trimmed by scaling C1, C2 and CF as ideal cap_cmim, the schematic filter peaks by 1.006 dB at slow_cold. The op-amps' crossovers in place ranged from 20.5 to 50 MHz, 0.64 to 1.56 of typical, where the plan assumed 0.83 to 1.23.
      - The Q pre-distortion is set for the worst corner, and the op-amps' bandwidth spread is narrowed where the budget allows.
      - The op-amps' crossovers in place are now 21.3 to 47.6 MHz (doc/opamp_figures.md, commit edfb340), so the spread is unchanged.
-       R1 and R6 are pre-distorted by q_shift = 1.1 for slow_cold, and the passband_peaking row holds at every corner in the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md), at most 0.51 dB at slow_cold (0.54 dB at 0.85 V input).
+       R1 and R6 are pre-distorted by q_shift = 1.1 for slow_cold, and the passband_peaking row holds at every corner in the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md), at most 0.50 dB at slow_cold (0.53 dB at 0.85 V input).
    * - DR-15 With en low the filter draws 19 to 38 µA
      - medium
      - The lift resistors kept conducting into the driving stage, the wide low-Vt bias mirrors leaked microamps at ff 85 °C with their gates at 0 V, and the reference divider drew 3.8 µA.
      - The lifts are cut by a PMOS switch, the bias mirror's sources by a foot switch, the PMOS gates are pulled to VDD and the divider is switched off by enb.
      - The in-place bench at commit edfb340 reads the whole bench's draw from VDD with en low and the input source at 0.90 V (doc/opamp_figures.md, schematic level): 0.559 µA at fast_hot and at most 0.075 µA at the other corners.
-       The filter's start-up bench holds the en-low current to 1 µA in an own row at every corner, at most 0.556 µA at fast_hot (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit fc526a0, on the filter's schematic (doc/elliptic_lpf.md)).
+       The filter's start-up bench holds the en-low current to 1 µA in an own row at every corner, at most 0.556 µA at fast_hot (the sign-off run ``signoff run signoff/elliptic_lpf.toml`` in ``.ci/run`` on a clean clone of commit 71debb4, on the filter's schematic (doc/elliptic_lpf.md)).
        Not built yet: the same row on the extracted filter.
    * - DR-16 The op-amp note gave the wrong lift for op-amp 3
      - low
@@ -162,3 +162,10 @@ The covering runs are at schematic level so far. The repository holds the primit
      - Six banks of today's design take 104,000 µm², more than the whole filter's 94,000 µm², and each op-amp's share of 7,333 µm² is mostly used by its MIM, its HbtPair and 28 to 36 sink units before any rppd or routing.
      - The fixed part of a bank is drawn as a few large plates and only the bit array is ringed with dummies. The area table becomes about 0.10 mm² and is rebuilt from the LEF sizes of the first op-amp and the dense bank.
      - Not built yet: no op-amp or dense bank is drawn, so no LEF size replaces the estimate.
+   * - DR-21 Extraction adds processor time and nothing pays for it
+     - medium
+     - The layout adds per-block drc, lvs and pex, a flat extraction of the filter, the op-amps' own rows on extracted netlists and coupling capacitors in every deck, on top of a schematic ``.ci/run`` of 96 processor-minutes (commit 2190967, 8 cores).
+     - Cost is counted as processor time. A mismatch sample starts its search at its corner's codes, operating points start from nodesets where that is faster, and one extracted ac deck is timed before rows move to the extracted netlist.
+     - The record of DR-9 gives the processor time and the two-core wall time. The search starts at the typical corner's codes and alters the code sources instead of parsing the deck again, which takes a tt ac deck from 87.7 to 67.0 s and a mismatch sample from 106.0 to 88.5 s (doc/elliptic_lpf.md, section Cost, runs side by side on one core each).
+       Nodesets are not used: those of the tt operating point took longer than gmin stepping, and KLU, which halves an operating point, fails on a mismatch sample.
+       Not built yet: the timed extracted ac deck, because nothing of the filter is laid out.

@@ -177,6 +177,31 @@ In the sign-off run of commit 71debb4 both msb_bandwidth and msb_half_bandwidth 
 
 ## Cost
 
-The whole sign-off run is counted in core-minutes, because sign-off spreads its simulations over every core. `.ci/run` on a clean clone of commit fc526a0 took 27.8 minutes on 8 cores and 170 core-minutes of processor time. The spec check took 1136 s and the faults 379 s of that run's wall time. Pytest and the views were not timed apart, but they run mostly on one core for about 4 minutes, so the sign-off run is well over the plan's 100 core-minutes.
-- An ac deck makes 6 or 7 AC runs of the search and three more operating points (the figures, the offset's tf and the noise analysis). Each operating point of the whole filter needs gmin stepping and takes 3 to 5 s, which is most of the deck's 50 to 70 s.
-- The ac bench runs 45 times (5 corners, 30 samples and 10 input common-mode runs) and 15 more times for the three MSB faults. The tran bench runs 15 times at about 140 s, and the start-up bench 5 times at about 90 s.
+The cost of a run is its processor time, user plus system, because sign-off spreads its simulations over every core it has. `.ci/run` on a clean clone of commit 6b2a3c1, pinned to two cores (`taskset -c 0,1`) with the other six cores idle and an empty HOME, took 6,958 s of processor time (116 minutes) and 61 minutes 30 s of wall time. The views, the guard-ring check and pytest took 91 s of that, so the sign-off run took about 6,860 s (114 minutes), against the 60 minutes that the schematic run must stay under and the plan's 100 for the extracted filter. Both are missed.
+
+| Check | Wall time on two cores (s) |
+|---|---|
+| drc, 34 cells | 95 |
+| lvs and pex, 34 cells | 295 |
+| spec: 45 ac, 15 tran, 5 startup and 5 bank decks | 2,854 |
+| faults: three MSB patches of 5 ac decks each, and no_guard_ring | 702 |
+
+An ac deck makes 5 to 7 AC runs of the search and three more operating points (the figures, the offset's tf and the noise analysis). Each operating point of the whole filter needs gmin stepping, about 6.5 s at tt and 14 s at fast_hot on this machine, and that is most of a deck's time. In the run above an ac deck took 51 s (a mismatch sample) to 112 s (fast_hot), a tran deck about 134 s and a startup deck about 92 s.
+
+Two changes cut the deck's time without changing a printed figure.
+- The trim search alters the code sources in place. A reset parsed the whole deck again, about 1.5 s a run.
+- The ac and tran benches start the search at the typical corner's codes, where the mismatch samples and the tt runs land, so those decks need 5 AC runs instead of 6.
+
+| Deck, run side by side on one core each at commit 6b2a3c1's netlist | Before (s) | After (s) |
+|---|---|---|
+| ac, tt | 87.7 | 67.0 |
+| ac, fast_hot | 162.3 | 165.6 |
+| ac, mismatch sample 3 at tt | 106.0 | 88.5 |
+| tran, tt | 137.9 | 115.9 |
+
+Each figure is processor time from one run, and runs of one deck on different cores of this machine differ by up to 15%, so the fast_hot pair shows no change. Every printed figure of each pair is equal to its last digit, but for the counts of AC runs.
+
+Three attempts to make the operating point itself faster were made on copies of the tt, fast_hot and sample-3 decks, and none is used.
+- KLU (`.option klu`) halved a tt operating point (about 2.5 s against 6.5 s), but its gmin and source stepping failed on mismatch sample 3 at codes 15 and 3, with and without noopiter and rshunt, and in the tran bench's first AC run at tt. ngspice reports such a failure as an error, which voids the run. KLU also has no noise analysis.
+- Nodesets of the tt operating point on 44 or 482 nodes, with Newton first, converged without gmin stepping but took longer than gmin stepping from zero at tt, on sample 3 and at fast_hot.
+- An operating point by transient (`optran`) ended 2% off in supply current at tt, so it does not reach the operating point. Other gmin factors and a larger gmin gave no consistent gain.
