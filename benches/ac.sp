@@ -44,7 +44,7 @@ CLn outn 0 1p
 set num_threads=1
 
 * SEARCH
-* It starts at the typical corner's codes, where every mismatch sample has landed.
+* It starts at the typical corner's codes, near where the tt runs and their mismatch samples land.
 set trim_bw_start = 11
 set trim_gain_start = 4
 .include $ROOT/benches/trim.ctl

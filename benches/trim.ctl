@@ -84,6 +84,21 @@ let trim_bw_count = 0
 let trim_gain_count = 0
 unset trim_done
 unset trim_failed
+
+* START CHECK
+* A start code off the range would be cut to its low bits by the code sources.
+let trim_start_ok = 1
+if trim_bw < 0 or trim_bw > $trim_bw_last or trim_bw ne floor(trim_bw)
+  let trim_start_ok = 0
+end
+if trim_gain < 0 or trim_gain > $trim_gain_last or trim_gain ne floor(trim_gain)
+  let trim_start_ok = 0
+end
+if trim_start_ok eq 0
+  echo "trim: the start codes $&trim_bw and $&trim_gain are not whole codes from 0 to $trim_bw_last and 0 to $trim_gain_last"
+  set trim_failed
+  let trim_phase = 3
+end
 destroy all
 
 while trim_phase < 3

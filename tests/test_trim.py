@@ -164,6 +164,13 @@ def test_start_moves_the_runs_but_not_the_figures(tmp_path, nominal):
     assert found["ac_runs"] == 6
 
 
+@pytest.mark.parametrize("start", [(32, 3), (-1, 3), (15, 8), (14.5, 3)], ids=["bw_above", "bw_below", "gain_above", "half_code"])
+def test_start_off_the_range_fails(tmp_path, nominal, start):
+    found, log = bench(tmp_path, start=start, c_unit=c_unit(23958, nominal[0]))
+    assert_failed(found, log, "trim: the start codes")
+    assert found["ac_runs"] == 0
+
+
 # 35400 = 600 kHz times 59 puts the answer at code 33, and 13800 (times 23) at code -3.
 @pytest.mark.parametrize("product", [35400, 13800], ids=["beyond_high_end", "beyond_low_end"])
 def test_bandwidth_beyond_the_range_fails(tmp_path, nominal, product):

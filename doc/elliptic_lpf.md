@@ -46,7 +46,7 @@ Both codes are set by the trim search in benches/trim.ctl, which the ac and tran
 - The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at the start gain code and takes at most 4 more runs.
 - A chosen code at either end of its range fails the search, and the bench then prints no figure.
 
-The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the 30 mismatch samples and the input common-mode runs at tt land there. A run that starts on its answer measures it and its four neighbours in 5 AC runs, one fewer than from the middle codes (15 and 3), and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
+The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the tt runs land there, and so do the 30 mismatch samples but for the 11 whose gain code is 5. A run that starts on its answer measures it and its four neighbours in 5 AC runs, one fewer than from the middle codes (15 and 3), and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
 
 Each gain switch is sg13_lv_pmos 8/0.13 µm. Its on-resistance, from a single device with its source at 0.9 V, its gate at 0 V and its well at VDD, is 443 Ω at tt, 540 Ω at slow_cold, 351 Ω at fast_hot, 563 Ω at slow_hot and 332 Ω at fast_cold. At gain code 7 the three switches add 1.0 to 1.7 kΩ to the 29 kΩ string, about 0.3 to 0.5 dB, and the search trims it out with the rest.
 
@@ -190,7 +190,7 @@ An ac deck makes 5 to 7 AC runs of the search and three more operating points (t
 
 Two changes cut the deck's time without changing a printed figure.
 - The trim search alters the code sources in place. A reset parsed the whole deck again, about 1.5 s a run.
-- The ac and tran benches start the search at the typical corner's codes, where the mismatch samples and the tt runs land, so those decks need 5 AC runs instead of 6.
+- The ac and tran benches start the search at the typical corner's codes, where the tt runs and most mismatch samples land, so those decks need 5 AC runs instead of 6.
 
 | Deck, run side by side on one core each at commit 6b2a3c1's netlist | Before (s) | After (s) |
 |---|---|---|
