@@ -2,7 +2,7 @@
 
 from .blocks.elliptic_lpf import EllipticLpf
 from .blocks.mirror_twins import MirrorTwins
-from .primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
+from .primitives import CmimBank, GuardRing, HbtPair, Mim, MosMirror, MosRow, RppdArray
 
 
 def cells() -> list:
@@ -21,6 +21,8 @@ def cells() -> list:
         CmimBank(unit=6.4, fixed=26),
         CmimBank(unit=2.0, fixed=4),
         MirrorTwins(kind="n"),
+        Mim(w=5.0, l=5.0),
+        *EllipticLpf().opamps(),
     ]
 
 
@@ -30,7 +32,8 @@ def edges() -> list:
     Ring widths of 0.305, 0.465 and 1.055 um put a ring's centre line between grid points.
     Fingers under 0.3 um have stripes shorter than their Activ, lengths under 0.45 um bring
     a dummy's gate head close to its riser, and units under 1.26 um have TopMetal1 beyond the MIM.
-    The p twins are the other value that MirrorTwins takes.
+    The p twins are the other value that MirrorTwins takes. A MIM of 1.15 um has a PCell top plate
+    narrower than TM1.a, which the cell's own TopMetal1 must cover.
     """
     return [
         GuardRing(kind="p", ring=0.305),
@@ -53,6 +56,9 @@ def edges() -> list:
         CmimBank(unit=2.0, fixed=2, switch=0.62, tie=10.0, ring=2.0),
         CmimBank(unit=20.0, fixed=0),
         MirrorTwins(kind="p"),
+        Mim(w=1.15, l=1.15),
+        Mim(w=60.0, l=1.15),
+        Mim(w=1.15, l=60.0),
     ]
 
 

@@ -147,7 +147,7 @@ NOISE = [
     (GuardRing, "ring", 0.305, 0.305000000001),
     (GuardRing, "ring", 0.305, 0.304999999999),
     (CmimBank, "unit", 1.15, 1.150000000001),
-    (HbtOpamp, "output_w", 20.01, 20.010000000001),
+    (HbtOpamp, "output_w", 20.04, 20.040000000001),
     (HbtOpamp, "miller", 0.36e-12, 0.36e-12 * (1 + 1e-12)),
     (Bias, "pmos_w", 4.0, 4.000000000001),
     (GainBank, "unit", 523.4, 523.400000000001),

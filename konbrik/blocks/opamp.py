@@ -1,21 +1,44 @@
 import dataclasses
 
-from ..cell import Cell, is_count, is_number
+from ..canvas import Canvas
+from ..cell import Cell, RuleError, is_count, is_number, snapped
 from ..kit import spice_line
-from ..primitives import HbtPair, MosMirror, RppdArray
+from ..primitives import HbtPair, Mim, MosMirror, MosRow, RppdArray
 from ..primitives.hbt_pair import EMITTERS
+from ..primitives.mos_mirror import BRANCHES
+from ..shelves import Part, draw_shelves, footprint, pack
 
 UNIT_LENGTH = 10.0  # um, rppd unit of the lift, sense and nulling resistors (0.5 um wide)
+LOAD = 2.0  # um, width and length of a load finger
 
 
-def mim(name: str, top: str, bottom: str, farads: float) -> str:
-    """A square cap_cmim of about this value at the kit's 1.5 fF/um2 and 0.04 fF/um of edge."""
+@dataclasses.dataclass(frozen=True)
+class Loose:
+    name: str  # device name in its MosRow
+    kind: str
+    w: float  # total width, um
+    l: float
+    nets: tuple  # drain, gate, source
+    fingers: int
+
+
+def mim_side(farads: float) -> float:
+    """Side of a square cap_cmim of about this value at the kit's 1.5 fF/um2 and 0.04 fF/um of edge."""
     area = farads * 1e15
     side = 0.0
     for _ in range(20):
         side = (area - 0.16 * side) ** 0.5 / 1.5 ** 0.5
-    side = round(side / 0.01) * 0.01
+    return snapped(side, 0.01)
+
+
+def mim(name: str, top: str, bottom: str, farads: float) -> str:
+    side = mim_side(farads)
     return spice_line(name, "cmim", [top, bottom], {"w": f"{side:g}u", "l": f"{side:g}u"})
+
+
+def mim_cell(farads: float) -> Mim:
+    side = mim_side(farads)
+    return Mim(w=side, l=side)
 
 
 def on_grid(value: float, step: float) -> bool:
@@ -36,16 +59,16 @@ FIELDS = {
     "miller": ("cc", "farad", 0.1e-12, 5e-12, 1e-15),
     "bypass": ("cs", "farad", 0.05e-12, 5e-12, 1e-15),
     "integrator": ("ci", "farad", 0.1e-12, 5e-12, 1e-15),
-    "output_w": ("ow", "um", 1.0, 80.0, 0.01),
+    "output_w": ("ow", "um", 1.0, 40.0, 0.04),  # four fingers on the 10 nm grid
     "output_l": ("ol", "um", 0.13, 2.0, 0.01),
-    "bias_l": ("bl", "um", 1.0, 8.0, 1.0),
-    "cmfb_w": ("cw", "um", 0.15, 10.0, 0.01),
+    "bias_l": ("bl", "um", 2.0, 8.0, 1.0),
+    "cmfb_w": ("cw", "um", 0.3, 10.0, 0.02),  # two fingers
     "cmfb_l": ("cl", "um", 0.13, 10.0, 0.01),
-    "integral_w": ("pw", "um", 0.15, 10.0, 0.01),
+    "integral_w": ("pw", "um", 0.3, 10.0, 0.02),
     "integral_l": ("pl", "um", 0.13, 10.0, 0.01),
-    "integrator_w": ("iw", "um", 0.15, 10.0, 0.01),
-    "switch_w": ("sw", "um", 0.5, 40.0, 0.01),
-    "foot_w": ("fw", "um", 1.0, 80.0, 0.01),
+    "integrator_w": ("iw", "um", 0.3, 10.0, 0.02),
+    "switch_w": ("sw", "um", 0.5, 20.0, 0.02),
+    "foot_w": ("fw", "um", 1.0, 40.0, 0.04),
 }
 
 
@@ -112,87 +135,129 @@ class HbtOpamp(Cell):
                              f"from {low:g} to {high:g} um on a {step * 1e3:g} nm grid")
             if kind != "count":
                 self.snap(field, step)
-        self.require(self.bias_l in (1.0, 2.0, 4.0, 8.0), "bias_l", "1, 2, 4 or 8 um, so that the mirror's fingers stay even")
+        self.require(self.bias_l in (2.0, 4.0, 8.0), "bias_l", "2, 4 or 8 um, so that each of the mirror's two rows holds whole fingers")
         self.require((self.cmfb + self.integral) % 2 == 0, "integral", "a count that makes cmfb + integral even, for the load mirror's diode")
+        try:
+            self.parts()
+        except RuleError as error:
+            raise RuleError(type(self).__name__, "parts", f"every part must be drawable, and {error}", None) from error
 
     # PARTS
     def pair(self) -> HbtPair:
         return HbtPair(emitters=self.emitters)
 
-    def loads(self) -> MosMirror:
-        return MosMirror(kind="p", w=2.0, l=2.0, fingers=2, ratios=((self.cmfb + self.integral) // 2, self.tail // 2, self.tail // 2))
-
     def bias(self) -> MosMirror:
+        """One of the two rows of the bias mirror, each with half of every branch's fingers."""
         units = (2, self.tail, self.sink, self.sink, self.cmfb, self.integral)
-        return MosMirror(kind="n", w=10.0, l=self.bias_l, fingers=int(self.bias_l), ratios=units)
+        return MosMirror(kind="n", w=10.0, l=self.bias_l, fingers=int(self.bias_l) // 2, ratios=units)
 
     def resistors(self, role: str, units: int) -> RppdArray:
         return RppdArray(w=0.5, l=UNIT_LENGTH, groups=((f"{role}P", units, "series"), (f"{role}N", units, "series")))
 
+    def capacitors(self) -> dict:
+        """Instance name: (MIM, top plate, bottom plate), each bottom plate on the lower-impedance node."""
+        miller, bypass, integrator = (mim_cell(farads) for farads in (self.miller, self.bypass, self.integrator))
+        return {"CCP": (miller, "zp", "outp"), "CCN": (miller, "zn", "outn"),
+                "CSP": (bypass, "vsense", "outp"), "CSN": (bypass, "vsense", "outn"),
+                "CI": (integrator, "hold", "ar")}
+
+    def loose(self) -> list[Loose]:
+        """Every device that no matched primitive holds, with its total width, drain, gate and source."""
+        sources = ("sa", "sb") if self.degeneration else ("ct", "ct")
+        diode = self.cmfb + self.integral
+        devices = [
+            # CMFB
+            # The proportional pair sets the crossover. The integral pair steers its tail between the load
+            # diode and cd as the integrator CI charges, so that at DC the outputs sit at vcm whatever the tail
+            # and load ratios. CI floats between the sensing pair's output (hold) and a replica of its diode (ar),
+            # so that supply steps and start-up move both gates alike. The sensing pair's own diode (ad) must
+            # not be the reference, because it follows vsense near the crossover and costs the loop its margin.
+            Loose("CS", "n", self.cmfb_w, self.cmfb_l, ("vcmfb", "vsense", sources[0]), 2),
+            Loose("CR", "n", self.cmfb_w, self.cmfb_l, ("cd", "vcm", sources[1]), 2),
+            Loose("AS", "n", self.cmfb_w, self.cmfb_l, ("ad", "vsense", "at"), 2),
+            Loose("AR", "n", self.cmfb_w, self.cmfb_l, ("hold", "vcm", "at"), 2),
+            Loose("IS", "n", self.integral_w, self.integral_l, ("vcmfb", "hold", "it"), 2),
+            Loose("IR", "n", self.integral_w, self.integral_l, ("cd", "ar", "it"), 2),
+            Loose("AT", "n", self.integrator_w, self.bias_l, ("at", "ib", "foot"), 2),
+            Loose("RT", "n", self.integrator_w, self.bias_l, ("ar", "ib", "foot"), 2),
+            Loose("AD", "p", 8.0, 1.0, ("ad", "ad", "VDD"), 2),
+            Loose("AH", "p", 8.0, 1.0, ("hold", "ad", "VDD"), 2),
+            Loose("RD", "p", 16.0, 1.0, ("ar", "ar", "VDD"), 4),
+
+            # LOADS AND SECOND STAGE
+            # cd's diode matches the load mirror's diode finger for finger.
+            Loose("LV", "p", LOAD * diode, LOAD, ("vcmfb", "vcmfb", "VDD"), diode),
+            Loose("LA", "p", LOAD * self.tail, LOAD, ("ca", "vcmfb", "VDD"), self.tail),
+            Loose("LB", "p", LOAD * self.tail, LOAD, ("cb", "vcmfb", "VDD"), self.tail),
+            Loose("CD", "p", LOAD * diode, LOAD, ("cd", "cd", "VDD"), diode),
+            Loose("OP", "p", self.output_w, self.output_l, ("outp", "ca", "VDD"), 4),
+            Loose("ON", "p", self.output_w, self.output_l, ("outn", "cb", "VDD"), 4),
+
+            # ENABLE
+            # With en low the PMOS gates are pulled to VDD, the bias diode to VSS and the lifts are cut at the top.
+            # The foot switch opens the mirror's sources too, because its wide low-Vt devices otherwise leak
+            # about 1.7 uA per op-amp at fast_hot through the input pair. CI is shorted, so that the
+            # integral pair starts balanced.
+            Loose("LS", "p", self.switch_w, 0.13, ("lt", "enb", "VDD"), 2),
+            Loose("BO", "n", 0.5, 0.13, ("ib", "enb", "VSS"), 2),
+            Loose("FT", "n", self.foot_w, 0.13, ("foot", "en", "VSS"), 4),
+        ]
+        devices += [Loose(f"U{node.upper()}", "p", 0.5, 0.13, (node, "en", "VDD"), 2) for node in ("ca", "cb", "vcmfb", "cd", "ad", "ar")]
+        devices.append(Loose("UHOLD", "p", 0.5, 0.13, ("hold", "en", "ar"), 2))
+        return devices
+
+    def rows(self) -> list[tuple]:
+        """(MosRow, its devices) for the loose devices, one row for each kind, finger width and length."""
+        groups = {}
+        for device in self.loose():
+            key = (device.kind, snapped(device.w / device.fingers, 0.01), device.l)
+            groups.setdefault(key, []).append(device)
+        found = []
+        for (kind, width, length), devices in groups.items():
+            for start in range(0, len(devices), BRANCHES):
+                chunk = devices[start:start + BRANCHES]
+                row = MosRow(kind=kind, w=width, l=length, devices=tuple((device.name, device.fingers) for device in chunk))
+                found.append((row, chunk))
+        return found
+
+    def resistor_parts(self) -> dict:
+        """Instance name: (array, nets in port order)."""
+        parts = {"NULL": (self.resistors("RZ", self.null), ["ca", "zp", "cb", "zn", "VSS"]),
+                 "LIFT": (self.resistors("RL", self.lift), ["lt", "inp", "lt", "inn", "VSS"]),
+                 "SENSE": (self.resistors("RS", self.sense), ["outp", "vsense", "outn", "vsense", "VSS"])}
+        if self.degeneration:
+            parts["DEGEN"] = (self.resistors("RD", self.degeneration), ["sa", "ct", "sb", "ct", "VSS"])
+        return parts
+
+    def parts(self) -> dict:
+        """Instance name: (cell, nets in the cell's port order), for every part of the netlist and the layout."""
+        found = {"PAIR": (self.pair(), ["ca", "cb", "inp", "inn", "e", "VSS"])}
+        for half in "AB":
+            found[f"BIAS{half}"] = (self.bias(), ["ib", "e", "outp", "outn", "ct", "it", "ib", "foot", "VSS"])
+        for index, (row, devices) in enumerate(self.rows(), start=1):
+            nets = [net for device in devices for net in device.nets]
+            found[f"{row.kind.upper()}ROW{index}"] = (row, nets + ["VDD" if row.kind == "p" else "VSS"])
+        found |= self.resistor_parts()
+        for name, (capacitor, top, bottom) in self.capacitors().items():
+            found[name] = (capacitor, [top, bottom])
+        return found
+
     def children(self):
-        parts = [self.pair(), self.loads(), self.bias(), self.resistors("RL", self.lift),
-                 self.resistors("RS", self.sense), self.resistors("RZ", self.null)]
-        return parts + ([self.resistors("RD", self.degeneration)] if self.degeneration else [])
+        return [cell for cell, _ in self.parts().values()]
 
     def netlist(self):
-        second = {"w": f"{self.output_w:g}u", "l": f"{self.output_l:g}u", "ng": 4}
-        pair = {"w": f"{self.cmfb_w:g}u", "l": f"{self.cmfb_l:g}u", "ng": 1}
-        integral = {"w": f"{self.integral_w:g}u", "l": f"{self.integral_l:g}u", "ng": 1}
-        small_p = {"w": "8u", "l": "1u", "ng": 1}
-        switch = {"w": "0.5u", "l": "0.13u", "ng": 1}
-        sources = ("sa", "sb") if self.degeneration else ("ct", "ct")
+        return [cell.instance(name, nets) for name, (cell, nets) in self.parts().items()]
 
-        # SIGNAL PATH
-        lines = [
-            self.pair().instance("PAIR", ["ca", "cb", "inp", "inn", "e", "VSS"]),
-            self.loads().instance("LOADS", ["vcmfb", "ca", "cb", "vcmfb", "VDD", "VDD"]),
-            self.bias().instance("BIAS", ["ib", "e", "outp", "outn", "ct", "it", "ib", "foot", "VSS"]),
-            spice_line("MOP", "pmos", ["outp", "ca", "VDD", "VDD"], second),
-            spice_line("MON", "pmos", ["outn", "cb", "VDD", "VDD"], second),
-            self.resistors("RZ", self.null).instance("NULL", ["ca", "zp", "cb", "zn", "VSS"]),
-            mim("CCP", "outp", "zp", self.miller),
-            mim("CCN", "outn", "zn", self.miller),
-            self.resistors("RL", self.lift).instance("LIFT", ["lt", "inp", "lt", "inn", "VSS"]),
-        ]
-
-        # CMFB
-        # The proportional pair sets the crossover. The integral pair steers its tail between the load
-        # diode and cd as the integrator CI charges, so that at DC the outputs sit at vcm whatever the tail
-        # and load ratios. CI floats between the sensing pair's output (hold) and a replica of its diode (ar),
-        # so that supply steps and start-up move both gates alike. The sensing pair's own diode (ad) must
-        # not be the reference, because it follows vsense near the crossover and costs the loop its margin.
-        lines += [
-            self.resistors("RS", self.sense).instance("SENSE", ["outp", "vsense", "outn", "vsense", "VSS"]),
-            mim("CSP", "outp", "vsense", self.bypass),
-            mim("CSN", "outn", "vsense", self.bypass),
-            spice_line("MCS", "nmos", ["vcmfb", "vsense", sources[0], "VSS"], pair),
-            spice_line("MCR", "nmos", ["cd", "vcm", sources[1], "VSS"], pair),
-            spice_line("MCD", "pmos", ["cd", "cd", "VDD", "VDD"], {"w": "2u", "l": "2u", "ng": 1, "m": self.cmfb + self.integral}),
-            spice_line("MIS", "nmos", ["vcmfb", "hold", "it", "VSS"], integral),
-            spice_line("MIR", "nmos", ["cd", "ar", "it", "VSS"], integral),
-            spice_line("MAS", "nmos", ["ad", "vsense", "at", "VSS"], pair),
-            spice_line("MAR", "nmos", ["hold", "vcm", "at", "VSS"], pair),
-            spice_line("MAT", "nmos", ["at", "ib", "foot", "VSS"], {"w": f"{self.integrator_w:g}u", "l": f"{self.bias_l:g}u", "ng": 1}),
-            spice_line("MAD", "pmos", ["ad", "ad", "VDD", "VDD"], small_p),
-            spice_line("MAH", "pmos", ["hold", "ad", "VDD", "VDD"], small_p),
-            spice_line("MRT", "nmos", ["ar", "ib", "foot", "VSS"], {"w": f"{self.integrator_w:g}u", "l": f"{self.bias_l:g}u", "ng": 1}),
-            spice_line("MRD", "pmos", ["ar", "ar", "VDD", "VDD"], small_p | {"m": 2}),
-            mim("CI", "hold", "ar", self.integrator),
-        ]
-        if self.degeneration:
-            lines.append(self.resistors("RD", self.degeneration).instance("DEGEN", ["sa", "ct", "sb", "ct", "VSS"]))
-
-        # ENABLE
-        # With en low the PMOS gates are pulled to VDD, the bias diode to VSS and the lifts are cut at the top.
-        # The foot switch opens the mirror's sources too, because its wide low-Vt devices otherwise leak
-        # about 1.7 uA per op-amp at fast_hot through the input pair. CI is shorted, so that the
-        # integral pair starts balanced.
-        lines += [
-            spice_line("MLS", "pmos", ["lt", "enb", "VDD", "VDD"], {"w": f"{self.switch_w:g}u", "l": "0.13u", "ng": 2}),
-            spice_line("MBO", "nmos", ["ib", "enb", "VSS", "VSS"], switch),
-            spice_line("MFT", "nmos", ["foot", "en", "VSS", "VSS"], {"w": f"{self.foot_w:g}u", "l": "0.13u", "ng": 4}),
-        ]
-        lines += [spice_line(f"MU{node.upper()}", "pmos", [node, "en", "VDD", "VDD"], switch)
-                  for node in ("ca", "cb", "vcmfb", "cd", "ad", "ar")]
-        lines.append(spice_line("MUHOLD", "pmos", ["hold", "en", "ar", "VDD"], switch))
-        return lines
+    # LAYOUT
+    def draw(self, canvas: Canvas) -> None:
+        parts = [Part(name, cell, tuple(nets)) for name, (cell, nets) in self.parts().items()]
+        named = {part.name: part for part in parts}
+        bias = [named["BIASA"], named["BIASB"]]
+        nrows = [part for part in parts if part.name.startswith("NROW")]
+        prows = [part for part in parts if part.name.startswith("PROW")]
+        others = [part for part in parts if part not in bias + nrows + prows + [named["PAIR"]]]
+        middle = len(nrows) // 2
+        rest = nrows[:middle] + [named["PAIR"]] + nrows[middle:] + prows + others
+        width = max(footprint(canvas, part) for part in bias)
+        shelves = [[part] for part in bias] + pack(canvas, rest, width)
+        draw_shelves(canvas, shelves, self.ports, left=("inp", "inn"))

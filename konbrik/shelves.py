@@ -1,0 +1,161 @@
+"""Parts placed in shelves and joined by net through local channels, lanes and side channels."""
+
+import dataclasses
+
+from . import route, tech
+from .canvas import Canvas, Placed
+
+GAP = 1.0  # between a local channel and the next part
+WIRE = 0.3
+CHANNEL = 0.6  # part outline to its first local track
+LANE_GAP = 0.8  # shelf top to its first lane, and last lane to the next shelf
+PORT = 0.6  # length of a port's pin on its side track
+FLOOR = 1.2  # shelf bottom to its parts, for the ring taps' wires below them
+
+
+@dataclasses.dataclass(frozen=True)
+class Part:
+    name: str  # instance name
+    cell: object
+    nets: tuple  # in the cell's port order
+
+    @property
+    def net_of(self) -> dict:
+        return dict(zip(self.cell.ports, self.nets))
+
+
+def outline(canvas: Canvas, cell):
+    return cell.drawn_in(canvas.layout, canvas.kit).dbbox()
+
+
+def local_count(part: Part) -> int:
+    return len(set(part.nets))
+
+
+def footprint(canvas: Canvas, part: Part) -> float:
+    """Width of a part with its local channel and the gap after it."""
+    return outline(canvas, part.cell).width() + CHANNEL + local_count(part) * route.TRACK + GAP
+
+
+def pack(canvas: Canvas, parts: list, width: float) -> list[list]:
+    """Parts in order, as shelves no wider than width; a part wider than width stands alone."""
+    shelves, current, used = [], [], 0.0
+    for part in parts:
+        size = footprint(canvas, part)
+        if current and used + size > width:
+            shelves.append(current)
+            current, used = [], 0.0
+        current.append(part)
+        used += size
+    if current:
+        shelves.append(current)
+    return shelves
+
+
+def tap(canvas: Canvas, pin, floor: float, x: float) -> tuple:
+    """A ring's Metal1 pin down on Metal2 to the floor below its part, then across to x.
+
+    A wire across from the pin itself would run along the ring, over the Metal2 that leaves the ring
+    from inside (an HbtPair's bases do).
+    """
+    xp, yp = (tech.snap(value) for value in pin.centre)
+    route.via(canvas, xp, yp, "Metal1", route.ACROSS)
+    route.vwire(canvas, route.ACROSS, xp, yp, floor, WIRE)
+    route.hwire(canvas, route.ACROSS, xp - WIRE / 2, x, floor, WIRE)
+    return tech.snap(x), floor
+
+
+def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = ()) -> dict:
+    """Places the shelves bottom up, each centred on x = 0, and joins every net; returns the placed parts by name.
+
+    Each part's pins go across on Metal2 to local Metal3 tracks at its right, which rise to Metal2 lanes
+    above the shelf. A net whose lanes or pins lie in more than one shelf, or that is a port, takes a
+    Metal3 track in a side channel: on the left for the nets in left, on the right for the others.
+    Ports are labelled on their side tracks.
+    """
+    for shelf in shelves:
+        for part in shelf:
+            if len(part.nets) != len(part.cell.ports):
+                raise ValueError(f"part {part.name} gives {len(part.nets)} nets for the ports {' '.join(part.cell.ports)}")
+    widths = [sum(footprint(canvas, part) for part in shelf) - GAP for shelf in shelves]
+    half = max(widths) / 2
+
+    placed = {}
+    lanes = {}  # net: [(lane y, x of each local track)]
+    locals_by_net = {}
+    y = 0.0
+    for shelf, width in zip(shelves, widths):
+        x = tech.snap(-width / 2)
+        tracks_here = []  # (net, x, lowest pin y)
+        top = y
+        for part in shelf:
+            box = outline(canvas, part.cell)
+            item = canvas.place(part.cell, x, tech.snap(y + FLOOR))
+            placed[part.name] = item
+            top = max(top, item.outline.top)
+            nets = list(dict.fromkeys(part.nets))
+            xs = dict(zip(nets, route.tracks(item.outline.right + CHANNEL, len(nets))))
+            lowest = {}
+            taps = [pin for pin in item.pins if pin.layer == "Metal1"]
+            if len(taps) > 1:
+                raise ValueError(f"part {part.name} has {len(taps)} Metal1 pins, and its floor takes one")
+            for pin in item.pins:
+                net = part.net_of.get(pin.name)
+                if net is None:
+                    raise ValueError(f"part {part.name} has a pin {pin.name} that is none of its ports")
+                if pin.layer == "Metal1":
+                    end, level = tap(canvas, pin, tech.snap(y + FLOOR / 2), xs[net])
+                else:
+                    end, level = route.across(canvas, pin, xs[net])
+                route.via(canvas, end, level, route.ACROSS, route.ALONG)
+                lowest[net] = min(lowest.get(net, level), level)
+                tracks_here.append((net, xs[net], level))
+            x = tech.snap(max(xs.values()) + GAP + route.TRACK)
+            missing = set(part.net_of.values()) - set(lowest)
+            if missing:
+                raise ValueError(f"part {part.name} has no pin for {' '.join(sorted(missing))}")
+
+        # lanes
+        spans = {}
+        for net, xt, level in tracks_here:
+            low, high, xs_net = spans.get(net, (level, level, set()))
+            spans[net] = (min(low, level), max(high, level), xs_net | {xt})
+        order = list(spans)
+        first = tech.snap(top + LANE_GAP)
+        for index, net in enumerate(order):
+            lane = tech.snap(first + index * route.TRACK)
+            low, _, xs_net = spans[net]
+            for xt in xs_net:
+                route.vwire(canvas, route.ALONG, xt, low, lane, route.TRACK_WIRE)
+                route.via(canvas, xt, lane, route.ACROSS, route.ALONG)
+            lanes.setdefault(net, []).append((lane, sorted(xs_net)))
+            locals_by_net.setdefault(net, set()).update(xs_net)
+        y = tech.snap(first + max(len(order) - 1, 0) * route.TRACK + LANE_GAP + 1.0)
+
+    # side channels
+    sided = [net for net in lanes if len(lanes[net]) > 1 or net in ports]
+    for net in ports:
+        if net not in lanes:
+            raise ValueError(f"port {net} has no pin in any part")
+    on_left = [net for net in sided if net in left]
+    on_right = [net for net in sided if net not in left]
+    right_x = dict(zip(on_right, route.tracks(half + CHANNEL + 1.0, max(len(on_right), 1))))
+    left_x = {net: -x for net, x in zip(on_left, route.tracks(half + CHANNEL + 1.0, max(len(on_left), 1)))}
+    side_x = right_x | left_x
+    for net, found in lanes.items():
+        for lane, xs_net in found:
+            ends = xs_net + ([side_x[net]] if net in side_x else [])
+            if len(ends) > 1:
+                route.hwire(canvas, route.ACROSS, min(ends), max(ends), lane, route.TRACK_WIRE)
+        if net in side_x:
+            levels = [lane for lane, _ in found]
+            xt = side_x[net]
+            for lane in levels:
+                route.via(canvas, xt, lane, route.ACROSS, route.ALONG)
+            bottom, top = min(levels), max(levels)
+            if top - bottom < PORT:
+                top = tech.snap(bottom + PORT)
+            route.vwire(canvas, route.ALONG, xt, bottom, top, route.TRACK_WIRE)
+            if net in ports:
+                route.label(canvas, net, route.ALONG, xt - route.TRACK_WIRE / 2, top - PORT, xt + route.TRACK_WIRE / 2, top)
+    return placed

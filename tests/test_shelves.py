@@ -1,0 +1,112 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from konbrik import tech
+from konbrik.canvas import Canvas
+from konbrik.cell import Cell
+from konbrik.primitives import HbtPair, MosMirror
+from konbrik.shelves import Part, draw_shelves, footprint, pack
+
+MIRROR = MosMirror(kind="n", ratios=(1, 2))
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = ("Via1", "Via2", "Via3", "Via4")
+
+
+@dataclasses.dataclass(frozen=True)
+class Shelved(Cell):
+    """Parts in shelves of a given width, for the tests; ports are the nets that it labels."""
+
+    parts: tuple = ()
+    width: float = 1000.0
+    ports: tuple = ()
+    left: tuple = ()
+
+    @property
+    def name(self) -> str:
+        return "shelved"
+
+    def netlist(self):
+        return []
+
+    def draw(self, canvas: Canvas):
+        draw_shelves(canvas, pack(canvas, list(self.parts), self.width), self.ports, self.left)
+
+
+def flat_nets(top: db.Cell) -> list[set]:
+    """Label sets of the metal nets of the flattened cell, child labels included."""
+    layout = top.layout()
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    copy = flat.create_cell(top.name)
+    copy.copy_tree(top)
+    copy.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, copy, []))
+    metals = {}
+    for metal in METALS:
+        number, kind = tech.LAYERS[metal]
+        metals[metal] = l2n.make_layer(flat.layer(number, kind), metal)
+        text = l2n.make_text_layer(flat.layer(number, tech.TEXT_DATATYPE), metal + "_text")
+        l2n.connect(metals[metal])
+        l2n.connect(metals[metal], text)
+    for below, cut, above in zip(METALS, CUTS, METALS[1:]):
+        layer = l2n.make_layer(flat.layer(*tech.LAYERS[cut]), cut)
+        l2n.connect(metals[below], layer)
+        l2n.connect(layer, metals[above])
+    l2n.extract_netlist()
+    circuit = next(l2n.netlist().each_circuit_top_down())
+    return [set(net.name.split(",")) for net in circuit.each_net() if net.name]
+
+
+def net_of(nets: list[set], label: str) -> set:
+    found = [names for names in nets if label in names]
+    assert len(found) == 1, f"{label} is on {len(found)} nets"
+    return found[0]
+
+
+# PACKING
+def test_pack_breaks_shelves_at_the_width(kit, layout):
+    canvas = Canvas(layout.create_cell("host"), kit)
+    parts = [Part(f"M{index}", MIRROR, ("a", "b", "g", "VSS", "VSS")) for index in range(3)]
+    size = footprint(canvas, parts[0])
+    assert [len(shelf) for shelf in pack(canvas, parts, 2 * size)] == [2, 1]
+    assert [len(shelf) for shelf in pack(canvas, parts, 2 * size - 0.01)] == [1, 1, 1]
+    assert [len(shelf) for shelf in pack(canvas, parts, size / 2)] == [1, 1, 1]
+
+
+# NETS
+def test_nets_join_across_shelves_and_stay_apart(kit, layout):
+    parts = (Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS")),
+             Part("PAIR", HbtPair(), ("c", "d", "a", "e", "f", "VSS")))
+    cell = Shelved(parts=parts, width=30.0, ports=("a", "b", "c", "d", "e", "f", "g", "VSS"), left=("a",))
+    top = cell.layout(layout, kit)
+    nets = flat_nets(top)
+    assert net_of(nets, "a") == {"a", "D1", "BA"}
+    assert net_of(nets, "b") == {"b", "D2", "D1"}
+    assert net_of(nets, "c") == {"c", "D2", "CA"}
+    assert net_of(nets, "g") == {"g", "G"}
+    assert net_of(nets, "VSS") == {"VSS", "S", "B"}
+    assert net_of(nets, "e") == {"e", "BB"}
+
+
+def test_left_ports_face_left(kit, layout):
+    parts = (Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")),)
+    top = Shelved(parts=parts, ports=("a", "b", "g", "VSS"), left=("a",)).layout(layout, kit)
+    number, _ = tech.LAYERS["Metal3"]
+    xs = {shape.text.string: shape.text.trans.disp.x * layout.dbu for shape in top.shapes(layout.layer(number, tech.TEXT_DATATYPE)).each()}
+    child = top.dbbox()
+    assert xs["a"] < child.center().x < min(xs["b"], xs["g"], xs["VSS"])
+
+
+# REFUSALS
+def test_wrong_net_count_is_refused(kit, layout):
+    cell = Shelved(parts=(Part("X", MIRROR, ("a", "b", "g", "VSS")),), ports=("a",))
+    with pytest.raises(ValueError, match="gives 4 nets"):
+        cell.layout(layout, kit)
+
+
+def test_port_without_a_pin_is_refused(kit, layout):
+    cell = Shelved(parts=(Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")),), ports=("a", "z"))
+    with pytest.raises(ValueError, match="port z has no pin"):
+        cell.layout(layout, kit)
