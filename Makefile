@@ -5,7 +5,7 @@ VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table clean
+.PHONY: all install views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table picture clean
 
 all: install update
 
@@ -62,6 +62,12 @@ bank-table:
 RUN ?= the last sign-off run
 lpf-table:
 	$(PYTHON) benches/lpf_table.py --source "$(RUN)"
+
+# one cell's layout as a PNG, such as GDS=build/gds/hbt_pair_nx4.gds CELL=hbt_pair_nx4 OUT=build/hbt_pair_nx4.png
+WIDTH ?= 800
+picture:
+	@test -n "$(GDS)" && test -n "$(CELL)" && test -n "$(OUT)" || { echo "make picture needs GDS=, CELL= and OUT=" >&2; exit 1; }
+	$(PYTHON) benches/layout_picture.py "$(GDS)" "$(CELL)" "$(OUT)" --width $(WIDTH)
 
 clean:
 	rm -rf build spec
