@@ -112,6 +112,18 @@ def reference(mode: str) -> list[str]:
     return lines + [f"VCMSTEP vcm vcmd dc 0{step}"]
 
 
+def sense_break(cell: HbtOpamp) -> tuple[str, str]:
+    """The instance line of the row that holds the CMFB sense devices, and the line with their gates on vsg."""
+    for name, (part, nets) in cell.parts().items():
+        devices = dict(getattr(part, "devices", ()))
+        if "CS" in devices and "AS" in devices:
+            broken = ["vsg" if port in ("CSG", "ASG") else net for port, net in zip(part.ports, nets)]
+            if broken.count("vsg") != 2 or [nets[part.ports.index(port)] for port in ("CSG", "ASG")] != ["vsense", "vsense"]:
+                raise BenchError(f"{cell.name}: the sense devices' gates are not both on vsense")
+            return part.instance(name, nets), part.instance(name, broken)
+    raise BenchError(f"{cell.name} has no row that holds both CMFB sense devices")
+
+
 def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> str:
     """mode: op, off (en low), dm (differential loop of op-amp `probe`), cm (its CMFB loop), step, or en and supply (start-up)."""
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
@@ -121,11 +133,11 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
     text = subcircuits(FILTER.children())
     cells = opamps()
     if mode == "cm":
-        for device in ("XMCS vcmfb vsense ", "XMAS ad vsense "):
-            if text.count(device) != len(cells):
-                raise BenchError(f"the CMFB sense device {device.split()[0]} was not found in every op-amp")
-        text = text.replace("XMCS vcmfb vsense ", "VCMPROBE vsg vsense dc 0 ac {cmac}\nXMCS vcmfb vsg ")
-        text = text.replace("XMAS ad vsense ", "XMAS ad vsg ")
+        for cell in cells:
+            line, broken = sense_break(cell)
+            if text.count(line) != 1:
+                raise BenchError(f"the row of the CMFB sense devices of {cell.name} was not found once in the netlist")
+            text = text.replace(line, "VCMPROBE vsg vsense dc 0 ac {cmac}\n" + broken)
         text = text.replace(f"{PORTS}\n", f"{PORTS} params: cmac=0\n")
     lines.append(text)
 

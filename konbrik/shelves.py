@@ -18,6 +18,7 @@ class Part:
     name: str  # instance name
     cell: object
     nets: tuple  # in the cell's port order
+    axis: bool = False  # its shelf is placed with this part's centre on x = 0
 
     @property
     def net_of(self) -> dict:
@@ -65,8 +66,29 @@ def tap(canvas: Canvas, pin, floor: float, x: float) -> tuple:
     return tech.snap(x), floor
 
 
+def pack_around(canvas: Canvas, anchor: Part, left: list, right: list, rest: list, width: float) -> tuple[list, list]:
+    """A shelf with anchor on the axis between left and right, filled from rest while it stays within width / 2
+    of the axis on both sides; returns the shelf and the parts of rest that did not fit, in their order."""
+    half = width / 2
+    core = outline(canvas, anchor.cell).width() / 2
+    used_left = core + sum(footprint(canvas, part) for part in left)
+    used_right = footprint(canvas, anchor) - core + sum(footprint(canvas, part) for part in right)
+    left, right, remaining = list(left), list(right), []
+    for part in rest:
+        size = footprint(canvas, part)
+        if used_right + size - GAP <= half:
+            right.append(part)
+            used_right += size
+        elif used_left + size <= half:
+            left.insert(0, part)
+            used_left += size
+        else:
+            remaining.append(part)
+    return left + [dataclasses.replace(anchor, axis=True)] + right, remaining
+
+
 def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = ()) -> dict:
-    """Places the shelves bottom up, each centred on x = 0, and joins every net; returns the placed parts by name.
+    """Places the shelves bottom up, each centred on x = 0 or on its axis part, and joins every net; returns the placed parts by name.
 
     Each part's pins go across on Metal2 to local Metal3 tracks at its right, which rise to Metal2 lanes
     above the shelf. A net whose lanes or pins lie in more than one shelf, or that is a port, takes a
@@ -77,15 +99,26 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
         for part in shelf:
             if len(part.nets) != len(part.cell.ports):
                 raise ValueError(f"part {part.name} gives {len(part.nets)} nets for the ports {' '.join(part.cell.ports)}")
-    widths = [sum(footprint(canvas, part) for part in shelf) - GAP for shelf in shelves]
-    half = max(widths) / 2
+    starts = []
+    for shelf in shelves:
+        width = sum(footprint(canvas, part) for part in shelf) - GAP
+        anchors = [index for index, part in enumerate(shelf) if part.axis]
+        if len(anchors) > 1:
+            raise ValueError(f"a shelf has {len(anchors)} parts on the axis: {' '.join(shelf[index].name for index in anchors)}")
+        if anchors:
+            before = sum(footprint(canvas, part) for part in shelf[:anchors[0]])
+            start = -before - outline(canvas, shelf[anchors[0]].cell).width() / 2
+        else:
+            start = -width / 2
+        starts.append((tech.snap(start), tech.snap(start + width)))
+    half = max(max(-start, end) for start, end in starts)
 
     placed = {}
     lanes = {}  # net: [(lane y, x of each local track)]
     locals_by_net = {}
     y = 0.0
-    for shelf, width in zip(shelves, widths):
-        x = tech.snap(-width / 2)
+    for shelf, (start, _) in zip(shelves, starts):
+        x = start
         tracks_here = []  # (net, x, lowest pin y)
         top = y
         for part in shelf:
@@ -94,7 +127,7 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
             placed[part.name] = item
             top = max(top, item.outline.top)
             nets = list(dict.fromkeys(part.nets))
-            xs = dict(zip(nets, route.tracks(item.outline.right + CHANNEL, len(nets))))
+            xs = {net: tech.snap(item.outline.right + CHANNEL + index * route.TRACK) for index, net in enumerate(nets)}
             lowest = {}
             taps = [pin for pin in item.pins if pin.layer == "Metal1"]
             if len(taps) > 1:

@@ -11,8 +11,10 @@ from pathlib import Path
 
 from konbrik import build
 from konbrik.cell import RuleError
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
-from konbrik.primitives import cmim_bank, guard_ring, hbt_pair, mos_mirror, rppd_array
+from konbrik.blocks import HbtOpamp
+from konbrik.blocks.opamp import FIELDS
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, Mim, MosMirror, MosRow, RppdArray
+from konbrik.primitives import cmim_bank, guard_ring, hbt_pair, mim, mos_mirror, rppd_array
 
 CHECKS = ("drc", "lvs", "lef")
 TRIES = 200  # draws of one primitive before giving up on a legal set
@@ -98,7 +100,28 @@ def cmim_bank_cell(rng: random.Random) -> CmimBank:
                     border=rng.randint(1, 2), ring=ring(rng))
 
 
-SAMPLERS = (guard_ring_cell, hbt_pair_cell, mos_mirror_cell, rppd_array_cell, cmim_bank_cell, mos_row_cell)
+def mim_cell(rng: random.Random) -> Mim:
+    low, high = mim.SIDE
+    return Mim(w=spread(rng, low, high), l=spread(rng, low, high))
+
+
+def hbt_opamp_cell(rng: random.Random) -> HbtOpamp:
+    """Every field drawn on its own grid; check() refuses the sets whose rows would not fit."""
+    values = {}
+    for field, (_, kind, low, high, grid) in FIELDS.items():
+        if kind == "count":
+            value = count(rng, max(low, 1), high)
+            values[field] = value - value % grid if value - value % grid >= low else low
+        elif kind == "farad":
+            values[field] = round(spread(rng, low * 1e15, high * 1e15, 1.0)) * 1e-15
+        elif field == "bias_l":
+            values[field] = rng.choice((2.0, 4.0, 8.0))
+        else:
+            values[field] = spread(rng, low, high, grid)
+    return HbtOpamp(label=f"draw{rng.randint(0, 999)}", **values)
+
+
+SAMPLERS = (guard_ring_cell, hbt_pair_cell, mos_mirror_cell, rppd_array_cell, cmim_bank_cell, mos_row_cell, mim_cell, hbt_opamp_cell)
 
 
 def draw(seed: int, total: int, samplers: tuple = SAMPLERS) -> list:

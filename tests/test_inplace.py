@@ -198,3 +198,20 @@ def test_en_low_current_of_the_start_up_run_matches_the_operating_point():
     total = -1e6 * off["i(vsup)"]  # the whole filter, op-amps included
     assert total > 0.01
     assert start["idd_off_ua"] == pytest.approx(total, rel=0.05)
+
+
+# CMFB LOOP BREAK
+def test_sense_break_moves_both_sense_gates_and_nothing_else():
+    for cell in inplace.opamps():
+        line, broken = inplace.sense_break(cell)
+        old, new = line.split(), broken.split()
+        changed = [(before, after) for before, after in zip(old, new) if before != after]
+        assert changed == [("vsense", "vsg"), ("vsense", "vsg")]
+
+
+def test_sense_break_refuses_an_opamp_without_the_sense_row(monkeypatch):
+    cell = inplace.opamps()[0]
+    parts = {name: part for name, part in cell.parts().items() if not name.startswith("NROW")}
+    monkeypatch.setattr(type(cell), "parts", lambda self: parts)
+    with pytest.raises(inplace.BenchError, match="no row that holds both"):
+        inplace.sense_break(cell)

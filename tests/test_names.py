@@ -59,7 +59,8 @@ def test_catalogue_names_stay():
     assert [cell.name for cell in catalogue.cells()] == [
         "guard_ring_p_npn13g2", "guard_ring_n_pmos_netb", "hbt_pair_nx1", "hbt_pair_nx4", "pmos_mirror_1_1_w2",
         "pmos_mirror_1_4_w2", "nmos_mirror_1_2", "nmos_row_w2_l1_csx2_crx2", "pmos_row_w5_l0p5_opx4_onx4",
-        "rppd_array_w0p5_l4_ra4s_rb4s", "rppd_array_w1_l2_ra2p_rb3s", "cmim_bank_u6p4_f26", "cmim_bank_u2_f4", "nmos_mirror_twins"]
+        "rppd_array_w0p5_l4_ra4s_rb4s", "rppd_array_w1_l2_ra2p_rb3s", "cmim_bank_u6p4_f26", "cmim_bank_u2_f4", "nmos_mirror_twins",
+        "mim_w5_l5", "hbt_opamp1_s10_lift20_rd12_cc360f", "hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5", "hbt_opamp3_s8_lift10_rz4_rd16_cc420f"]
 
 
 

@@ -110,3 +110,18 @@ def test_port_without_a_pin_is_refused(kit, layout):
     cell = Shelved(parts=(Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")),), ports=("a", "z"))
     with pytest.raises(ValueError, match="port z has no pin"):
         cell.layout(layout, kit)
+
+
+def test_axis_part_is_centred_on_the_axis(kit, layout):
+    parts = (Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("PAIR", HbtPair(), ("c", "d", "a", "e", "f", "VSS"), axis=True),
+             Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS")))
+    canvas = Canvas(layout.create_cell("host"), kit)
+    placed = draw_shelves(canvas, [list(parts)], ("a", "b", "c", "d", "e", "f", "g", "VSS"))
+    assert placed["PAIR"].outline.center().x == pytest.approx(0.0, abs=tech.GRID)
+    assert placed["X"].outline.right < placed["PAIR"].outline.left < placed["PAIR"].outline.right < placed["Y"].outline.left
+
+
+def test_two_axis_parts_in_a_shelf_are_refused(kit, layout):
+    parts = [Part(name, MIRROR, ("a", "b", "g", "VSS", "VSS"), axis=True) for name in ("X", "Y")]
+    with pytest.raises(ValueError, match="2 parts on the axis"):
+        draw_shelves(Canvas(layout.create_cell("host"), kit), [parts], ("a",))

@@ -6,7 +6,7 @@ from ..kit import spice_line
 from ..primitives import HbtPair, Mim, MosMirror, MosRow, RppdArray
 from ..primitives.hbt_pair import EMITTERS
 from ..primitives.mos_mirror import BRANCHES
-from ..shelves import Part, draw_shelves, footprint, pack
+from ..shelves import GAP, Part, draw_shelves, footprint, pack, pack_around
 
 UNIT_LENGTH = 10.0  # um, rppd unit of the lift, sense and nulling resistors (0.5 um wide)
 LOAD = 2.0  # um, width and length of a load finger
@@ -257,7 +257,7 @@ class HbtOpamp(Cell):
         prows = [part for part in parts if part.name.startswith("PROW")]
         others = [part for part in parts if part not in bias + nrows + prows + [named["PAIR"]]]
         middle = len(nrows) // 2
-        rest = nrows[:middle] + [named["PAIR"]] + nrows[middle:] + prows + others
-        width = max(footprint(canvas, part) for part in bias)
-        shelves = [[part] for part in bias] + pack(canvas, rest, width)
+        width = max(footprint(canvas, part) for part in bias) - GAP
+        shelf, rest = pack_around(canvas, named["PAIR"], nrows[:middle], nrows[middle:], prows + others, width)
+        shelves = [[part] for part in bias] + [shelf] + pack(canvas, rest, width)
         draw_shelves(canvas, shelves, self.ports, left=("inp", "inn"))

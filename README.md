@@ -36,8 +36,10 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | rppd_array_w0p5_l4_ra4s_rb4s, rppd_array_w1_l2_ra2p_rb3s | `RppdArray(w=0.5, l=4.0, groups=(("RA", 4, "series"), ("RB", 4, "series")))` and a mixed one | RAA RAB RBA RBB VSS |
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 | nmos_mirror_twins, pmos_mirror_twins | `MirrorTwins(kind="n")`, `MirrorTwins(kind="p")` | GL SL D1L D2L GR SR D1R D2R, and VSS (n) or VDD (p) |
+| mim_w5_l5 | `Mim(w=5.0, l=5.0)`, a single cap_cmim | T (top plate) B (bottom plate) |
+| hbt_opamp1_s10_lift20_rd12_cc360f, hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5, hbt_opamp3_s8_lift10_rz4_rd16_cc420f | `EllipticLpf().opamps()`, the filter's three op-amps (doc/opamp.md) | inp inn outp outn vcm ib en enb VDD VSS |
 
-The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). Only its SPICE view is written so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
+The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). The op-amps are laid out and signed off as cells of their own. The filter has only its SPICE view so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
 
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the twenty regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
@@ -50,6 +52,8 @@ The guard-ring cells are test structures. A ring is signed off around one kit de
 The other primitives draw their tap rings through `Ring(kind, ring, net)`, which is not a cell. Its `draw_around` raises a ValueError for a box under two contact pitches (0.68 um) on a side. A p+ ring also grows its pSD 0.1 um into the box, and the hole of (width - 0.2) by (height - 0.2) um must meet pSD.l, the kit's least pSD enclosed area of 0.25 um2.
 
 A block places its children as GDS instances through `Canvas.place(child, x, y, mirror)`, which draws each child once per layout and returns its outline and pins in the parent's frame. A mirrored child is flipped about its vertical axis within the same outline. Children keep their own texts, and the parent labels its own ports, because sign-off names nets from the top cell's texts only. Routes join placed pins by name, with Metal2 across and Metal3 along a block on 0.5 um tracks. MirrorTwins holds two copies of one MosMirror (ratios 1:2), the right one mirrored, each on signal nets of its own and both rings on VSS (n) or VDD (p). It is the proof of the hierarchy in DRC and LVS. The guard-ring check follows a ring's Metal1 net through the vias of the flattened layout and names it from the top cell's texts only, so an HbtPair placed in a block passes once the block joins the pair's VSS to a VSS text of its own.
+
+A block with many parts places them in shelves (`konbrik.shelves`). The parts of a shelf stand side by side on one floor, each followed by a channel of Metal3 tracks, one for each of its nets. Every pin goes across on Metal2 to its track, and the tracks rise to Metal2 lanes above the shelf, one lane per net. A net that spans shelves, or that is a port, takes a Metal3 track in a side channel, on the left for the nets that the block names (the op-amp's inp and inn) and on the right for the others, and a port is labelled there. A ring's Metal1 pin goes down to the shelf's floor first, because a wire along the ring would cross the Metal2 that leaves the ring from inside. A shelf may hold one part on the block's axis (the op-amp's HbtPair). The op-amp builds its netlist from the same parts that it places, so the schematic and the layout hold the same rows.
 
 ## Repository
 
