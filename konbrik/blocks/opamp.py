@@ -6,10 +6,11 @@ from ..kit import spice_line
 from ..primitives import HbtPair, Mim, MosMirror, MosRow, RppdArray
 from ..primitives.hbt_pair import EMITTERS
 from ..primitives.mos_mirror import BRANCHES
-from ..shelves import GAP, Part, draw_shelves, footprint, pack, pack_around
+from ..shelves import GAP, Part, draw_shelves, footprint, outline, pack, pack_around
 
 UNIT_LENGTH = 10.0  # um, rppd unit of the lift, sense and nulling resistors (0.5 um wide)
 LOAD = 2.0  # um, width and length of a load finger
+SHELF = 8.0  # um, estimate of a shelf's floor and lanes above its tallest part
 
 
 @dataclasses.dataclass(frozen=True)
@@ -249,7 +250,8 @@ class HbtOpamp(Cell):
         return [cell.instance(name, nets) for name, (cell, nets) in self.parts().items()]
 
     # LAYOUT
-    def draw(self, canvas: Canvas) -> None:
+    def shelves(self, canvas: Canvas) -> list[list[Part]]:
+        """Bottom up: the two bias rows, the HbtPair on the axis among the NMOS rows, then the rest with the MIMs on top."""
         parts = [Part(name, cell, tuple(nets)) for name, (cell, nets) in self.parts().items()]
         named = {part.name: part for part in parts}
         bias = [named["BIASA"], named["BIASB"]]
@@ -257,7 +259,21 @@ class HbtOpamp(Cell):
         prows = [part for part in parts if part.name.startswith("PROW")]
         others = [part for part in parts if part not in bias + nrows + prows + [named["PAIR"]]]
         middle = len(nrows) // 2
-        width = max(footprint(canvas, part) for part in bias) - GAP
-        shelf, rest = pack_around(canvas, named["PAIR"], nrows[:middle], nrows[middle:], prows + others, width)
-        shelves = [[part] for part in bias] + [shelf] + pack(canvas, rest, width)
-        draw_shelves(canvas, shelves, self.ports, left=("inp", "inn"))
+        height = {part.name: outline(canvas, part.cell).height() for part in parts}
+
+        def stack(width: float) -> list[list[Part]]:
+            shelf, rest = pack_around(canvas, named["PAIR"], nrows[:middle], nrows[middle:], prows + others, width)
+            # tallest first, so that the MIMs share the top shelf
+            rest = sorted(rest, key=lambda part: -height[part.name])
+            return [[part] for part in bias] + [shelf] + pack(canvas, rest, width)[::-1]
+
+        def area(shelves: list) -> float:
+            wide = max(sum(footprint(canvas, part) for part in shelf) for shelf in shelves)
+            return wide * sum(max(height[part.name] for part in shelf) + SHELF for shelf in shelves)
+
+        # The bias rows set the least width; a wider block can save a shelf.
+        least = max(footprint(canvas, part) for part in bias) - GAP
+        return min((stack(least * (1 + step / 10)) for step in range(4)), key=area)
+
+    def draw(self, canvas: Canvas) -> None:
+        draw_shelves(canvas, self.shelves(canvas), self.ports, left=("inp", "inn"))
