@@ -133,10 +133,10 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
     text = subcircuits(FILTER.children())
     cells = opamps()
     if mode == "cm":
-        for cell in cells:
-            line, broken = sense_break(cell)
-            if text.count(line) != 1:
-                raise BenchError(f"the row of the CMFB sense devices of {cell.name} was not found once in the netlist")
+        breaks = [sense_break(cell) for cell in cells]
+        for line, broken in dict(breaks).items():
+            if text.count(line) != [pair[0] for pair in breaks].count(line):
+                raise BenchError(f"the row of the CMFB sense devices ({line.split()[0]}) was not found once in each op-amp")
             text = text.replace(line, "VCMPROBE vsg vsense dc 0 ac {cmac}\n" + broken)
         text = text.replace(f"{PORTS}\n", f"{PORTS} params: cmac=0\n")
     lines.append(text)

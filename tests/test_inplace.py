@@ -215,3 +215,10 @@ def test_sense_break_refuses_an_opamp_without_the_sense_row(monkeypatch):
     monkeypatch.setattr(type(cell), "parts", lambda self: parts)
     with pytest.raises(inplace.BenchError, match="no row that holds both"):
         inplace.sense_break(cell)
+
+
+def test_cm_deck_breaks_the_loop_once_in_each_opamp():
+    text = inplace.deck(inplace.corners()[0], 1, "cm", "high", 0.9)
+    cells = inplace.opamps()
+    assert text.count("VCMPROBE vsg vsense") == len(cells)
+    assert text.count(" vsg ") == 3 * len(cells)
