@@ -122,6 +122,72 @@ Op-amp 3's current at fast_hot (80.0 µA), run at slow_cold, fast_hot and fast_c
 
 en-low current, over all five corners: the first gated version drew 8.2 µA at fast_hot through the leaking mirror, and the foot switch brought it to 0.52 µA.
 
+## Parasitics after extraction
+
+The three layouts were extracted by Magic with `make views` and `signoff extract signoff/elliptic_lpf.toml hbt_opamp1_s10_lift20_rd12_cc360f hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5 hbt_opamp3_s8_lift10_rz4_rd16_cc420f`. The tables come from `python3 benches/opamp_parasitics.py` on the three netlists in build/extracted. Everything ran at commit b0a35d8, whose layout code is that of d1a4654. The extraction keeps the schematic's net names, so the first-stage outputs are ca and cb (the collectors of the HbtPair, the drains of the PMOS loads and the gates of the second stage).
+
+Only the wiring capacitors count. Magic writes them as C elements with two nodes and a bare value (Cw lines). Every device is an X instance (cap_cmim, npn13G2, MOS, rppd) and is left out, and so is a C element that names a model with its sizes. The substrate is tied, so it appears as VSS.
+
+| Op-amp | Net | To VSS (fF) | To VDD (fF) | To other nets (fF) | Total (fF) |
+|---|---|---|---|---|---|
+| 1 | inp | 15.55 | 0.02 | 115.75 | 131.32 |
+| 1 | inn | 21.76 | 0.18 | 94.61 | 116.54 |
+| 1 | outp | 39.74 | 7.22 | 424.57 | 471.53 |
+| 1 | outn | 44.40 | 16.15 | 402.82 | 463.37 |
+| 1 | ca | 13.43 | 19.76 | 253.11 | 286.29 |
+| 1 | cb | 10.51 | 15.02 | 295.66 | 321.19 |
+| 2 | inp | 15.78 | 0.00 | 114.73 | 130.51 |
+| 2 | inn | 20.20 | 0.00 | 94.52 | 114.71 |
+| 2 | outp | 42.80 | 7.06 | 488.58 | 538.44 |
+| 2 | outn | 93.04 | 25.11 | 442.73 | 560.89 |
+| 2 | ca | 10.49 | 20.23 | 112.97 | 143.69 |
+| 2 | cb | 8.15 | 15.02 | 163.27 | 186.44 |
+| 3 | inp | 15.32 | 0.05 | 110.74 | 126.11 |
+| 3 | inn | 22.82 | 0.47 | 92.09 | 115.38 |
+| 3 | outp | 34.04 | 7.70 | 409.58 | 451.33 |
+| 3 | outn | 36.18 | 69.10 | 358.57 | 463.85 |
+| 3 | ca | 13.20 | 18.38 | 195.04 | 226.62 |
+| 3 | cb | 9.93 | 13.79 | 264.46 | 288.17 |
+
+| Coupling (fF) | Op-amp 1 | Op-amp 2 | Op-amp 3 | Budget |
+|---|---|---|---|---|
+| outp to inp | 0.000 | 0.000 | 0.015 | 2 fF, met |
+| outp to inn | 0.000 | 0.000 | 0.018 | 2 fF, met |
+| outn to inp | 0.000 | 0.000 | 0.015 | 2 fF, met |
+| outn to inn | 0.000 | 0.000 | 0.017 | 2 fF, met |
+| outp to ca, beside its Miller capacitor | 5.177 | 5.314 | 63.324 | none |
+| outn to cb, beside its Miller capacitor | 5.322 | 5.484 | 62.958 | none |
+| outp to cb, crossed | 0.199 | 0.085 | 59.078 | none |
+| outn to ca, crossed | 0.179 | 0.075 | 0.203 | none |
+| inp to inn | 86.407 | 86.520 | 83.580 | none |
+
+A zero means that Magic found no output wiring within its 8 µm side halo of the summing node.
+
+The budgets are at most 30 fF on a summing node (inp, inn) and at most 2 fF from an output to a summing node that it does not feed by design. The Miller capacitors join the outputs to ca and cb, not to the summing nodes.
+- The outputs meet their budget in every op-amp, with 0.018 fF at most to a summing node.
+- The summing nodes meet theirs only if the supplies alone are counted (23.29 fF at most, inn of op-amp 3). On the total, which is what the feedback network sees, every summing node misses it, by 84.71 to 101.32 fF. The nets on the other side are the other summing node, bias and switch nodes that carry no signal, and a few fF to cb and the tail (e). The 83.6 to 86.5 fF from inp to inn counts twice in the differential half circuit, because the two nodes move in opposite directions.
+
+The routing causes the miss, and the netlist and layout show where. The lengths are op-amp 1's, and the other two are drawn alike.
+- inp to inn is two thirds to three quarters of the total. The two nets have adjacent Metal2 lanes 0.22 µm apart for 168 µm in the pair's shelf and for 112 µm in the resistor shelf, because both run to the left side channel, and there their Metal3 side tracks are also adjacent.
+- inp to foot (17.55 fF in every op-amp) is the foot lane, directly below the inp lane for 81 µm in the pair's shelf.
+- The ground figure is mostly the fringe of the same lanes and tracks (about 300 µm of Metal2 and 150 µm of Metal3) to the substrate.
+
+The outputs carry 451 to 561 fF each, mostly to each other (124 to 165 fF) and to the bias mirror's lanes (e beside outp and ct beside outn, 106 to 134 fF). Those are the mirror's drain lanes, which run 0.30 µm apart across the full width of both bias shelves (322 µm in op-amp 1). In op-amp 3 the second-stage row is packed at the left end of the upper shelf, so ca, outp, cb and outn run as adjacent lanes across that shelf. That puts 63 fF beside each Miller capacitor (15% of 420 fF, bypassing the nulling resistor) and 59 fF from outp to cb. cb moves with outp, so this capacitor opposes the Miller capacitor on cb, and the two sides are left unequal (0.2 fF from outn to ca).
+
+We checked two figures of op-amp 1 by other means.
+- An awk sum of the Cw lines that name inp (`awk '$1 ~ /^C/ && ($2 == "inp" || $3 == "inp") {s += $4} END {print s}'`, and the same with VSS) gives 25 lines, 131.324 fF in all and 15.550 fF to VSS, as the script does.
+- A hand calculation of inp to inn from the layout's run lengths, measured with KLayout's separation check on build/gds of the same commit, and the kit's Magic sidewall coefficients gives 87.8 fF against the extracted 86.41 fF (1.6% high, since it ignores shielding).
+
+| Run of inp beside inn | Length (µm) | Gap (µm) | aF/µm | fF |
+|---|---|---|---|---|
+| Metal2 lanes to the left side channel | 280.4 | 0.22 | 219 | 61.4 |
+| Metal3 side and local tracks | 82.3 | 0.22 | 215 | 17.7 |
+| Metal3 inside the HbtPair | 48.2 | 0.30 | 148 | 7.1 |
+| Shorter runs | | | | 1.5 |
+| Sum | | | | 87.8 |
+
+The coefficient is the kit's sidewall value over the gap plus its offset, 40.981/(0.22 − 0.033) on Metal2 and 37.679/(gap − 0.045) on Metal3.
+
 ## Weaknesses
 
 - Op-amp 2's CMFB margin is 55.9 degrees at fast_hot, within one degree of its target, and the integral path sets it.
@@ -130,4 +196,5 @@ en-low current, over all five corners: the first gated version drew 8.2 µA at f
 - Op-amp 3's summing node spans 38 mV over the gain code, because its lift is fixed while the gain bank switches RX. A lift that switches with the gain code belongs to the gain bank of the filter.
 - The CM loop of op-amps 1 and 3 sits at -180 degrees at low frequency, because the output common mode reaches the summing nodes through the network and the tail current rises with its drain voltage. The closed loop is stable in every corner, as the step overshoot (at most 11%) shows.
 - The bias is PTAT over R, so the fast_hot currents are about 2 times the slow_cold ones, and op-amp 3 has 4.6 µA left to its 75 µA at fast_hot.
-- All figures are schematic figures. Layout parasitics at hold, ar and vcmfb will move the CMFB margins and the start-up.
+- All figures are schematic figures. Layout parasitics at hold, ar and vcmfb will move the CMFB margins and the start-up, and no bench has run the extracted netlists yet.
+- Each summing node carries 115 to 131 fF of wiring against the 30 fF budget, most of it from inp to inn along their adjacent lanes, and op-amp 3's outputs couple 59 to 63 fF to both first-stage outputs (see Parasitics after extraction).
