@@ -11,6 +11,7 @@ CHANNEL = 0.6  # part outline to its first local track
 LANE_GAP = 0.8  # shelf top to its first lane, and last lane to the next shelf
 PORT = 0.6  # length of a port's pin on its side track
 FLOOR = 1.2  # shelf bottom to its parts, for the ring taps' wires below them
+QUIET = 4.0  # pitch of a quiet net's lane or side track to its neighbours
 
 
 @dataclasses.dataclass(frozen=True)
@@ -19,6 +20,12 @@ class Part:
     cell: object
     nets: tuple  # in the cell's port order
     axis: bool = False  # its shelf is placed with this part's centre on x = 0
+    quiet: tuple = ()  # nets whose local tracks keep QUIET to their neighbours
+
+    @property
+    def track_order(self) -> list:
+        nets = list(dict.fromkeys(self.nets))
+        return [net for net in nets if net not in self.quiet] + [net for net in nets if net in self.quiet]
 
     @property
     def net_of(self) -> dict:
@@ -29,13 +36,13 @@ def outline(canvas: Canvas, cell):
     return cell.drawn_in(canvas.layout, canvas.kit).dbbox()
 
 
-def local_count(part: Part) -> int:
-    return len(set(part.nets))
+def local_tracks(part: Part, start: float) -> dict:
+    return spaced(part.track_order, part.quiet, start)
 
 
 def footprint(canvas: Canvas, part: Part) -> float:
     """Width of a part with its local channel and the gap after it."""
-    return outline(canvas, part.cell).width() + CHANNEL + local_count(part) * route.TRACK + GAP
+    return outline(canvas, part.cell).width() + CHANNEL + max(local_tracks(part, 0.0).values()) + route.TRACK + GAP
 
 
 def pack(canvas: Canvas, parts: list, width: float) -> list[list]:
@@ -87,13 +94,25 @@ def pack_around(canvas: Canvas, anchor: Part, left: list, right: list, rest: lis
     return left + [dataclasses.replace(anchor, axis=True)] + right, remaining
 
 
-def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = ()) -> dict:
+def spaced(names: list, quiet: tuple, start: float) -> dict:
+    """Positions from start on the track pitch, with QUIET on both sides of each quiet name."""
+    found, at, after_quiet = {}, start, False
+    for index, name in enumerate(names):
+        if index:
+            at += QUIET if name in quiet or after_quiet else route.TRACK
+        found[name] = tech.snap(at)
+        after_quiet = name in quiet
+    return found
+
+
+def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = (), quiet: tuple = ()) -> dict:
     """Places the shelves bottom up, each centred on x = 0 or on its axis part, and joins every net; returns the placed parts by name.
 
     Each part's pins go across on Metal2 to local Metal3 tracks at its right, which rise to Metal2 lanes
     above the shelf. A net whose lanes or pins lie in more than one shelf, or that is a port, takes a
     Metal3 track in a side channel: on the left for the nets in left, on the right for the others.
-    Ports are labelled on their side tracks.
+    Ports are labelled on their side tracks. The lanes and side tracks of the quiet nets (summing nodes)
+    keep QUIET to their neighbours, so that they couple to no other net along their length.
     """
     for shelf in shelves:
         for part in shelf:
@@ -126,8 +145,7 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
             item = canvas.place(part.cell, x, tech.snap(y + FLOOR))
             placed[part.name] = item
             top = max(top, item.outline.top)
-            nets = list(dict.fromkeys(part.nets))
-            xs = {net: tech.snap(item.outline.right + CHANNEL + index * route.TRACK) for index, net in enumerate(nets)}
+            xs = local_tracks(part, tech.snap(item.outline.right + CHANNEL))
             lowest = {}
             taps = [pin for pin in item.pins if pin.layer == "Metal1"]
             if len(taps) > 1:
@@ -153,17 +171,17 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
         for net, xt, level in tracks_here:
             low, high, xs_net = spans.get(net, (level, level, set()))
             spans[net] = (min(low, level), max(high, level), xs_net | {xt})
-        order = list(spans)
-        first = tech.snap(top + LANE_GAP)
-        for index, net in enumerate(order):
-            lane = tech.snap(first + index * route.TRACK)
+        order = [net for net in spans if net not in quiet] + [net for net in spans if net in quiet]
+        levels = spaced(order, quiet, tech.snap(top + LANE_GAP))
+        for net in order:
+            lane = levels[net]
             low, _, xs_net = spans[net]
             for xt in xs_net:
                 route.vwire(canvas, route.ALONG, xt, low, lane, route.TRACK_WIRE)
                 route.via(canvas, xt, lane, route.ACROSS, route.ALONG)
             lanes.setdefault(net, []).append((lane, sorted(xs_net)))
             locals_by_net.setdefault(net, set()).update(xs_net)
-        y = tech.snap(first + max(len(order) - 1, 0) * route.TRACK + LANE_GAP + 1.0)
+        y = tech.snap(max(levels.values(), default=top) + LANE_GAP + 1.0)
 
     # side channels
     sided = [net for net in lanes if len(lanes[net]) > 1 or net in ports]
@@ -172,8 +190,9 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
             raise ValueError(f"port {net} has no pin in any part")
     on_left = [net for net in sided if net in left]
     on_right = [net for net in sided if net not in left]
-    right_x = dict(zip(on_right, route.tracks(half + CHANNEL + 1.0, max(len(on_right), 1))))
-    left_x = {net: -x for net, x in zip(on_left, route.tracks(half + CHANNEL + 1.0, max(len(on_left), 1)))}
+    edge = route.tracks(half + CHANNEL + 1.0, 1)[0]
+    right_x = spaced(on_right, quiet, edge)
+    left_x = {net: -x for net, x in spaced(on_left, quiet, edge).items()}
     side_x = right_x | left_x
     for net, found in lanes.items():
         for lane, xs_net in found:

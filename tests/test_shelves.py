@@ -125,3 +125,11 @@ def test_two_axis_parts_in_a_shelf_are_refused(kit, layout):
     parts = [Part(name, MIRROR, ("a", "b", "g", "VSS", "VSS"), axis=True) for name in ("X", "Y")]
     with pytest.raises(ValueError, match="2 parts on the axis"):
         draw_shelves(Canvas(layout.create_cell("host"), kit), [parts], ("a",))
+
+
+def test_quiet_names_keep_their_distance():
+    from konbrik.shelves import QUIET, spaced
+    found = spaced(["a", "inp", "inn", "b"], ("inp", "inn"), 1.0)
+    assert found == {"a": 1.0, "inp": 1.0 + QUIET, "inn": 1.0 + 2 * QUIET, "b": 1.0 + 3 * QUIET}
+    assert spaced(["a", "b"], ("inp",), 0.0) == {"a": 0.0, "b": 0.5}
+    assert spaced([], ("inp",), 0.0) == {}

@@ -11,6 +11,7 @@ from ..shelves import GAP, Part, draw_shelves, footprint, outline, pack, pack_ar
 UNIT_LENGTH = 10.0  # um, rppd unit of the lift, sense and nulling resistors (0.5 um wide)
 LOAD = 2.0  # um, width and length of a load finger
 SHELF = 8.0  # um, estimate of a shelf's floor and lanes above its tallest part
+QUIET = ("inp", "inn")  # summing nodes, routed apart from every other net
 
 
 @dataclasses.dataclass(frozen=True)
@@ -252,7 +253,7 @@ class HbtOpamp(Cell):
     # LAYOUT
     def shelves(self, canvas: Canvas) -> list[list[Part]]:
         """Bottom up: the two bias rows, the HbtPair on the axis among the NMOS rows, then the rest with the MIMs on top."""
-        parts = [Part(name, cell, tuple(nets)) for name, (cell, nets) in self.parts().items()]
+        parts = [Part(name, cell, tuple(nets), quiet=tuple(net for net in QUIET if net in nets)) for name, (cell, nets) in self.parts().items()]
         named = {part.name: part for part in parts}
         bias = [named["BIASA"], named["BIASB"]]
         nrows = [part for part in parts if part.name.startswith("NROW")]
@@ -262,7 +263,10 @@ class HbtOpamp(Cell):
         height = {part.name: outline(canvas, part.cell).height() for part in parts}
 
         def stack(width: float) -> list[list[Part]]:
-            shelf, rest = pack_around(canvas, named["PAIR"], nrows[:middle], nrows[middle:], prows + others, width)
+            # The lift resistors stand beside the pair, so that the summing nodes stay in one shelf.
+            lift = [part for part in others if part.name == "LIFT"]
+            rest = [part for part in prows + others if part.name != "LIFT"]
+            shelf, rest = pack_around(canvas, named["PAIR"], nrows[:middle], lift + nrows[middle:], rest, width)
             # tallest first, so that the MIMs share the top shelf
             rest = sorted(rest, key=lambda part: -height[part.name])
             return [[part] for part in bias] + [shelf] + pack(canvas, rest, width)[::-1]
@@ -276,4 +280,5 @@ class HbtOpamp(Cell):
         return min((stack(least * (1 + step / 10)) for step in range(4)), key=area)
 
     def draw(self, canvas: Canvas) -> None:
-        draw_shelves(canvas, self.shelves(canvas), self.ports, left=("inp", "inn"))
+        # The summing nodes leave on the right, nearer the pair's channel, and the outputs on the left.
+        draw_shelves(canvas, self.shelves(canvas), self.ports, left=("outp", "outn"), quiet=QUIET)

@@ -10,6 +10,7 @@ EMITTERS = (1, 10)  # kit range of Nx for npn13G2
 PER_SIDE = 16
 WIRE = 0.3
 GAP = 0.5  # device p+ outline to the guard ring's diffusion
+APART = 2.0  # um between the A and B buses of the bases and of the collectors
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,8 +81,10 @@ class HbtPair(Cell):
         # collector and base tracks
         yc = tech.snap(collector.center().y)
         yb = tech.snap(base.center().y)
+        # The A and B buses run the pair's length, and at the 0.6 um track pitch the bases (the summing
+        # nodes) coupled 6.6 fF to each other in hbt_pair_nx4; 2 um apart they couple about 1 fF.
         track = 0.6
-        levels = {"CB": ring_top + track, "CA": ring_top + 2 * track, "BB": ring_bottom - track, "BA": ring_bottom - 2 * track}
+        levels = {"CB": ring_top + track, "CA": ring_top + track + APART, "BB": ring_bottom - track, "BA": ring_bottom - track - APART}
         for side in "AB":
             for port, y_device in ((f"C{side}", yc), (f"B{side}", yb)):
                 level = levels[port]
