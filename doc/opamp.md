@@ -83,24 +83,24 @@ The supply current of op-amp 1 is 32% above the sum of its designed branch curre
 | MAT and MRT, not in the test's sum | 0.10 µA | probes on both devices |
 | Foot switch | none | a copy with the switch shorted draws 46.43 µA |
 
-The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_hot, where the diode at 85 mV is below its saturation voltage). The excess is not waste. A stacked cascode that holds the sinks within 12 mV of the diode brings the ratio to 1.00 to 1.04, but with today's sink counts op-amp 1 then falls to 18.8 MHz and op-amp 2 to 17.1 MHz at slow_cold, and op-amp 2's gain to 56.3 dB. With the cascode and sinks of 14 and 16 units on op-amps 1 and 2 the current is today's and the targets checked at slow_cold and fast_hot hold. That change belongs with the op-amp's redraw and is not made yet. Op-amp 3's outputs swing down to 0.13 V, so it must keep plain sinks.
+The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_hot, where the diode at 85 mV is below its saturation voltage). The excess is not waste. A stacked cascode that holds the sinks within 12 mV of the diode brings the ratio to 1.00 to 1.04, but with today's sink counts op-amp 1 then falls to 18.8 MHz and op-amp 2 to 17.1 MHz at slow_cold, and op-amp 2's gain to 56.3 dB. With the cascode and sinks of 14 and 16 units on op-amps 1 and 2 the current is today's and the targets checked at slow_cold and fast_hot hold. It is not made in the op-amps' first layout either, because it changes the sink counts and with them every filter row, so the excess stays a listed miss. Op-amp 3's outputs swing down to 0.13 V, so it must keep plain sinks.
 
 ## Results
 
-The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2` at commit edfb340 on a clean clone, in 3,586 s of processor time (30 minutes on two cores). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner.
+The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2` at commit 35b49a3 on a clean clone, in 2,907 s of processor time (25 minutes on two cores). That commit holds the netlist that the layout draws (section Layout). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner. Against the netlist of commit edfb340, which gave one line per device, the figures moved by 1% or less, and the en start-up at slow_cold by 1.2 µs.
 
 | Target | Result over the five corners |
 |---|---|
-| Output common mode within 10 mV of 0.70 V | met, 0.6980 to 0.6989 V |
+| Output common mode within 10 mV of 0.70 V | met, 0.6981 to 0.6992 V |
 | Open-loop gain at least 60 dB | met, 62.9 to 75.5 dB |
-| Crossover at least 20 MHz | met, 21.3 MHz and more |
-| Differential margin at least 55 degrees | met, 64.3 degrees and more |
-| CMFB margin at least 55 degrees | met, 56.0 degrees and more (op-amp 2 at fast_hot) |
+| Crossover at least 20 MHz | met, 21.2 MHz and more |
+| Differential margin at least 55 degrees | met, 63.9 degrees and more |
+| CMFB margin at least 55 degrees | met, 55.9 degrees and more (op-amp 2 at fast_hot) |
 | Summing nodes 0.87 to 0.93 V | met, 0.876 to 0.917 V |
 | Tail at least 120 mV at 0.90 V input, 90 mV at 0.85 V | met, 140 mV and 122 mV |
-| At most 75 µA per op-amp | met, 70.4 µA at most (op-amp 3 at fast_hot) |
-| Start-up within 10 µs from en and from the supply | met, 5.88 µs at most (from en at slow_cold) |
-| en low at most 1 µA from VDD | met, 0.559 µA at fast_hot |
+| At most 75 µA per op-amp | met, 70.3 µA at most (op-amp 3 at fast_hot) |
+| Start-up within 10 µs from en and from the supply | met, 7.07 µs at most (from en at slow_cold) |
+| en low at most 1 µA from VDD | met, 0.558 µA at fast_hot |
 
 ## Design attempts
 
@@ -123,6 +123,44 @@ Op-amp 3's current at fast_hot (80.0 µA), run at slow_cold, fast_hot and fast_c
 5. 8 sink units, a 4-unit nulling resistor and 16 units of degeneration: met (70.4 µA, 26.0 MHz, margins of 64.0 and 61.7 degrees or more).
 
 en-low current, over all five corners: the first gated version drew 8.2 µA at fast_hot through the leaking mirror, and the foot switch brought it to 0.52 µA.
+
+## Layout
+
+Each op-amp is one cell, drawn from the same parts that its netlist instantiates, so LVS compares the two row for row. The parts stand in shelves (`konbrik.shelves`), side by side on a common floor, each with a channel of Metal3 tracks at its right. Pins go across on Metal2 to their tracks, the tracks rise to Metal2 lanes above the shelf, and a net that spans shelves or is a port takes a Metal3 track in a side channel at the cell's left or right edge. From the bottom up the shelves of op-amp 1 hold the following.
+
+| Shelf | Parts | Tallest part (µm) |
+|---|---|---|
+| 1 | bias mirror, first row (nmos_mirror_2_6_10_10_3_1_w10_l4, two fingers of every unit) | 17.4 |
+| 2 | bias mirror, second row (the same cell) | 17.4 |
+| 3 | HbtPair on the axis with the lift array beside it, the CMFB and integral pairs (nmos_row_w2_l1_csx2_crx2_asx2_arx2_isx2_irx2), the integrator tails, the sensing loads and replica, the second stage, the enable switches and pull-ups | 16.7 |
+| 4 | CI, CSP, CSN, CCP and CCN, the sense, nulling and degeneration arrays, the load row (pmos_row_w2_l2_lvx4_lax6_lbx6_cdx4) | 27.0 |
+
+The packing fills shelf 3 around the pair and puts the rest in tallest first, so the MIMs share the top shelf. The parts of shelves 3 and 4 differ a little between the three op-amps. The choices that matter are these.
+- The bias mirror is split into two rows of half the fingers each, because one row of 128 fingers at 4 µm length would be about 670 µm long.
+- The HbtPair sits on the cell's vertical axis. The lift array stands beside it, so that inp and inn stay within one shelf, and the summing nodes leave on the right while the outputs leave on the left.
+- The summing nodes' lanes and tracks keep 4 µm to every other wire (0.5 µm is the normal pitch), and the HbtPair's base buses run 2 µm apart. At the normal pitch the summing nodes carried 131 fF each (section Parasitics after extraction).
+- Every MIM has its bottom plate (Metal5) on the lower-impedance node, and Metal5 carries nothing else.
+
+| Capacitor | Top plate | Bottom plate |
+|---|---|---|
+| CCP, CCN (Miller) | zp, zn | outp, outn |
+| CSP, CSN (sense bypass) | vsense | outp, outn |
+| CI (integrator) | hold | ar |
+
+The outline comes from each op-amp's LEF at commit ace3dbc. The plan's area table gives 27,000 µm² to the three op-amps with their routing.
+
+| Op-amp | Outline (µm) | Area (µm²) | Parts alone (µm²) |
+|---|---|---|---|
+| 1 | 361.8 x 125.1 | 45,258 | 19,746 |
+| 2 | 402.3 x 125.1 | 50,324 | |
+| 3 | 334.8 x 125.1 | 41,881 | |
+| Three | | 137,463 | |
+
+The three op-amps take 5.1 times the plan's share, which is a listed miss (DR-20). The parts themselves fill 44% of op-amp 1's outline, and its bias rows alone take 11,700 µm². The rest is channels, lanes and the unused ends of shelves. A folded bias mirror (four rows of 32 fingers) and lanes shared between shelves would bring the outline nearer the parts, but not to the plan's 9,000 µm², because the bias units' gate area alone is 5,120 µm² an op-amp.
+
+![hbt_opamp1_s10_lift20_rd12_cc360f](pictures/hbt_opamp1_s10_lift20_rd12_cc360f_ace3dbc.png)
+
+The picture is rendered by `make picture` (benches/layout_picture.py) from build/gds of commit ace3dbc. The other two op-amps have pictures of the same form beside it.
 
 ## Parasitics after extraction
 
