@@ -3,7 +3,7 @@ Design review
 
 The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16), its third round on the layout plan (DR-17 to DR-21) and one later review case (R2-1), each with the test or run that covers it or will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels, Layout and Verification).
-The covering runs are at schematic level so far. The repository holds the primitives with their views and sign-off, the guard-ring check, and the filter block (Bias, op-amps, banks, gain banks, trim logic and reference) as a schematic, which sign-off holds to the specification with the ac, tran and startup benches. No block above the primitives is laid out, so nothing of it is extracted.
+Most covering runs are at schematic level. The repository holds the primitives with their views and sign-off, the guard-ring check, the three op-amps laid out and signed off as cells, and the filter block (Bias, op-amps, banks, gain banks, trim logic and reference) as a schematic, which sign-off holds to the specification with the ac, tran and startup benches. The op-amps' own rows run on their extracted netlists. The filter itself is not laid out, so its rows are judged on the schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -144,14 +144,15 @@ The covering runs are at schematic level so far. The repository holds the primit
        At the kit's Magic values one 7.6 µm bottom plate carries about 1.25 fF to the substrate and 3.9 fF to Metal4 below it, which puts about 32 fF on S at code 0 and 58 fF at code 20, against a summing-node budget of 30 fF that the bank bench, reading the current into O, never sees.
      - Every MIM is turned so that its bottom plate sits on the lower-impedance node. In a bank all bottom plates go to O over one Metal5 plane and the switched groups are the top plates.
        S's capacitance to ground is taken from the extracted bank at codes 0, 15 and 31.
-     - Not built yet: the bank is not turned over, so neither its parasitic table from ``signoff extract`` nor the extracted filter's rows exist.
+     - The op-amps' MIMs are turned: CCP, CCN, CSP and CSN have their bottom plates on outp and outn, and CI on ar, in the netlist and the layout that LVS compares (doc/opamp.md, section Layout). Their summing nodes carry 25.0 to 27.5 fF after extraction (section Parasitics after extraction).
+       Not built yet: the bank is not turned over, so neither its parasitic table from ``signoff extract`` nor the extracted filter's rows exist.
    * - DR-18 The guard-ring check reads texts of the top cell only
      - high
      - The check needs a VSS text on each ring's Metal1 loop and reads texts from the top cell. Inside an op-amp the HbtPair is a placed child whose VSS text sits one level down, so each op-amp and the filter would fail the check.
      - Children keep their texts and the parent labels its ports again. The check follows the ring's Metal1 net through the hierarchy to the top cell's VSS pin, and a bare device and a ring on another net still fail it.
      - The guard-ring check follows a ring's Metal1 net through the vias of the flattened layout to the texts of the top cell. Its tests (``tests/test_guard_ring_check.py``) pass an HbtPair placed as a child whose VSS is joined to the top's VSS text, and fail the same child on another net, unjoined, or with one via level missing, as well as a bare npn13G2.
        The hierarchy itself is proven by MirrorTwins (nmos_mirror_twins and pmos_mirror_twins), two placed copies of one MosMirror on different nets, which pass drc, lvs and lef in the sign-off run.
-       Not built yet: the op-amps' layouts, on which the check must pass.
+       The three op-amps are laid out with the HbtPair as a placed child. ``make test`` runs the check on every built layout (``python -m konbrik.checks.guard_ring --all build/gds``), and each op-amp's six npn13G2 pass it.
    * - DR-19 A dense bank breaks its own rows
      - high
      - At 30% MIM density neighbouring bottom plates belong to different groups, and Metal5's sidewall coupling at the 0.24 µm gap (about 1.55 fF per 7.6 µm edge, 2.5% of a unit) counts toward C at some codes only. The centre LSB's step can move by up to 6 fF against the MSB ratio row's ±2%, and code 0 already stands at +2.9% against its 3% limit.
@@ -161,7 +162,8 @@ The covering runs are at schematic level so far. The repository holds the primit
      - medium
      - Six banks of today's design take 104,000 µm², more than the whole filter's 94,000 µm², and each op-amp's share of 7,333 µm² is mostly used by its MIM, its HbtPair and 28 to 36 sink units before any rppd or routing.
      - The fixed part of a bank is drawn as a few large plates and only the bit array is ringed with dummies. The area table becomes about 0.10 mm² and is rebuilt from the LEF sizes of the first op-amp and the dense bank.
-     - Not built yet: no op-amp or dense bank is drawn, so no LEF size replaces the estimate.
+     - The op-amps' LEF outlines replace their estimate: 45,258, 50,324 and 41,881 µm² (137,463 µm² for three against 27,000 µm²), a listed miss with its causes in doc/opamp.md, section Layout.
+       Not built yet: the dense bank, so the bank's share of the table is still the estimate.
    * - DR-21 Extraction adds processor time and nothing pays for it
      - medium
      - The layout adds per-block drc, lvs and pex, a flat extraction of the filter, the op-amps' own rows on extracted netlists and coupling capacitors in every deck, on top of a schematic ``.ci/run`` of 96 processor-minutes (commit 2190967, 8 cores).
