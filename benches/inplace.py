@@ -74,9 +74,10 @@ def rppd(name: str, a: str, b: str, ohms: float) -> str:
     return spice_line(name, "rppd", [a, b, "0"], {"w": "0.5u", "l": f"{unit_length(ohms):.3f}u", "b": 0})
 
 
-def block(mode: str, probe: int) -> list[str]:
+def block(mode: str, probe: int, seat: str = "") -> list[str]:
     """The filter's own netlist, opened for the bench: each op-amp's pins through probe sources, its supply and outputs
-    through current probes, and the reference through a step source."""
+    through current probes, and the reference through a step source. In the seat mode op-amp `probe` is the cell `seat`,
+    whose two last pins are its CMFB loop opened at the sense node."""
     lines = []
     for line in FILTER.netlist():
         words = line.split()
@@ -86,7 +87,9 @@ def block(mode: str, probe: int) -> list[str]:
             if (nets["inp"], nets["inn"], (nets["outp"], nets["outn"])) != (f"s{k}p", f"s{k}n", OUTPUTS[k]):
                 raise BenchError(f"op-amp {k} of the filter is not wired as the bench expects: {line}")
             nets |= {"inp": f"y{k}p", "inn": f"y{k}n", "outp": f"{OUTPUTS[k][0]}_pin", "outn": f"{OUTPUTS[k][1]}_pin", "VDD": f"vdd{k}"}
-            line = " ".join([words[0], *nets.values(), words[-1]]) + (" cmac=1" if (mode == "cm" and probe == k) else "")
+            seated = mode == "seat" and probe == k
+            line = " ".join([words[0], *nets.values(), *(["cms", "cmg", seat] if seated else [words[-1]])])
+            line += " cmac=1" if (mode == "cm" and probe == k) else ""
         elif words[0] == "XREF":
             if words[1] != "vcm":
                 raise BenchError(f"the filter's reference does not drive vcm: {line}")
@@ -112,13 +115,21 @@ def reference(mode: str) -> list[str]:
     return lines + [f"VCMSTEP vcm vcmd dc 0{step}"]
 
 
-def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> str:
-    """mode: op, off (en low), dm (differential loop of op-amp `probe`), cm (its CMFB loop), step, or en and supply (start-up)."""
+def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, header: str = "", seat: tuple = ()) -> str:
+    """mode: op, off (en low), dm (differential loop of op-amp `probe`), cm (its CMFB loop), step, en and supply (start-up),
+    or seat (both loops of op-amp `probe`, for sign-off).
+
+    header: a models file that replaces the corner's libraries. seat: (name, definitions) of the cell that takes op-amp
+    `probe`'s place.
+    """
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
     x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
-    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *corner_lines(corner),
+    models = [f".include {header}"] if header else corner_lines(corner)
+    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *models,
              ".option noopiter rshunt=1e12"]  # as the ac bench, for the operating point of the whole filter
     text = subcircuits(FILTER.children())
+    if seat:
+        text += "\n" + seat[1]
     cells = opamps()
     if mode == "cm":
         for device in ("XMCS vcmfb vsense ", "XMAS ad vsense "):
@@ -138,12 +149,14 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) ->
               f"VCMSTEP vcm vcmd dc 0{step}"]
     lines += [f"EBW{bit} bw{bit} 0 vdd 0 {(BW_CODE >> bit) & 1}" for bit in range(BW_BITS)]
     lines += [f"EGAIN{bit} gain{bit} 0 vdd 0 {(gain >> bit) & 1}" for bit in range(GAIN_BITS)]
+    if mode == "seat":
+        lines.append("VCMPROBE cmg cms dc 0 ac 0")
     for k in (1, 2, 3):
-        dm = 0.5 if (mode == "dm" and probe == k) else 0.0
+        dm = 0.5 if (mode in ("dm", "seat") and probe == k) else 0.0
         p, n = OUTPUTS[k]
         lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}",
                   f"VDD{k} vdd{k} vdd dc 0", f"VOUP{k} {p}_pin {p} dc 0", f"VOUN{k} {n}_pin {n} dc 0"]
-    lines += ["CLP outp 0 1p", "CLN outn 0 1p", *block(mode, probe)]
+    lines += ["CLP outp 0 1p", "CLN outn 0 1p", *block(mode, probe, seat[0] if seat else "")]
     if mode in STARTUP:
         lines += startup_control(mode)
     lines.append(".end")
@@ -187,15 +200,23 @@ def loads(values: dict, k: int) -> list[tuple[str, str, float]]:
             3: [("r", "RF", values["RF"]), ("c", "CF", values["CF"]), ("g", "CL", 1e-12)]}[k]
 
 
-def open_loop_deck(corner: dict, k: int, gain_end: str) -> str:
-    """Op-amp k alone, its pins at the summing-node level, its outputs loaded as in the filter with the far ends at 0.90 V."""
+def open_loop_deck(corner: dict, k: int, gain_end: str, header: str = "", seat: tuple = ()) -> str:
+    """Op-amp k alone, its pins at the summing-node level, its outputs loaded as in the filter with the far ends at 0.90 V.
+
+    header and seat as for deck(); the seat cell's opened CMFB loop is closed again by a probe source.
+    """
     values = resistor_values(gain_end)
     cell = opamps()[k - 1]
-    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *corner_lines(corner), subcircuits([Bias(), cell]),
+    models = [f".include {header}"] if header else corner_lines(corner)
+    text = subcircuits([Bias()] if seat else [Bias(), cell]) + ("\n" + seat[1] if seat else "")
+    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *models, text,
              "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", "VENB enb 0 dc 0", f"VSUM sum 0 dc {SUMMING}",
              "VINP y1p sum dc 0 ac 0.5", "VINN y1n sum dc 0 ac -0.5",
-             "XBIAS vdd 0 en ib1 ib2 ib3 bias", *reference("ol"),
-             "VDD1 vdd1 0 dc 1.2", f"XOP1 y1p y1n o1p o1n vcm ib1 en enb vdd1 0 {cell.name}"]
+             "XBIAS vdd 0 en ib1 ib2 ib3 bias", *reference("ol"), "VDD1 vdd1 0 dc 1.2"]
+    if seat:
+        lines += ["VCMPROBE cmg cms dc 0", f"XOP1 y1p y1n o1p o1n vcm ib1 en enb vdd1 0 cms cmg {seat[0]}"]
+    else:
+        lines.append(f"XOP1 y1p y1n o1p o1n vcm ib1 en enb vdd1 0 {cell.name}")
     for side in "pn":
         for kind, name, value in loads(values, k):
             if kind == "r":
@@ -220,11 +241,26 @@ source circuit.sp
 """
 
 
-def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> dict:
+def simulate(folder: Path, text: str, analysis: str, label: str) -> str:
+    """Runs the deck with its analysis in the folder, keeps ngspice's output in ngspice.log and returns it."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
     kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    Path(folder, "circuit.sp").write_text(text)
+    Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice did not start for {label}: {error}") from error
+    output = done.stdout + done.stderr
+    Path(folder, "ngspice.log").write_text(output)
+    if done.returncode != 0 or any(word in output for word in ("Error", "aborted", "too small", "failed!")):
+        raise BenchError(f"ngspice failed for {label}: {output[-800:]}")
+    return done.stdout
+
+
+def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> dict:
     if mode == "op":
         nodes = " ".join(f"v(y{k}p) v(y{k}n) v(xop{k}.e) v({OUTPUTS[k][0]}) v({OUTPUTS[k][1]}) i(vdd{k}) i(voup{k}) i(voun{k})"
                          for k in (1, 2, 3))
@@ -244,16 +280,11 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
         analysis = f"ac dec 40 10 2g\nlet curve = {expression}\nwrdata curve.txt curve"
     with tempfile.TemporaryDirectory(prefix="inplace_") as folder:
         text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
-        Path(folder, "circuit.sp").write_text(text)
-        Path(folder, "run.sp").write_text(CONTROL.format(models=kit / "models", osdi=kit / "osdi", analysis=analysis))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        if done.returncode != 0 or any(word in output for word in ("Error", "aborted", "too small", "failed!")):
-            raise BenchError(f"ngspice failed for {corner['name']} {mode} opamp{probe}: {(done.stdout + done.stderr)[-800:]}")
+        stdout = simulate(Path(folder), text, analysis, f"{corner['name']} {mode} opamp{probe}")
         if mode in ("op", "off"):
-            return parse_op(done.stdout)
+            return parse_op(stdout)
         if mode in STARTUP:
-            return parse_figures(done.stdout, [f"startup_{mode}_us"] + (["idd_off_ua"] if mode == "en" else []))
+            return parse_figures(stdout, [f"startup_{mode}_us"] + (["idd_off_ua"] if mode == "en" else []))
         if mode == "step":
             return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
         return {"gain" if mode == "ol" else "loop": read_complex(Path(folder, "curve.txt"))}
@@ -292,8 +323,8 @@ def parse_figures(text: str, names: list[str]) -> dict:
     return found
 
 
-def read_columns(path: Path, count: int) -> list[list[float]]:
-    """Rows of an ngspice wrdata file, each with at least `count` numbers."""
+def read_columns(path: Path, count: int, least: int = 2) -> list[list[float]]:
+    """Rows of an ngspice wrdata file, at least `least` of them, each with at least `count` numbers."""
     if not path.exists():
         raise BenchError(f"ngspice wrote no {path.name}")
     rows = []
@@ -307,13 +338,13 @@ def read_columns(path: Path, count: int) -> list[list[float]]:
             rows.append([float(field) for field in fields[:count]])
         except ValueError as error:
             raise BenchError(f"unparsed line in {path.name}: {line!r}") from error
-    if len(rows) < 2:
+    if len(rows) < least:
         raise BenchError(f"{path.name} holds {len(rows)} points")
     return rows
 
 
-def read_complex(path: Path) -> list[tuple[float, complex]]:
-    return [(frequency, complex(real, imaginary)) for frequency, real, imaginary in read_columns(path, 3)]
+def read_complex(path: Path, least: int = 2) -> list[tuple[float, complex]]:
+    return [(frequency, complex(real, imaginary)) for frequency, real, imaginary in read_columns(path, 3, least)]
 
 
 def read_real(path: Path) -> list[tuple[float, float]]:

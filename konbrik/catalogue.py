@@ -58,4 +58,4 @@ def edges() -> list:
 
 def schematics() -> list:
     """Blocks whose layout is not drawn yet; only their SPICE view is written and signed off against the specification."""
-    return [EllipticLpf()]
+    return [EllipticLpf(), *EllipticLpf().opamps()]
