@@ -150,7 +150,7 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, he
     lines += [f"EBW{bit} bw{bit} 0 vdd 0 {(BW_CODE >> bit) & 1}" for bit in range(BW_BITS)]
     lines += [f"EGAIN{bit} gain{bit} 0 vdd 0 {(gain >> bit) & 1}" for bit in range(GAIN_BITS)]
     if mode == "seat":
-        lines.append("VCMPROBE cmg cms dc 0 ac 0")
+        lines.append("VCMPROBE cmg cms dc 0 ac 1")
     for k in (1, 2, 3):
         dm = 0.5 if (mode in ("dm", "seat") and probe == k) else 0.0
         p, n = OUTPUTS[k]

@@ -156,19 +156,21 @@ SWEEP = "ac dec 10 10 2g"
 
 
 def analysis(k: int) -> str:
-    """The differential loop, then the CMFB loop. keepopinfo leaves the first sweep's operating point in op1, so that
-    no third operating point is solved."""
+    """Both loops from one sweep, and the operating point that keepopinfo leaves in op1.
+
+    The differential injection at the pins and the common-mode one at the sense node run at once, because each ac
+    sweep solves its own operating point, which is most of the bench's time. In a symmetric netlist neither reaches the
+    other's reading. With 30 fF on one output, 10 fF on one collector and 5 fF inside one sense resistor, the margins
+    moved by 0.1 and 0.25 degree against two sweeps (op-amp 1 at fast_cold).
+    """
     p, n = OUTPUTS[k]
     return "\n".join([
         "option keepopinfo",
         SWEEP,
         f"let loop = -(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))",
-        "wrdata loop.txt loop",
-        "setplot op1", f"print v({p}) v({n}) i(vdd{k})",
-        f"alter @vprp{k}[acmag]=0", f"alter @vprn{k}[acmag]=0", "alter @vcmprobe[acmag]=1",
-        SWEEP,
         f"let cmfb = -v({SENSE[0]}) / v({SENSE[1]})",
-        "wrdata cmfb.txt cmfb"])
+        "wrdata loop.txt loop", "wrdata cmfb.txt cmfb",
+        "setplot op1", f"print v({p}) v({n}) i(vdd{k})"])
 
 
 OPEN_LOOP = "ac lin 1 10 10\nlet gain = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nwrdata gain.txt gain"

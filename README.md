@@ -37,7 +37,7 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | cmim_bank_u6p4_f26, cmim_bank_u2_f4 | `CmimBank(unit=6.4, fixed=26)`, the filter's trim bank, and a small test bank | S O b0 to b4 bb0 to bb4 VDD |
 | nmos_mirror_twins, pmos_mirror_twins | `MirrorTwins(kind="n")`, `MirrorTwins(kind="p")` | GL SL D1L D2L GR SR D1R D2R, and VSS (n) or VDD (p) |
 
-The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). Only its SPICE view is written so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
+The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). Only its SPICE view is written so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and sign-off judges their own rows in the same seats with benches/seat.py. The Bias block has its own too, `ngspice -b benches/bias_startup.sp`, run after writing build/bias.spice.
 
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the twenty regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
@@ -59,5 +59,5 @@ A block places its children as GDS instances through `Canvas.place(child, x, y, 
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ and faults/, and draw_sizes.py, which `make draw` runs |
-| benches/ | ngspice decks and bench scripts: the filter's ac, tran and startup benches with the trim search, input-referred noise and offset and start-up measurements that they include, the trim bank's capacitance, the bias start-up, the op-amps in place, the input common-mode study, and the generators of the notes' tables |
+| benches/ | ngspice decks and bench scripts: the filter's ac, tran and startup benches with the trim search, input-referred noise and offset and start-up measurements that they include, the trim bank's capacitance, the bias start-up, the op-amps in place and in their sign-off seats, the input common-mode study, and the generators of the notes' tables |
 | doc/ | design review, the filter note, the trim bank's characterisation, the bias and op-amp notes and figures |
