@@ -60,6 +60,18 @@ def test_the_sense_node_gates_move_to_their_own_pin_one_level_down_too(tmp_path)
     assert found["XCC"][:2] == ["outp", "zp"]
 
 
+def test_a_flat_netlist_as_magic_writes_it(tmp_path):
+    text = "\n".join(["* toy, extracted by Magic", f".subckt toy {PORTS}",
+                      "X0 outp vsense cap_cmim l=18u w=18u", "X1 outn vsense cap_cmim l=18u w=18u",
+                      "X2 vcmfb vsense sa VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=1u pre_layout=0",
+                      "X3 outp vsense VSS rppd w=0.5u l=10u b=0", "Cw0 vsense VSS 1.2e-15", "Rsubstrate untied 0 1m", ".ends toy"])
+    _, opened = seat.seat_netlist(toy_file(tmp_path, text), "toy")
+    found = elements(opened)
+    assert found["X2"][:4] == ["vcmfb", "cmg", "sa", "VSS"]
+    assert found["Cw0"] == ["cms", "VSS", "1.2e-15"]
+    assert found["Rsubstrate"] == ["untied", "0", "1m"]
+
+
 def test_the_committed_op_amp_schematics_open_at_one_node():
     for cell in inplace.opamps():
         name, text = seat.seat_netlist(ROOT / "cells" / f"{cell.name}.spice", cell.name)
@@ -214,7 +226,8 @@ def test_the_command_fails_without_its_inputs(monkeypatch, capsys, tmp_path, cha
 
 def test_the_command_fails_when_ngspice_fails(tmp_path):
     cell = inplace.opamps()[0].name
-    broken = (ROOT / "cells" / f"{cell}.spice").read_text().replace("sg13_lv_pmos w=20u", "no_such_device w=20u")
+    broken = (ROOT / "cells" / f"{cell}.spice").read_text().replace(f".ends {cell}", f"XBROKEN outp outn no_such_device\n.ends {cell}")
+    assert "XBROKEN" in broken
     netlist = toy_file(tmp_path, broken, "broken.spice")
     done = command(environment(tmp_path, SIGNOFF_NETLIST=str(netlist)))
     assert done.returncode == 1

@@ -100,6 +100,8 @@ The table per corner is doc/opamp_figures.md, written by `python3 benches/inplac
 | Start-up within 10 µs from en and from the supply | met, 5.88 µs at most (from en at slow_cold) |
 | en low at most 1 µA from VDD | met, 0.559 µA at fast_hot |
 
+Sign-off holds each op-amp to the same targets in rows of the project's own, opamp1_gain_db to opamp3_current_ua (gain_db, ugb_mhz, pm_deg, cmfb_pm_deg, output_cm_mv and current_ua for each op-amp). The benches opamp1 to opamp3 (`python3 benches/seat.py K`) name the op-amp as their cell, so sign-off hands them its schematic now and its extracted netlist once it is drawn, while the rest of the filter comes from the filter's own schematic. The bench uses only the op-amp's ports, except that it opens the CMFB loop at the one net that a MIM joins to each output and moves every MOS gate on that net to a pin of its own. One ac sweep reads both loops, and the gain is read on the op-amp alone with its loads. Op-amps 2 and 3 run at both ends of the gain code, because each end is the worse one for some of their rows. The `signoff sim --schematic` runs at each corner at commit b59b8cc met every row and agreed with doc/opamp_figures.md within 0.3%. They took 613 s of processor time (90 to 177 s a corner) on two cores shared with other work.
+
 ## Design attempts
 
 Every attempt ran in the in-place bench on the schematic netlists.
