@@ -39,7 +39,7 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | mim_w5_l5 | `Mim(w=5.0, l=5.0)`, a single cap_cmim | T (top plate) B (bottom plate) |
 | hbt_opamp1_s10_lift20_rd12_cc360f, hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5, hbt_opamp3_s8_lift10_rz4_rd16_cc420f | `EllipticLpf().opamps()`, the filter's three op-amps (doc/opamp.md) | inp inn outp outn vcm ib en enb VDD VSS |
 
-The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). The op-amps are laid out and signed off as cells of their own. The filter has only its SPICE view so far. Sign-off holds its schematic to the specification with the ac, tran and startup benches, and its layout is not drawn yet. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and the Bias block `ngspice -b benches/bias_startup.sp` after writing build/bias.spice.
+The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.md), with ports inp inn outp outn bw0 to bw4 gain0 to gain2 en VDD VSS. It holds the Bias block, the three op-amps (HbtOpamp, doc/opamp.md), six trim banks, four gain banks (GainBank), the trim logic (TrimLogic) and the 0.70 V reference (CmReference). The op-amps are laid out and signed off as cells of their own, and the filter has only its SPICE view so far. Sign-off holds the filter's schematic to the specification with the ac, tran and startup benches. The op-amps have a bench of their own in the filter, `python3 benches/inplace.py`, and sign-off judges their own rows in the same seats on their extracted netlists with benches/seat.py. The Bias block has its own too, `ngspice -b benches/bias_startup.sp`, run after writing build/bias.spice.
 
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the twenty regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
@@ -63,5 +63,5 @@ A block with many parts places them in shelves (`konbrik.shelves`). The parts of
 | cells/, lef/ | generated SPICE and LEF views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ and faults/, and draw_sizes.py, which `make draw` runs |
-| benches/ | ngspice decks and bench scripts: the filter's ac, tran and startup benches with the trim search, input-referred noise and offset and start-up measurements that they include, the trim bank's capacitance, the bias start-up, the op-amps in place, the input common-mode study, and the generators of the notes' tables |
+| benches/ | ngspice decks and bench scripts: the filter's ac, tran and startup benches with the trim search, input-referred noise and offset and start-up measurements that they include, the trim bank's capacitance, the bias start-up, the op-amps in place and in their sign-off seats, the input common-mode study, and the generators of the notes' tables |
 | doc/ | design review, the filter note, the trim bank's characterisation, the bias and op-amp notes and figures |
