@@ -11,7 +11,6 @@ CHANNEL = 0.6  # part outline to its first local track
 LANE_GAP = 0.8  # shelf top to its first lane, and last lane to the next shelf
 PORT = 0.6  # length of a port's pin on its side track
 FLOOR = 1.2  # shelf bottom to its parts, for the ring taps' wires below them
-QUIET = 4.0  # pitch of a quiet net's lane or side track to its neighbours
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,12 +19,11 @@ class Part:
     cell: object
     nets: tuple  # in the cell's port order
     axis: bool = False  # its shelf is placed with this part's centre on x = 0
-    quiet: tuple = ()  # nets whose local tracks keep QUIET to their neighbours
+    space: tuple = ()  # (net, pitch) for nets whose local tracks keep more than the track pitch to their neighbours
 
     @property
     def track_order(self) -> list:
-        nets = list(dict.fromkeys(self.nets))
-        return [net for net in nets if net not in self.quiet] + [net for net in nets if net in self.quiet]
+        return apart(list(dict.fromkeys(self.nets)), dict(self.space))
 
     @property
     def net_of(self) -> dict:
@@ -37,7 +35,7 @@ def outline(canvas: Canvas, cell):
 
 
 def local_tracks(part: Part, start: float) -> dict:
-    return spaced(part.track_order, part.quiet, start)
+    return spaced(part.track_order, dict(part.space), start)
 
 
 def footprint(canvas: Canvas, part: Part) -> float:
@@ -94,26 +92,32 @@ def pack_around(canvas: Canvas, anchor: Part, left: list, right: list, rest: lis
     return left + [dataclasses.replace(anchor, axis=True)] + right, remaining
 
 
-def spaced(names: list, quiet: tuple, start: float) -> dict:
-    """Positions from start on the track pitch, with QUIET on both sides of each quiet name."""
-    found, at, after_quiet = {}, start, False
-    for index, name in enumerate(names):
-        if index:
-            at += QUIET if name in quiet or after_quiet else route.TRACK
+def apart(names: list, space: dict) -> list:
+    """The names in order, those with a pitch of their own last, the widest pitch at the end."""
+    return [name for name in names if name not in space] + sorted((name for name in names if name in space), key=lambda name: space[name])
+
+
+def spaced(names: list, space: dict, start: float) -> dict:
+    """Positions from start, each the larger of the track pitch and both neighbours' own pitch from the one before."""
+    found, at, before = {}, start, None
+    for name in names:
+        if before is not None:
+            at += max(route.TRACK, space.get(name, 0.0), space.get(before, 0.0))
         found[name] = tech.snap(at)
-        after_quiet = name in quiet
+        before = name
     return found
 
 
-def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = (), quiet: tuple = ()) -> dict:
+def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple = (), space: dict | None = None) -> dict:
     """Places the shelves bottom up, each centred on x = 0 or on its axis part, and joins every net; returns the placed parts by name.
 
     Each part's pins go across on Metal2 to local Metal3 tracks at its right, which rise to Metal2 lanes
     above the shelf. A net whose lanes or pins lie in more than one shelf, or that is a port, takes a
     Metal3 track in a side channel: on the left for the nets in left, on the right for the others.
-    Ports are labelled on their side tracks. The lanes and side tracks of the quiet nets (summing nodes)
-    keep QUIET to their neighbours, so that they couple to no other net along their length.
+    Ports are labelled on their side tracks. The lanes and side tracks of the nets in space keep their own
+    pitch to their neighbours, so that sensitive nets couple little to others along their length.
     """
+    space = space or {}
     for shelf in shelves:
         for part in shelf:
             if len(part.nets) != len(part.cell.ports):
@@ -171,8 +175,8 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
         for net, xt, level in tracks_here:
             low, high, xs_net = spans.get(net, (level, level, set()))
             spans[net] = (min(low, level), max(high, level), xs_net | {xt})
-        order = [net for net in spans if net not in quiet] + [net for net in spans if net in quiet]
-        levels = spaced(order, quiet, tech.snap(top + LANE_GAP))
+        order = apart(list(spans), space)
+        levels = spaced(order, space, tech.snap(top + LANE_GAP))
         for net in order:
             lane = levels[net]
             low, _, xs_net = spans[net]
@@ -191,8 +195,8 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
     on_left = [net for net in sided if net in left]
     on_right = [net for net in sided if net not in left]
     edge = route.tracks(half + CHANNEL + 1.0, 1)[0]
-    right_x = spaced(on_right, quiet, edge)
-    left_x = {net: -x for net, x in spaced(on_left, quiet, edge).items()}
+    right_x = spaced(apart(on_right, space), space, edge)
+    left_x = {net: -x for net, x in spaced(apart(on_left, space), space, edge).items()}
     side_x = right_x | left_x
     for net, found in lanes.items():
         for lane, xs_net in found:

@@ -61,7 +61,8 @@ def mos_mirror_cell(rng: random.Random) -> MosMirror:
     branches = count(rng, 1, mos_mirror.BRANCHES)
     return MosMirror(kind=rng.choice(tuple(mos_mirror.KINDS)), w=spread(rng, 0.15, 10.0), l=spread(rng, 0.13, 10.0),
                      fingers=count(rng, 1, 16), ratios=tuple(count(rng, 1, mos_mirror.RATIO) for _ in range(branches)),
-                     dummies=rng.randint(1, 4), ring=ring(rng))
+                     dummies=rng.randint(1, 4), ring=ring(rng),
+                     bus=mos_mirror.BUS_PITCH if rng.random() < 0.5 else step(rng, mos_mirror.BUS_PITCH, 3.0))
 
 
 def mos_row_cell(rng: random.Random) -> MosRow:

@@ -1,20 +1,21 @@
 import pytest
 
 import draw_sizes
-from konbrik.primitives import CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray
+from konbrik.blocks import HbtOpamp
+from konbrik.primitives import CmimBank, GuardRing, HbtPair, Mim, MosMirror, MosRow, RppdArray
 
 
 def test_draw_gives_legal_distinct_cells_of_every_primitive():
-    cells = draw_sizes.draw(11, 12)
-    assert len(cells) == 12
-    assert len({cell.name.lower() for cell in cells}) == 12
-    assert {type(cell) for cell in cells} == {CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray}
+    cells = draw_sizes.draw(11, 16)
+    assert len(cells) == 16
+    assert len({cell.name.lower() for cell in cells}) == 16
+    assert {type(cell) for cell in cells} == {CmimBank, GuardRing, HbtPair, MosMirror, MosRow, RppdArray, Mim, HbtOpamp}
     for cell in cells:
         cell.check()
 
 
 def test_every_bank_has_a_run_of_its_own():
-    cells = draw_sizes.draw(11, 12)
+    cells = draw_sizes.draw(11, 16)
     runs = draw_sizes.batches(cells)
     banks = [cell for cell in cells if isinstance(cell, CmimBank)]
     assert len(runs) == 1 + len(banks) and len(banks) == 2

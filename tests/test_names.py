@@ -186,3 +186,11 @@ def test_bias_values_get_names_of_their_own():
     rejects(lambda: Bias(current=2.5004e-6), "current", "1 nA grid")
     rejects(lambda: Bias(slope=1.3605), "slope", "0.001 grid")
     assert Bias(current=2.5e-6 + 1e-18) == Bias()
+
+
+def test_bus_pitch_enters_the_mirror_name():
+    assert MosMirror(bus=1.5).name == "pmos_mirror_1_1_b1p5"
+    assert MosMirror(bus=0.6).name == MosMirror().name
+    rejects(lambda: MosMirror(bus=0.59), "bus", "from 0.6 to 3 um")
+    rejects(lambda: MosMirror(bus=3.01), "bus", "from 0.6 to 3 um")
+    rejects(lambda: MosMirror(bus=1.005), "bus", "10 nm grid")

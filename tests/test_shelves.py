@@ -127,9 +127,11 @@ def test_two_axis_parts_in_a_shelf_are_refused(kit, layout):
         draw_shelves(Canvas(layout.create_cell("host"), kit), [parts], ("a",))
 
 
-def test_quiet_names_keep_their_distance():
-    from konbrik.shelves import QUIET, spaced
-    found = spaced(["a", "inp", "inn", "b"], ("inp", "inn"), 1.0)
-    assert found == {"a": 1.0, "inp": 1.0 + QUIET, "inn": 1.0 + 2 * QUIET, "b": 1.0 + 3 * QUIET}
-    assert spaced(["a", "b"], ("inp",), 0.0) == {"a": 0.0, "b": 0.5}
-    assert spaced([], ("inp",), 0.0) == {}
+def test_spaced_names_keep_their_pitch():
+    from konbrik.shelves import apart, spaced
+    space = {"inp": 4.0, "inn": 4.0, "outp": 1.5}
+    order = apart(["inp", "a", "outp", "inn", "b"], space)
+    assert order == ["a", "b", "outp", "inp", "inn"]
+    assert spaced(order, space, 1.0) == {"a": 1.0, "b": 1.5, "outp": 3.0, "inp": 7.0, "inn": 11.0}
+    assert spaced(["a", "b"], space, 0.0) == {"a": 0.0, "b": 0.5}
+    assert spaced([], space, 0.0) == {}

@@ -10,8 +10,11 @@ from ..shelves import GAP, Part, draw_shelves, footprint, outline, pack, pack_ar
 
 UNIT_LENGTH = 10.0  # um, rppd unit of the lift, sense and nulling resistors (0.5 um wide)
 LOAD = 2.0  # um, width and length of a load finger
+BIAS_BUS = 1.5  # um; at 0.6 um the bias mirror's drain buses put 140 fF between the outputs over the rows' length
 SHELF = 8.0  # um, estimate of a shelf's floor and lanes above its tallest part
-QUIET = ("inp", "inn")  # summing nodes, routed apart from every other net
+# pitch of the lanes and tracks of the sensitive nets: the summing nodes, the outputs and the
+# Miller nodes, whose coupling at the 0.5 um pitch halved the crossover after extraction
+SPACE = {"inp": 4.0, "inn": 4.0, "outp": 1.5, "outn": 1.5, "ca": 1.5, "cb": 1.5, "zp": 1.5, "zn": 1.5, "vsense": 1.5}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -151,7 +154,7 @@ class HbtOpamp(Cell):
     def bias(self) -> MosMirror:
         """One of the two rows of the bias mirror, each with half of every branch's fingers."""
         units = (2, self.tail, self.sink, self.sink, self.cmfb, self.integral)
-        return MosMirror(kind="n", w=10.0, l=self.bias_l, fingers=int(self.bias_l) // 2, ratios=units)
+        return MosMirror(kind="n", w=10.0, l=self.bias_l, fingers=int(self.bias_l) // 2, ratios=units, bus=BIAS_BUS)
 
     def resistors(self, role: str, units: int) -> RppdArray:
         return RppdArray(w=0.5, l=UNIT_LENGTH, groups=((f"{role}P", units, "series"), (f"{role}N", units, "series")))
@@ -253,7 +256,7 @@ class HbtOpamp(Cell):
     # LAYOUT
     def shelves(self, canvas: Canvas) -> list[list[Part]]:
         """Bottom up: the two bias rows, the HbtPair on the axis among the NMOS rows, then the rest with the MIMs on top."""
-        parts = [Part(name, cell, tuple(nets), quiet=tuple(net for net in QUIET if net in nets)) for name, (cell, nets) in self.parts().items()]
+        parts = [Part(name, cell, tuple(nets), space=tuple((net, pitch) for net, pitch in SPACE.items() if net in nets)) for name, (cell, nets) in self.parts().items()]
         named = {part.name: part for part in parts}
         bias = [named["BIASA"], named["BIASB"]]
         nrows = [part for part in parts if part.name.startswith("NROW")]
@@ -281,4 +284,4 @@ class HbtOpamp(Cell):
 
     def draw(self, canvas: Canvas) -> None:
         # The summing nodes leave on the right, nearer the pair's channel, and the outputs on the left.
-        draw_shelves(canvas, self.shelves(canvas), self.ports, left=("outp", "outn"), quiet=QUIET)
+        draw_shelves(canvas, self.shelves(canvas), self.ports, left=("outp", "outn"), space=SPACE)

@@ -28,6 +28,7 @@ class MosMirror(Cell):
     ratios: tuple = (1, 1)
     dummies: int = 1  # at each end
     ring: float = 0.5
+    bus: float = BUS_PITCH  # pitch of the source and drain buses below the row, um
 
     @property
     def name(self) -> str:
@@ -41,6 +42,8 @@ class MosMirror(Cell):
             parts.append(f"d{self.dummies}")
         if self.ring != 0.5:
             parts.append(f"r{um(self.ring)}")
+        if self.bus != BUS_PITCH:
+            parts.append(f"b{um(self.bus)}")
         return "_".join(parts)
 
     @property
@@ -62,6 +65,7 @@ class MosMirror(Cell):
         self.require(sum(self.counts) >= 2, "fingers", "at least two fingers in the row, because the gate strap joins two gates")
         self.require_count("dummies", 1, 4, "from 1 to 4 at each end")
         check_ring(self)
+        self.require_length("bus", BUS_PITCH, 3.0, f"a bus pitch from {BUS_PITCH:g} to 3 um")
 
     def order(self) -> list:
         """Branch index of each finger from left to right, None for a dummy."""
@@ -73,7 +77,7 @@ class MosMirror(Cell):
 
     def draw(self, canvas: Canvas) -> None:
         nets = [(f"D{index + 1}", "G", "S") for index in range(len(self.ratios))]
-        draw_row(canvas, self.kind, self.w, self.l, self.order(), nets, self.dummies, self.ring)
+        draw_row(canvas, self.kind, self.w, self.l, self.order(), nets, self.dummies, self.ring, self.bus)
 
 
 # ROW OF SINGLE FINGERS
@@ -98,7 +102,8 @@ def row_netlist(kind: str, w: float, l: float, devices: list, dummies: int) -> l
     return lines
 
 
-def draw_row(canvas: Canvas, kind: str, w: float, l: float, order: list, nets: list, dummies: int, ring_width: float) -> None:
+def draw_row(canvas: Canvas, kind: str, w: float, l: float, order: list, nets: list, dummies: int, ring_width: float,
+             bus: float = BUS_PITCH) -> None:
     """The fingers of order, each device's (drain, gate, source) of nets on buses, the dummies and the ring on B.
 
     A row with one gate net has a Metal1 strap over its gates. Otherwise each gate net has a
@@ -115,7 +120,7 @@ def draw_row(canvas: Canvas, kind: str, w: float, l: float, order: list, nets: l
 
     # buses below the row: sources, then drains
     first = floor - 0.18 - BUS_PITCH
-    levels = {net: first - index * BUS_PITCH for index, net in enumerate(sources + drains)}
+    levels = {net: tech.snap(first - index * bus) for index, net in enumerate(sources + drains)}
     bottom = min(levels.values()) - WIRE / 2
     active = [item for item, branch in zip(fingers, order) if branch is not None]
     gy = active[0].gate[1]
