@@ -137,8 +137,10 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, he
     y = {k: {"p": f"y{k}p", "n": f"y{k}n"} for k in (1, 2, 3)}
     x = {k: {"p": f"s{k}p", "n": f"s{k}n"} for k in (1, 2, 3)}
     models = [f".include {header}"] if header else corner_lines(corner)
-    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *models,
-             ".option noopiter rshunt=1e12"]  # as the ac bench, for the operating point of the whole filter
+    # The seat takes Newton iterations first: with noopiter, gmin stepping ran for more than 5 minutes on
+    # op-amp 3's extracted netlist at slow_hot, which Newton solves at once.
+    options = ".option rshunt=1e12" if mode == "seat" else ".option noopiter rshunt=1e12"  # as the ac bench
+    lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *models, options]
     text = subcircuits(FILTER.children())
     if seat:
         text += "\n" + seat[1]

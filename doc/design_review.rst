@@ -170,4 +170,5 @@ Most covering runs are at schematic level. The repository holds the primitives w
      - Cost is counted as processor time. A mismatch sample starts its search at its corner's codes, operating points start from nodesets where that is faster, and one extracted ac deck is timed before rows move to the extracted netlist.
      - The record of DR-9 gives the processor time and the two-core wall time. The search starts at the typical corner's codes and alters the code sources instead of parsing the deck again, which takes a tt ac deck from 87.7 to 67.0 s and a mismatch sample from 106.0 to 88.5 s (doc/elliptic_lpf.md, section Cost, runs side by side on one core each).
        Nodesets are not used: those of the tt operating point took longer than gmin stepping, and KLU, which halves an operating point, fails on a mismatch sample.
-       Not built yet: the timed extracted ac deck, because nothing of the filter is laid out.
+       The op-amps' own rows run on their extracted netlists through benches/seat.py, 15 runs a sign-off (three op-amps at five corners, both gain-code ends for op-amps 2 and 3). At commit 8905fc7 they took 740 processor-seconds with six runs at a time on eight cores (op-amp 1 at tt 29.4 s), against 613 s for the same runs on the schematic, so the extracted netlists add little. Each run solves one operating point for both loops, with Newton iterations first, because gmin stepping ran for more than 5 minutes on op-amp 3's extracted netlist at slow_hot.
+       Not built yet: the timed extracted ac deck of the filter, because the filter is not laid out.

@@ -222,3 +222,10 @@ def test_cm_deck_breaks_the_loop_once_in_each_opamp():
     cells = inplace.opamps()
     assert text.count("VCMPROBE vsg vsense") == len(cells)
     assert text.count(" vsg ") == 3 * len(cells)
+
+
+def test_only_the_seat_takes_newton_iterations_first():
+    corner = inplace.corners()[0]
+    seat = inplace.deck(corner, 1, "seat", "high", 0.9, seat=("seat_cell", ""))
+    assert ".option rshunt=1e12" in seat and "noopiter" not in seat
+    assert ".option noopiter rshunt=1e12" in inplace.deck(corner, 1, "op", "high", 0.9)

@@ -102,7 +102,7 @@ The table per corner is doc/opamp_figures.md, written by `python3 benches/inplac
 | Start-up within 10 µs from en and from the supply | met, 7.07 µs at most (from en at slow_cold) |
 | en low at most 1 µA from VDD | met, 0.558 µA at fast_hot |
 
-Sign-off holds each op-amp to the same targets in rows of the project's own, opamp1_gain_db to opamp3_current_ua (gain_db, ugb_mhz, pm_deg, cmfb_pm_deg, output_cm_mv and current_ua for each op-amp). The benches opamp1 to opamp3 (`python3 benches/seat.py K`) name the op-amp as their cell, so sign-off hands them its schematic now and its extracted netlist once it is drawn, while the rest of the filter comes from the filter's own schematic. The bench uses only the op-amp's ports, except that it opens the CMFB loop at the one net that a MIM joins to each output and moves every MOS gate on that net to a pin of its own. One ac sweep reads both loops, and the gain is read on the op-amp alone with its loads. Op-amps 2 and 3 run at both ends of the gain code, because each end is the worse one for some of their rows. The `signoff sim --schematic` runs at each corner at commit b59b8cc met every row and agreed with doc/opamp_figures.md within 0.3%. They took 613 s of processor time (90 to 177 s a corner) on two cores shared with other work.
+Sign-off holds each op-amp to the same targets in rows of the project's own, opamp1_gain_db to opamp3_current_ua (gain_db, ugb_mhz, pm_deg, cmfb_pm_deg, output_cm_mv and current_ua for each op-amp). The benches opamp1 to opamp3 (`python3 benches/seat.py K`) name the op-amp as their cell, so sign-off hands them its extracted netlist, while the rest of the filter comes from the filter's own schematic. The bench uses only the op-amp's ports, except that it opens the CMFB loop at the one net that a MIM joins to each output and moves every MOS gate on that net to a pin of its own. One ac sweep reads both loops, and the gain is read on the op-amp alone with its loads. Op-amps 2 and 3 run at both ends of the gain code, because each end is the worse one for some of their rows. The `signoff sim --schematic` runs at each corner at commit b59b8cc met every row and agreed with doc/opamp_figures.md within 0.3%. They took 613 s of processor time (90 to 177 s a corner) on two cores shared with other work. The rows after extraction are in section Parasitics after extraction.
 
 ## Design attempts
 
@@ -132,15 +132,15 @@ Each op-amp is one cell, drawn from the same parts that its netlist instantiates
 
 | Shelf | Parts | Tallest part (µm) |
 |---|---|---|
-| 1 | bias mirror, first row (nmos_mirror_2_6_10_10_3_1_w10_l4, two fingers of every unit) | 17.4 |
-| 2 | bias mirror, second row (the same cell) | 17.4 |
-| 3 | HbtPair on the axis with the lift array beside it, the CMFB and integral pairs (nmos_row_w2_l1_csx2_crx2_asx2_arx2_isx2_irx2), the integrator tails, the sensing loads and replica, the second stage, the enable switches and pull-ups | 16.7 |
-| 4 | CI, CSP, CSN, CCP and CCN, the sense, nulling and degeneration arrays, the load row (pmos_row_w2_l2_lvx4_lax6_lbx6_cdx4) | 27.0 |
+| 1 | bias mirror, first row (nmos_mirror_2_6_10_10_3_1_w10_l4_b1p5, two fingers of every unit) | 22.8 |
+| 2 | bias mirror, second row (the same cell) | 22.8 |
+| 3 | HbtPair on the axis with the lift array beside it, the nulling array, the second stage, the CMFB and integral pairs (nmos_row_w2_l1_csx2_crx2_asx2_arx2_isx2_irx2), the integrator tails, the sensing loads and replica, the lift switch, the bias pull-down and the foot switch | 16.7 |
+| 4 | CI, CSP, CSN, CCP and CCN, the sense and degeneration arrays, the pull-ups, the load row (pmos_row_w2_l2_lvx4_lax6_lbx6_cdx4) | 27.0 |
 
 The packing fills shelf 3 around the pair and puts the rest in tallest first, so the MIMs share the top shelf. The parts of shelves 3 and 4 differ a little between the three op-amps. The choices that matter are these.
 - The bias mirror is split into two rows of half the fingers each, because one row of 128 fingers at 4 µm length would be about 670 µm long.
 - The HbtPair sits on the cell's vertical axis. The lift array stands beside it, so that inp and inn stay within one shelf, and the summing nodes leave on the right while the outputs leave on the left.
-- The summing nodes' lanes and tracks keep 4 µm to every other wire (0.5 µm is the normal pitch), and the HbtPair's base buses run 2 µm apart. At the normal pitch the summing nodes carried 131 fF each (section Parasitics after extraction).
+- The summing nodes' lanes and tracks keep 4 µm to every other wire (0.5 µm is the normal pitch), and the outputs, the Miller nodes and vsense 1.5 µm. The HbtPair's base buses run 2 µm apart and the bias rows' drain buses at a 1.5 µm pitch (section Parasitics after extraction).
 - Every MIM has its bottom plate (Metal5) on the lower-impedance node, and Metal5 carries nothing else.
 
 | Capacitor | Top plate | Bottom plate |
@@ -149,86 +149,81 @@ The packing fills shelf 3 around the pair and puts the rest in tallest first, so
 | CSP, CSN (sense bypass) | vsense | outp, outn |
 | CI (integrator) | hold | ar |
 
-The outline comes from each op-amp's LEF at commit ace3dbc. The plan's area table gives 27,000 µm² to the three op-amps with their routing.
+The outline comes from each op-amp's LEF at commit 8905fc7. The plan's area table gives 27,000 µm² to the three op-amps with their routing.
 
-| Op-amp | Outline (µm) | Area (µm²) | Parts alone (µm²) |
-|---|---|---|---|
-| 1 | 361.8 x 125.1 | 45,258 | 19,746 |
-| 2 | 402.3 x 125.1 | 50,324 | |
-| 3 | 334.8 x 125.1 | 41,881 | |
-| Three | | 137,463 | |
+| Op-amp | Outline (µm) | Area (µm²) |
+|---|---|---|
+| 1 | 371.3 x 155.9 | 57,882 |
+| 2 | 410.8 x 154.9 | 63,629 |
+| 3 | 350.8 x 151.9 | 53,283 |
+| Three | | 174,794 |
 
-The three op-amps take 5.1 times the plan's share, which is a listed miss (DR-20). The parts themselves fill 44% of op-amp 1's outline, and its bias rows alone take 11,700 µm². The rest is channels, lanes and the unused ends of shelves. A folded bias mirror (four rows of 32 fingers) and lanes shared between shelves would bring the outline nearer the parts, but not to the plan's 9,000 µm², because the bias units' gate area alone is 5,120 µm² an op-amp.
+The three op-amps take 6.5 times the plan's share, which is a listed miss (DR-20). The parts themselves take 23,370 µm² in op-amp 1, 40% of its outline, and its two bias rows alone 15,330 µm². The rest is channels, lanes, the wider pitch of the sensitive nets and the unused ends of shelves. The spacing that keeps the summing nodes within their budget and the outputs near 280 fF added about 12,600 µm² to op-amp 1 (45,258 µm² before it, commit ace3dbc). A folded bias mirror (four rows of 32 fingers) and lanes shared between shelves would bring the outline nearer the parts, but not to the plan's 9,000 µm², because the bias units' gate area alone is 5,120 µm² an op-amp.
 
-![hbt_opamp1_s10_lift20_rd12_cc360f](pictures/hbt_opamp1_s10_lift20_rd12_cc360f_ace3dbc.png)
+![hbt_opamp1_s10_lift20_rd12_cc360f](pictures/hbt_opamp1_s10_lift20_rd12_cc360f_8905fc7.png)
 
-The picture is rendered by `make picture` (benches/layout_picture.py) from build/gds of commit ace3dbc. The other two op-amps have pictures of the same form beside it.
+The picture is rendered by `make picture` (benches/layout_picture.py) from build/gds of commit 8905fc7. The other two op-amps have pictures of the same form beside it (pictures/hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5_8905fc7.png and pictures/hbt_opamp3_s8_lift10_rz4_rd16_cc420f_8905fc7.png).
 
 ## Parasitics after extraction
 
-The three layouts were extracted by Magic with `make views` and `signoff extract signoff/elliptic_lpf.toml hbt_opamp1_s10_lift20_rd12_cc360f hbt_opamp2_s12_lift32_rd8_cc420f_iw1p5 hbt_opamp3_s8_lift10_rz4_rd16_cc420f`. The tables come from `python3 benches/opamp_parasitics.py` on the three netlists in build/extracted. Everything ran at commit b0a35d8, whose layout code is that of d1a4654. The extraction keeps the schematic's net names, so the first-stage outputs are ca and cb (the collectors of the HbtPair, the drains of the PMOS loads and the gates of the second stage).
-
-Only the wiring capacitors count. Magic writes them as C elements with two nodes and a bare value (Cw lines). Every device is an X instance (cap_cmim, npn13G2, MOS, rppd) and is left out, and so is a C element that names a model with its sizes. The substrate is tied, so it appears as VSS.
+The layouts of commit 8905fc7 were extracted by Magic with `signoff extract signoff/elliptic_lpf.toml` and the three op-amp names, after `make update`, and the tables come from `python3 benches/opamp_parasitics.py build/extracted/hbt_opamp*.spice`. The extraction keeps the schematic's net names, so the first-stage outputs are ca and cb (the HbtPair's collectors, the load drains and the second-stage gates). Only the wiring capacitors count. Magic writes them as C elements with two nodes and a bare value, and every device (cap_cmim, npn13G2, MOS, rppd) is an X instance that the script leaves out. The substrate is tied, so it appears as VSS.
 
 | Op-amp | Net | To VSS (fF) | To VDD (fF) | To other nets (fF) | Total (fF) |
 |---|---|---|---|---|---|
-| 1 | inp | 15.55 | 0.02 | 115.75 | 131.32 |
-| 1 | inn | 21.76 | 0.18 | 94.61 | 116.54 |
-| 1 | outp | 39.74 | 7.22 | 424.57 | 471.53 |
-| 1 | outn | 44.40 | 16.15 | 402.82 | 463.37 |
-| 1 | ca | 13.43 | 19.76 | 253.11 | 286.29 |
-| 1 | cb | 10.51 | 15.02 | 295.66 | 321.19 |
-| 2 | inp | 15.78 | 0.00 | 114.73 | 130.51 |
-| 2 | inn | 20.20 | 0.00 | 94.52 | 114.71 |
-| 2 | outp | 42.80 | 7.06 | 488.58 | 538.44 |
-| 2 | outn | 93.04 | 25.11 | 442.73 | 560.89 |
-| 2 | ca | 10.49 | 20.23 | 112.97 | 143.69 |
-| 2 | cb | 8.15 | 15.02 | 163.27 | 186.44 |
-| 3 | inp | 15.32 | 0.05 | 110.74 | 126.11 |
-| 3 | inn | 22.82 | 0.47 | 92.09 | 115.38 |
-| 3 | outp | 34.04 | 7.70 | 409.58 | 451.33 |
-| 3 | outn | 36.18 | 69.10 | 358.57 | 463.85 |
-| 3 | ca | 13.20 | 18.38 | 195.04 | 226.62 |
-| 3 | cb | 9.93 | 13.79 | 264.46 | 288.17 |
+| 1 | inp | 16.51 | 0.11 | 10.90 | 27.52 |
+| 1 | inn | 15.64 | 2.02 | 10.25 | 27.91 |
+| 1 | outp | 102.14 | 7.03 | 162.73 | 271.90 |
+| 1 | outn | 108.72 | 6.20 | 167.83 | 282.75 |
+| 1 | ca | 21.16 | 10.05 | 77.47 | 108.68 |
+| 1 | cb | 27.63 | 10.03 | 66.90 | 104.56 |
+| 2 | inp | 17.35 | 0.12 | 11.38 | 28.84 |
+| 2 | inn | 17.34 | 1.54 | 10.43 | 29.31 |
+| 2 | outp | 113.57 | 7.02 | 185.24 | 305.83 |
+| 2 | outn | 118.82 | 6.39 | 191.94 | 317.15 |
+| 2 | ca | 21.74 | 10.04 | 77.64 | 109.42 |
+| 2 | cb | 26.70 | 10.05 | 67.98 | 104.73 |
+| 3 | inp | 15.61 | 0.28 | 10.43 | 26.32 |
+| 3 | inn | 15.02 | 1.64 | 9.99 | 26.65 |
+| 3 | outp | 105.34 | 7.07 | 154.93 | 267.34 |
+| 3 | outn | 103.76 | 6.29 | 168.08 | 278.13 |
+| 3 | ca | 28.97 | 10.18 | 71.53 | 110.68 |
+| 3 | cb | 25.51 | 10.08 | 76.60 | 112.19 |
 
 | Coupling (fF) | Op-amp 1 | Op-amp 2 | Op-amp 3 | Budget |
 |---|---|---|---|---|
-| outp to inp | 0.000 | 0.000 | 0.015 | 2 fF, met |
-| outp to inn | 0.000 | 0.000 | 0.018 | 2 fF, met |
-| outn to inp | 0.000 | 0.000 | 0.015 | 2 fF, met |
-| outn to inn | 0.000 | 0.000 | 0.017 | 2 fF, met |
-| outp to ca, beside its Miller capacitor | 5.177 | 5.314 | 63.324 | none |
-| outn to cb, beside its Miller capacitor | 5.322 | 5.484 | 62.958 | none |
-| outp to cb, crossed | 0.199 | 0.085 | 59.078 | none |
-| outn to ca, crossed | 0.179 | 0.075 | 0.203 | none |
-| inp to inn | 86.407 | 86.520 | 83.580 | none |
+| outp to inp | 0.018 | 0.018 | 1.348 | 2 fF, met |
+| outp to inn | 0.000 | 0.000 | 0.093 | 2 fF, met |
+| outn to inp | 0.159 | 0.142 | 0.253 | 2 fF, met |
+| outn to inn | 0.034 | 0.034 | 0.122 | 2 fF, met |
+| outp to ca, beside its Miller capacitor | 1.208 | 1.345 | 1.289 | none |
+| outn to cb, beside its Miller capacitor | 1.048 | 1.237 | 2.561 | none |
+| outp to cb, crossed | 0.085 | 0.090 | 0.124 | none |
+| outn to ca, crossed | 0.806 | 0.938 | 0.874 | none |
+| inp to inn | 5.401 | 5.618 | 5.206 | none |
 
-A zero means that Magic found no output wiring within its 8 µm side halo of the summing node.
+Both budgets of the plan's section Layout are met by the op-amps alone: at most 30 fF on a summing node (26.3 to 29.3 fF, to ground and to every other net together) and at most 2 fF from an output to a summing node (1.35 fF at most). Little of the 30 fF is left for the network and the bank, so the filter's own layout must bring its summing-node wiring to a few fF.
 
-The budgets are at most 30 fF on a summing node (inp, inn) and at most 2 fF from an output to a summing node that it does not feed by design. The Miller capacitors join the outputs to ca and cb, not to the summing nodes.
-- The outputs meet their budget in every op-amp, with 0.018 fF at most to a summing node.
-- The summing nodes meet theirs only if the supplies alone are counted (23.29 fF at most, inn of op-amp 3). On the total, which is what the feedback network sees, every summing node misses it, by 84.71 to 101.32 fF. The nets on the other side are the other summing node, bias and switch nodes that carry no signal, and a few fF to cb and the tail (e). The 83.6 to 86.5 fF from inp to inn counts twice in the differential half circuit, because the two nodes move in opposite directions.
+The first layout routed every net at the 0.5 µm track pitch and put 116 to 131 fF on each summing node, 84 to 86 fF of it from inp to inn, and 451 to 561 fF on each output. Three changes brought the figures above.
+- The summing nodes' lanes and tracks keep 4 µm to their neighbours, the lift array stands beside the pair so that inp and inn stay in one shelf, and they leave on the right, nearest the pair's channel.
+- The HbtPair's A and B buses run 2 µm apart, which took inp to inn inside the pair from 6.6 to 1.1 fF.
+- The outputs, the Miller nodes (ca, cb, zp, zn) and vsense keep 1.5 µm to their neighbours, and the bias mirror's drain buses, which ran the full width of both bias rows 0.3 µm apart, have a 1.5 µm pitch. The outputs fell from about 690 to 280 fF.
 
-The routing causes the miss, and the netlist and layout show where. The lengths are op-amp 1's, and the other two are drawn alike.
-- inp to inn is two thirds to three quarters of the total. The two nets have adjacent Metal2 lanes 0.22 µm apart for 168 µm in the pair's shelf and for 112 µm in the resistor shelf, because both run to the left side channel, and there their Metal3 side tracks are also adjacent.
-- inp to foot (17.55 fF in every op-amp) is the foot lane, directly below the inp lane for 81 µm in the pair's shelf.
-- The ground figure is mostly the fringe of the same lanes and tracks (about 300 µm of Metal2 and 150 µm of Metal3) to the substrate.
+Two figures of op-amp 1 were checked by other means. An awk sum of the C lines that name inp (`awk '$1 ~ /^C/ && ($2 == "inp" || $3 == "inp") {s += $4} END {print s}'`) gives 28 lines and 27.52 fF, as the script does. On the first layout, a hand calculation of inp to inn from the run lengths (KLayout's separation check) and the kit's Magic sidewall coefficients gave 87.8 fF against the extracted 86.41 fF.
 
-The outputs carry 451 to 561 fF each, mostly to each other (124 to 165 fF) and to the bias mirror's lanes (e beside outp and ct beside outn, 106 to 134 fF). Those are the mirror's drain lanes, which run 0.30 µm apart across the full width of both bias shelves (322 µm in op-amp 1). In op-amp 3 the second-stage row is packed at the left end of the upper shelf, so ca, outp, cb and outn run as adjacent lanes across that shelf. That puts 63 fF beside each Miller capacitor (15% of 420 fF, bypassing the nulling resistor) and 59 fF from outp to cb. cb moves with outp, so this capacitor opposes the Miller capacitor on cb, and the two sides are left unequal (0.2 fF from outn to ca).
+### Rows after extraction
 
-We checked two figures of op-amp 1 by other means.
-- An awk sum of the Cw lines that name inp (`awk '$1 ~ /^C/ && ($2 == "inp" || $3 == "inp") {s += $4} END {print s}'`, and the same with VSS) gives 25 lines, 131.324 fF in all and 15.550 fF to VSS, as the script does.
-- A hand calculation of inp to inn from the layout's run lengths, measured with KLayout's separation check on build/gds of the same commit, and the kit's Magic sidewall coefficients gives 87.8 fF against the extracted 86.41 fF (1.6% high, since it ignores shielding).
+Sign-off runs the op-amps' own rows (section Results) on these netlists. The figures below come from `signoff sim signoff/elliptic_lpf.toml opampK --corner X` at commit 8905fc7 with the seat's Newton-first operating point, and the sign-off run repeats them.
 
-| Run of inp beside inn | Length (µm) | Gap (µm) | aF/µm | fF |
+| Figure | Op-amp 1 | Op-amp 2 | Op-amp 3 | Target |
 |---|---|---|---|---|
-| Metal2 lanes to the left side channel | 280.4 | 0.22 | 219 | 61.4 |
-| Metal3 side and local tracks | 82.3 | 0.22 | 215 | 17.7 |
-| Metal3 inside the HbtPair | 48.2 | 0.30 | 148 | 7.1 |
-| Shorter runs | | | | 1.5 |
-| Sum | | | | 87.8 |
+| Open-loop gain (dB), worst | 69.2 (fast_hot) | 62.9 (fast_cold) | 71.3 (fast_hot) | at least 60 |
+| Crossover (MHz), worst | 16.5 (slow_cold) | 16.7 (slow_cold) | 17.7 (slow_cold) | at least 20 |
+| Margin (deg), worst | 75.6 (fast_hot) | 57.2 (fast_cold) | 53.5 (fast_hot) | at least 55 |
+| CMFB margin (deg), worst | 60.8 (fast_cold) | 52.8 (fast_cold) | 69.0 (fast_cold) | at least 55 |
+| Current with the lift (uA), worst | 69.0 (fast_hot) | 69.9 (fast_hot) | 70.3 (fast_hot) | at most 75 |
+| Output common mode (mV) | 698.3 to 699.2 | 698.2 to 698.7 | 698.3 to 700.3 | 690 to 710 |
 
-The coefficient is the kit's sidewall value over the gap plus its offset, 40.981/(0.22 − 0.033) on Metal2 and 37.679/(gap − 0.045) on Metal3.
+The crossover is the figure that extraction moves most. A run of op-amp 1's tt deck with every wiring capacitor removed gave 25 to 32 MHz against 30.3 MHz on the schematic, and removing only those on ca and cb gave the same, so the 105 to 112 fF on the Miller nodes sets it. The second pole falls with the capacitance at ca and cb against the 360 to 420 fF Miller capacitors, and the slow corners, which had 6% in hand on the schematic (21.3 MHz), lose it first. The Miller nodes join parts in two shelves (the pair, the load row, the second stage, the nulling array and the pull-ups), so a floorplan that puts all of them in the pair's shelf is the next step, together with a review of the compensation against the extracted netlist.
 
 ## Weaknesses
 
