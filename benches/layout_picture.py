@@ -8,6 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from konbrik import tech
+from konbrik.geometry import read_layout
 
 # PALETTE
 # Drawn bottom to top. KLayout dither patterns: 0 solid, 1 hollow, 2 dotted, 5 sparse left hatch,
@@ -57,14 +58,12 @@ class PictureError(Exception):
 
 
 def load(gds: Path) -> db.Layout:
-    if not gds.is_file():
-        raise PictureError(f"no GDS file at {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
+        return read_layout(gds)
+    except FileNotFoundError:
+        raise PictureError(f"no GDS file at {gds}") from None
+    except ValueError as error:
         raise PictureError(f"{gds} is not a readable layout: {error}") from None
-    return layout
 
 
 def picked(layout: db.Layout, name: str, gds: Path) -> db.Cell:

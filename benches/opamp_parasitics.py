@@ -4,6 +4,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from konbrik.write.spice import statements as spice_statements  # noqa: E402
+
 GENERATOR = "python3 benches/opamp_parasitics.py"
 GROUND = ("vss", "0", "gnd", "untied_substrate")  # substrate taps and node 0 count as VSS
 SUPPLY = ("vdd",)
@@ -38,18 +42,10 @@ def net_of(node: str) -> str:
 
 def statements(text: str) -> list[tuple[int, str]]:
     """(first line number, statement) with continuation lines joined and comments dropped."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise NetlistError(f"line {number}: a continuation with nothing to continue")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        else:
-            found.append((number, line.strip()))
-    return found
+    try:
+        return spice_statements(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 class Extracted:

@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import inplace  # noqa: E402
+from konbrik.write.spice import statements  # noqa: E402
 from inplace import OUTPUTS, SUMMING, BenchError, crossover, db, parse_op, read_complex  # noqa: E402
 
 DEFAULT_GAIN_END = "high"
@@ -23,18 +24,10 @@ SENSE = ("cms", "cmg")  # the sense node and the gates that it drives, brought o
 
 def logical_lines(text: str) -> list[str]:
     """SPICE lines with their + continuations joined, comments and blank lines dropped."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation with no line before it: {line!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    try:
+        return [statement for _, statement in statements(text)]
+    except ValueError as error:
+        raise BenchError(f"continuation with no line before it: {error}") from None
 
 
 def model_index(words: list[str]) -> int:

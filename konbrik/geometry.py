@@ -1,5 +1,7 @@
 """Geometry queries on drawn layouts."""
 
+from pathlib import Path
+
 import klayout.db as db
 
 from . import tech
@@ -31,3 +33,16 @@ def labels(cell: db.Cell) -> dict:
             if shape.is_text():
                 found[shape.text.string] = metal
     return found
+
+
+def read_layout(path) -> db.Layout:
+    """The layout of a GDS file; a missing file raises FileNotFoundError and an unreadable one ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"{path}: cannot read the layout ({error})") from error
+    return layout

@@ -119,3 +119,13 @@ def test_ring_contacts_are_whole_squares(ring, kit, layout):
 def test_snap_down_keeps_grid_values():
     assert [tech.snap_down(value) for value in (0.25, 0.3, 0.35, -0.25)] == [0.25, 0.3, 0.35, -0.25]
     assert [tech.snap_down(value) for value in (0.1525, -0.1525, 0.3049)] == [0.15, -0.155, 0.3]
+
+
+def test_read_layout_refuses_a_missing_or_garbled_file(tmp_path):
+    from konbrik.geometry import read_layout
+    with pytest.raises(FileNotFoundError, match="no such file"):
+        read_layout(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(ValueError, match="cannot read the layout"):
+        read_layout(garbled)

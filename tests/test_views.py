@@ -118,3 +118,11 @@ def test_listed_banks_stay_within_the_chip_mim_area():
 def test_signoff_lists_every_built_cell():
     listed = re.findall(r'^\[\[cell\]\]\nname = "(\S+)"\n(?!layout = "")', CONFIG.read_text(), re.M)
     assert listed == [cell.name for cell in CELLS]
+
+
+def test_spice_statements_join_continuations_and_drop_comments():
+    from konbrik.write.spice import statements
+    text = "* title\nR1 a b 1k ; note\n+ m=2\n\nC1 a 0 1f\n"
+    assert statements(text) == [(2, "R1 a b 1k m=2"), (5, "C1 a 0 1f")]
+    with pytest.raises(ValueError, match="line 1: a continuation"):
+        statements("+ m=2\nR1 a b 1k\n")

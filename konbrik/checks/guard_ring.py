@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
-from ..geometry import closed_loops, layer_region
+from ..geometry import closed_loops, layer_region, read_layout
 
 DEVICE = re.compile(r"npn13G2(\$\d+)?")  # the kit's PCell variants as written to GDS
 PASS = "ring ok"
@@ -22,15 +22,10 @@ class CheckError(RuntimeError):
 
 
 def load(path) -> db.Layout:
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the layout ({error})") from error
-    return layout
+        return read_layout(path)
+    except (FileNotFoundError, ValueError) as error:
+        raise CheckError(str(error)) from error
 
 
 def devices(top: db.Cell) -> list[tuple[str, db.Box]]:

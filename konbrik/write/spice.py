@@ -45,3 +45,22 @@ def definitions(cells: list) -> list[str]:
 def subcircuit(cell) -> str:
     """The cell's subcircuit after those of every cell it instantiates, each once."""
     return "\n".join([header("SPICE view"), *definitions([cell])])
+
+
+def statements(text: str) -> list[tuple[int, str]]:
+    """(first line number, statement) of a SPICE text, with + continuations joined and comments dropped.
+
+    A continuation with nothing before it raises a ValueError.
+    """
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise ValueError(f"line {number}: a continuation with nothing to continue")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
+        else:
+            found.append((number, line.strip()))
+    return found
