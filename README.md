@@ -13,6 +13,7 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 | `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run. `ONLY=mos_row_cell` draws from one sampler |
 | `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
 | `make lpf-table RUN=text` | Writes the tables of doc/elliptic_lpf.md from the filter's bench runs that `make test` leaves in build/signoff/, naming the run by the given text |
+| `make picture GDS=file CELL=name OUT=file.png` | Renders a cell of a GDS file into a small PNG with a fixed colour per layer (benches/layout_picture.py), as the op-amp note's pictures are made |
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
 
@@ -44,6 +45,8 @@ The channel filter is the block elliptic_lpf (`EllipticLpf()`, doc/elliptic_lpf.
 Every value that a primitive's dataclass accepts must build a layout that is clean in the kit's DRC and LVS. A value out of range, a bool or a string raises a RuleError that names the field and the rule. The build also writes the twenty regression cells of `catalogue.edges()`, which stand at the edges of the legal sizes, and sign-off lists them with the cells above.
 
 A cell's name holds every field that differs from its default. Net and group names enter it in lower case, as SPICE reads them, and writing two unequal cells under one name raises a ValueError. A length within 1e-9 um of its grid is stored as the grid value, so that float noise (49.830000000001) gives the same cell and the same name as the grid value.
+
+MosMirror takes a bus pitch (`bus`, 0.6 to 3 um) for its source and drain buses below the row, so that a row whose drains carry sensitive nets (the op-amp's outputs in its bias mirror) can keep them apart. Mim is a single cap_cmim with both plates brought down to Metal2 pins at its right edge, its top plate through a TopVia1 beside the bottom plate. Its own TopMetal1 covers the PCell's plate with at least TM1.a on each side, because the PCell's plate is narrower than TM1.a below 1.6 um.
 
 MosRow draws the devices that no other primitive holds. Each named device has its own drain, gate and source ports (the device's name followed by D, G or S), and its fingers are spread about the row's centre as in MosMirror, with dummies on B at both ends. Sources and drains run on Metal2 buses below the row. A row of one device joins its gates with a Metal1 strap, and a row of several devices takes each gate net up on Metal1 to a Metal2 bus of its own above the row. Device names are 1 to 8 capital letters, so that the cell name (`nmos_row_w2_l1_csx2_crx2`) holds each name and finger count in lower case without clashing with another row. A row holds at least two fingers, so a device that the schematic gives as one finger (the op-amp's pull-ups of w=0.5u) must be drawn as two fingers of half its width.
 
