@@ -562,6 +562,16 @@ def report(table: dict, starts: dict, command: str, commit: str) -> str:
     return "\n".join(lines)
 
 
+def command_line(workers: int, out: str) -> str:
+    """The command as the report names it, with the output file relative to the project, so that no machine's path is written."""
+    words = ["python3 benches/inplace.py", f"--workers {workers}"]
+    where = Path(out).resolve()
+    relative = where.relative_to(ROOT) if where.is_relative_to(ROOT) else Path(where.name)
+    if relative != Path("doc/opamp_figures.md"):
+        words.append(f"--out {relative}")
+    return " ".join(words)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 benches/inplace.py")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 2)
@@ -576,7 +586,7 @@ def main(argv=None) -> int:
     starts = corner_figures(results)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "konbrik", "benches"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    command = " ".join(["python3 benches/inplace.py", *(argv if argv is not None else sys.argv[1:])])
+    command = command_line(args.workers, args.out)
     text = report(table, starts, command, f"{head or 'an unknown commit'}{' with uncommitted changes' if dirty else ''}")
     Path(args.out).write_text(text)
     print(text)

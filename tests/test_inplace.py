@@ -229,3 +229,9 @@ def test_only_the_seat_takes_newton_iterations_first():
     seat = inplace.deck(corner, 1, "seat", "high", 0.9, seat=("seat_cell", ""))
     assert ".option rshunt=1e12" in seat and "noopiter" not in seat
     assert ".option noopiter rshunt=1e12" in inplace.deck(corner, 1, "op", "high", 0.9)
+
+
+def test_command_line_names_no_machine_path(tmp_path):
+    assert inplace.command_line(2, str(inplace.ROOT / "doc" / "opamp_figures.md")) == "python3 benches/inplace.py --workers 2"
+    assert inplace.command_line(2, str(inplace.ROOT / "figures.md")) == "python3 benches/inplace.py --workers 2 --out figures.md"
+    assert inplace.command_line(4, str(tmp_path / "a.md")) == "python3 benches/inplace.py --workers 4 --out a.md"

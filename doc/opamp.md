@@ -87,7 +87,7 @@ The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_h
 
 ## Results
 
-The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2` at commit 35b49a3 on a clean clone, in 2,907 s of processor time (25 minutes on two cores). That commit holds the netlist that the layout draws (section Layout). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner. Against the netlist of commit edfb340, which gave one line per device, the figures moved by 1% or less, and the en start-up at slow_cold by 1.2 µs.
+The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2 --out figures.md` at commit 35b49a3 on a clean clone and copied here, in 2,907 s of processor time (25 minutes on two cores). That commit holds the netlist that the layout draws (section Layout). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner. Against the netlist of commit edfb340, which gave one line per device, the figures moved by 1% or less, and the en start-up at slow_cold by 1.2 µs.
 
 | Target | Result over the five corners |
 |---|---|
