@@ -6,12 +6,17 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 
 * The operating point starts from gmin stepping at once, because plain
 * Newton iterations never converge on this network and cost a third of the time.
+* gmin falls by a factor of 2 a step instead of 10, which takes about a third
+* fewer iterations with the same node voltages to 1e-7.
 * reltol of 1e-4 moves no printed figure in its fifth digit and saves a fifth more.
 * The shunt of 1e12 ohm on every node lets the operating point converge where the
 * op-amps' CMFB integrators left it failing (fast_hot at 0.85 V input); it moves
 * the supply current by 3 nA at tt. KLU is not used, because its gmin stepping
 * fails on some mismatch samples, where the sparse solver converges.
-.option noopiter reltol=1e-4 rshunt=1e12
+* Every solve is bounded by count (itl1 for Newton, itl2 for each gmin step).
+* Source stepping is off, because its adaptive ramp ran 35,448 iterations on a
+* filter deck that could not converge, and no deck of the sign-off run needs it.
+.option noopiter reltol=1e-4 rshunt=1e12 gminfactor=2 itl1=100 itl2=50 srcsteps=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}
@@ -45,15 +50,17 @@ set num_threads=1
 
 * SEARCH
 * It starts at the typical corner's codes, near where the tt runs and their mismatch samples land.
+* The summing nodes are ports of the op-amps, so ngspice knows them only by
+* the names of the block's own nets.
 set trim_bw_start = 11
 set trim_gain_start = 4
+set trim_summing = ( xdut.s1p xdut.s1n xdut.s2p xdut.s2n xdut.s3p xdut.s3n )
+set trim_tails = ( xdut.xop1.e xdut.xop2.e xdut.xop3.e )
+set trim_cm_pairs = ( xdut.o1p xdut.o1n xdut.o2p xdut.o2n outp outn )
 .include $ROOT/benches/trim.ctl
 
 * FIGURES
-* The summing nodes are ports of the op-amps, so ngspice knows them only by
-* the names of the block's own nets.
-set ac_summing = ( s1p s1n s2p s2n s3p s3n )
-set ac_tails = ( xop1.e xop2.e xop3.e )
+* Every figure at the chosen codes comes from the search run at those codes.
 echo "ac_runs = $&const.trim_runs"
 echo "bw_runs = $&const.trim_bw_count"
 echo "gain_runs = $&const.trim_gain_count"
@@ -70,41 +77,20 @@ if $?trim_done
   echo "gain_code = $&trim_gain"
   echo "gain_left_low = $&trim_gain"
   echo "gain_left_high = $&trim_gain_left_high"
-
-  * OPERATING POINT AT THE CHOSEN CODES
-  op
-  let ac_idd = -i(vdd) * 1e6
-  echo "idd_ua = $&ac_idd"
-  let ac_level = v(xdut.$ac_summing[1])
-  foreach node $ac_summing
-    if v(xdut.$node) < ac_level
-      let ac_level = v(xdut.$node)
-    end
-  end
-  echo "summing_min_v = $&ac_level"
-  let ac_tail = v(xdut.$ac_tails[1])
-  foreach tail $ac_tails
-    if v(xdut.$tail) < ac_tail
-      let ac_tail = v(xdut.$tail)
-    end
-  end
-  echo "tail_min_v = $&ac_tail"
-  let ac_output_cm = (v(outp) + v(outn)) / 2
-  echo "output_cm_v = $&ac_output_cm"
-  let ac_cm_worst = abs(ac_output_cm - 0.7)
-  let ac_cm_first = abs((v(xdut.o1p) + v(xdut.o1n)) / 2 - 0.7)
-  let ac_cm_second = abs((v(xdut.o2p) + v(xdut.o2n)) / 2 - 0.7)
-  if ac_cm_first > ac_cm_worst
-    let ac_cm_worst = ac_cm_first
-  end
-  if ac_cm_second > ac_cm_worst
-    let ac_cm_worst = ac_cm_second
-  end
-  let ac_cm_worst = ac_cm_worst * 1e3
-  echo "output_cm_worst_mv = $&ac_cm_worst"
+  echo "idd_ua = $&trim_idd_result"
+  echo "summing_min_v = $&trim_summing_result"
+  echo "tail_min_v = $&trim_tail_result"
+  echo "output_cm_v = $&trim_output_cm_result"
+  echo "output_cm_worst_mv = $&trim_cm_worst_result"
 
   * INPUT OFFSET AND NOISE
-  .include $ROOT/benches/input_referred.ctl
+  * Only the rows at 0.90 V input read them, so the other input common modes
+  * skip the two operating points that they cost.
+  let ac_vicm = @vicm[dc]
+  if abs(ac_vicm - 0.9) < 1e-6
+    let input_offset_out = trim_output_diff_result
+    .include $ROOT/benches/input_referred.ctl
+  end
 else
   echo "ac: no figures, the trim search failed"
 end

@@ -1,6 +1,7 @@
 * SETTINGS
-* The including deck drives its differential input from one source and names
-* the outputs outp and outn. The operating point must be the current plot.
+* The including deck drives its differential input from one source, names the
+* outputs outp and outn and leaves the differential output at the operating
+* point in the const plot as input_offset_out.
 if $?input_source eq 0
   set input_source = vin
 end
@@ -15,14 +16,9 @@ if $?input_fstop eq 0
 end
 
 * STATE
-set input_op_plot = $curplot
 setplot const
-let input_offset_out = 0
 let input_dc_gain = 0
 let input_noise = -1
-setplot $input_op_plot
-let const.input_offset_out = v(outp) - v(outn)
-setplot const
 
 * OFFSET
 * The output offset is referred to the input through the signed DC gain of a

@@ -33,6 +33,16 @@ end
 if $?trim_gain_start eq 0
   set trim_gain_start = 3
 end
+* Each run logs its supply current from Vdd, its output common mode and
+* differential output, the least voltage of the nodes in trim_summing and in
+* trim_tails where the including deck names them, and the common mode farthest
+* from trim_cm_level over the node pairs in trim_cm_pairs.
+if $?trim_cm_pairs eq 0
+  set trim_cm_pairs = ( outp outn )
+end
+if $?trim_cm_level eq 0
+  set trim_cm_level = 0.7
+end
 * A linear grid of 10 kHz steps holds 10 kHz, 2 MHz and 3 MHz exactly.
 if $?trim_points eq 0
   set trim_points = 300
@@ -71,6 +81,12 @@ let trim_log_gain_db = vector(trim_log_size) * 0
 let trim_log_att_low = vector(trim_log_size) * 0
 let trim_log_att_high = vector(trim_log_size) * 0
 let trim_log_peaking = vector(trim_log_size) * 0
+let trim_log_idd = vector(trim_log_size) * 0
+let trim_log_summing = vector(trim_log_size) * 0
+let trim_log_tail = vector(trim_log_size) * 0
+let trim_log_output_cm = vector(trim_log_size) * 0
+let trim_log_cm_worst = vector(trim_log_size) * 0
+let trim_log_output_diff = vector(trim_log_size) * 0
 let trim_row = 0
 let trim_measured = 0
 let trim_bw = $trim_bw_start
@@ -100,6 +116,11 @@ if trim_start_ok eq 0
   let trim_phase = 3
 end
 destroy all
+
+* Each ac run keeps its operating point in a plot of its own, so that the
+* figures at the chosen codes come from the run at those codes and no
+* operating point is solved twice.
+option keepopinfo
 
 while trim_phase < 3
 
@@ -160,13 +181,63 @@ while trim_phase < 3
       let const.trim_log_peaking[const.trim_row] = trim_peak - trim_ref
     end
     let const.trim_measured = trim_ok
+
+    * OPERATING POINT OF THE RUN
+    * The plot before the ac plot holds the run's operating point, one point
+    * a vector. A sweep there leaves the run unmeasured, and a missing plot
+    * or node stops ngspice with an error.
+    if trim_ok
+      let const.trim_measured = 0
+      setplot previous
+      if length(v(outp)) eq 1
+        let trim_op_summing = 0
+        if $?trim_summing
+          let trim_op_summing = v($trim_summing[1])
+          foreach node $trim_summing
+            if v($node) < trim_op_summing
+              let trim_op_summing = v($node)
+            end
+          end
+        end
+        let trim_op_tail = 0
+        if $?trim_tails
+          let trim_op_tail = v($trim_tails[1])
+          foreach node $trim_tails
+            if v($node) < trim_op_tail
+              let trim_op_tail = v($node)
+            end
+          end
+        end
+        let trim_op_cm_worst = 0
+        let trim_op_second = 0
+        foreach node $trim_cm_pairs
+          if trim_op_second
+            let trim_op_cm_pair = abs((trim_op_first + v($node)) / 2 - $trim_cm_level)
+            if trim_op_cm_pair > trim_op_cm_worst
+              let trim_op_cm_worst = trim_op_cm_pair
+            end
+            let trim_op_second = 0
+          else
+            let trim_op_first = v($node)
+            let trim_op_second = 1
+          end
+        end
+        let const.trim_log_idd[const.trim_row] = -i(vdd) * 1e6
+        let const.trim_log_summing[const.trim_row] = trim_op_summing
+        let const.trim_log_tail[const.trim_row] = trim_op_tail
+        let const.trim_log_output_cm[const.trim_row] = (v(outp) + v(outn)) / 2
+        let const.trim_log_cm_worst[const.trim_row] = trim_op_cm_worst * 1e3
+        let const.trim_log_output_diff[const.trim_row] = v(outp) - v(outn)
+        let const.trim_measured = 1
+      end
+    end
     destroy all
     setplot const
 
     * RECORD
     let trim_runs = trim_runs + 1
     if trim_measured ne 1
-      echo "trim: run $&trim_runs at bw code $&trim_bw and gain code $&trim_gain could not be measured, no output curve, -3 dB point or attenuation"
+      echo "trim: run $&trim_runs at bw code $&trim_bw and gain code $&trim_gain could not be measured, no output curve, -3 dB point, attenuation or operating point"
       set trim_failed
       break
     end
@@ -193,6 +264,7 @@ while trim_phase < 3
     let trim_table = trim_bw_table
     let trim_target = $trim_f3db_khz
     let trim_code = trim_bw
+    let trim_sense = -1
   else
     let trim_last = $trim_gain_last
     let trim_limit = $trim_gain_runs
@@ -201,12 +273,17 @@ while trim_phase < 3
     let trim_table = trim_gain_table
     let trim_target = $trim_gain_db
     let trim_code = trim_gain
+    let trim_sense = 1
   end
 
   * NEXT CODE
   * With one code measured the next is predicted, bandwidth from f3db in
   * proportion to 1 / (units + code) and gain from the nominal step. After
-  * that the closest code is taken once its neighbours in range are measured.
+  * that the closest code is taken once its neighbour on the target's side
+  * is measured. The bandwidth falls and the gain rises with the code, so the
+  * neighbour on the other side lies farther from the target. A bank that
+  * breaks this order still fails its row, because the chosen code's own
+  * figures are judged.
   let trim_next = -1
   let trim_known = mean(trim_seen) * length(trim_seen)
   if trim_known > 0.5 and trim_known < 1.5
@@ -238,14 +315,19 @@ while trim_phase < 3
     end
     let trim_k = trim_k + 1
   end
-  if trim_next < 0 and trim_best > 0
-    if trim_seen[trim_best - 1] eq 0
-      let trim_next = trim_best - 1
+  if trim_next < 0 and trim_best >= 0
+    let trim_side = trim_sense * (trim_target - trim_table[trim_best])
+    let trim_near = trim_best
+    if trim_side > 0
+      let trim_near = trim_best + 1
     end
-  end
-  if trim_next < 0 and trim_best < trim_last
-    if trim_seen[trim_best + 1] eq 0
-      let trim_next = trim_best + 1
+    if trim_side < 0
+      let trim_near = trim_best - 1
+    end
+    if trim_near ne trim_best and trim_near >= 0 and trim_near <= trim_last
+      if trim_seen[trim_near] eq 0
+        let trim_next = trim_near
+      end
     end
   end
 
@@ -299,8 +381,11 @@ while trim_phase < 3
 end
 
 * RESULT
-* The circuit is left at the chosen codes for the analyses that follow.
+* Every figure comes from the logged run at the chosen codes, and a search
+* without such a run fails. The circuit is left at the chosen codes for the
+* analyses that follow.
 if $?trim_failed eq 0
+  let trim_row = -1
   let trim_k = 0
   while trim_k < trim_runs
     if trim_log_bw[trim_k] eq trim_bw and trim_log_gain[trim_k] eq trim_gain
@@ -308,11 +393,23 @@ if $?trim_failed eq 0
     end
     let trim_k = trim_k + 1
   end
+  if trim_row < 0
+    echo "trim: no logged run at the chosen bw code $&trim_bw and gain code $&trim_gain"
+    set trim_failed
+  end
+end
+if $?trim_failed eq 0
   let trim_f3db_result = trim_log_f3db[trim_row]
   let trim_gain_result = trim_log_gain_db[trim_row]
   let trim_att_low_result = trim_log_att_low[trim_row]
   let trim_att_high_result = trim_log_att_high[trim_row]
   let trim_peaking_result = trim_log_peaking[trim_row]
+  let trim_idd_result = trim_log_idd[trim_row]
+  let trim_summing_result = trim_log_summing[trim_row]
+  let trim_tail_result = trim_log_tail[trim_row]
+  let trim_output_cm_result = trim_log_output_cm[trim_row]
+  let trim_cm_worst_result = trim_log_cm_worst[trim_row]
+  let trim_output_diff_result = trim_log_output_diff[trim_row]
   let trim_bw_left_high = $trim_bw_last - trim_bw
   let trim_gain_left_high = $trim_gain_last - trim_gain
   .include $ROOT/benches/trim_codes.ctl

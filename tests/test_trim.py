@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,7 +12,6 @@ from konbrik.filters.synthesis import network, synthesize
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "ideal_elliptic_lpf.spice"
-BENCH = ROOT / "benches" / "ac.sp"
 ROWS = ("f3db_khz", "gain_db", "att_2mhz_db", "att_3mhz_db", "peaking_db", "idd_ua")
 CODES = ("bw_code", "bw_left_low", "bw_left_high", "gain_code", "gain_left_low", "gain_left_high")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -34,9 +34,9 @@ def nominal(design):
 
 
 # RUNNING
-def ngspice(deck: Path) -> str:
+def ngspice(deck: Path, root: Path = ROOT) -> str:
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True,
-                          env={**os.environ, "ROOT": str(ROOT)})
+                          env={**os.environ, "ROOT": str(root)})
     return done.stdout + "\n" + done.stderr
 
 
@@ -58,13 +58,13 @@ def codes_run(log: str) -> list[tuple[int, int]]:
 START = "set trim_bw_start = 11\nset trim_gain_start = 4\n"  # the ac bench's start, the typical corner's codes
 
 
-def bench(tmp_path: Path, start: tuple[int, int] = (15, 3), **params) -> tuple[dict[str, float], str]:
+def bench(tmp_path: Path, start: tuple[int, int] = (15, 3), root: Path = ROOT, **params) -> tuple[dict[str, float], str]:
     """benches/ac.sp on the stand-in, as signoff runs a deck: a header, the cell, then the deck without its title.
 
     The search starts from the middle codes unless start names others, because the hand cases below
     walk from there.
     """
-    body = BENCH.read_text().split("\n", 1)[1]
+    body = (root / "benches" / "ac.sp").read_text().split("\n", 1)[1]
     assert body.count(START) == 1
     body = body.replace(START, f"set trim_bw_start = {start[0]}\nset trim_gain_start = {start[1]}\n")
     overrides = "".join(f".param {name} = {value!r}\n" for name, value in params.items())
@@ -72,7 +72,7 @@ def bench(tmp_path: Path, start: tuple[int, int] = (15, 3), **params) -> tuple[d
     tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "run.sp"
     deck.write_text(text)
-    log = ngspice(deck)
+    log = ngspice(deck, root)
     return figures(log), log
 
 
@@ -142,26 +142,51 @@ def test_bandwidth_lands_on_hand_code(tmp_path, nominal, product, expected):
     assert found["bw_runs"] <= 6
     runs = codes_run(log)
     assert runs[0] == (15, 3)
-    assert {expected - 1, expected, expected + 1} <= {bw for bw, gain in runs}
+    near = expected + 1 if found["f3db_khz"] > 600 else expected - 1
+    assert {expected, near} <= {bw for bw, gain in runs}
 
 
-# A start on the answer measures it and its four neighbours, in 5 runs.
-def test_start_on_the_answer_takes_five_runs(tmp_path, nominal):
+# A start on the answer confirms only the neighbour on the target's side of each code, in 3 runs:
+# 598.95 kHz at code 14 is below 600, so code 13, and 36.147 dB at gain code 3 is above 36, so code 2.
+def test_start_on_the_answer_takes_three_runs(tmp_path, nominal):
     found, log = bench(tmp_path, start=(14, 3), c_unit=c_unit(23958, nominal[0]))
     assert (found["bw_code"], found["gain_code"]) == (14, 3), log
-    assert codes_run(log) == [(14, 3), (13, 3), (15, 3), (14, 2), (14, 4)]
-    assert (found["ac_runs"], found["bw_runs"], found["gain_runs"]) == (5, 3, 2)
+    assert codes_run(log) == [(14, 3), (13, 3), (14, 2)]
+    assert (found["ac_runs"], found["bw_runs"], found["gain_runs"]) == (3, 2, 1)
+
+
+# The figures come from the run at the chosen codes, which is not the last run here.
+def test_figures_come_from_the_run_at_the_chosen_codes(tmp_path, nominal):
+    found, log = bench(tmp_path, start=(14, 3), c_unit=c_unit(23958, nominal[0]), tail1=0.21)
+    assert codes_run(log)[-1] == (14, 2)
+    first = next(line for line in log.splitlines() if line.startswith("trim: run 1 at bw code 14 and gain code 3,"))
+    assert first.endswith(f"{found['f3db_khz']:g} kHz and {found['gain_db']:g} dB")
+    assert found["tail_min_v"] == pytest.approx(0.21, abs=1e-9)
+
+
+# A search that returns codes it never ran prints no figure, so no figure is read from another run.
+def test_no_logged_run_at_the_chosen_codes_fails(tmp_path, nominal):
+    copy = tmp_path / "copy"
+    for folder in ("benches", "tests/cases"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "trim_unlogged_code.patch")],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found, log = bench(tmp_path / "run", start=(14, 3), root=copy, c_unit=c_unit(23958, nominal[0]))
+    assert_failed(found, log, "trim: no logged run at the chosen bw code 14 and gain code 4")
+    assert codes_run(log) == [(14, 3), (13, 3), (14, 2)]
 
 
 # From the ac bench's own start (11, 4), 647.5 kHz predicts code 14 and 36.90 dB at gain code 4
-# predicts 3, so the search lands where it does from the middle, on the same run's figures.
+# predicts 3, so the search lands where it does from the middle, on the same run's figures, in
+# 5 runs: (11, 4), (14, 4), (13, 4), (14, 3) and (14, 2).
 def test_start_moves_the_runs_but_not_the_figures(tmp_path, nominal):
     middle, _ = bench(tmp_path / "middle", c_unit=c_unit(23958, nominal[0]))
     found, log = bench(tmp_path / "typical", start=(11, 4), c_unit=c_unit(23958, nominal[0]))
     assert codes_run(log)[:2] == [(11, 4), (14, 4)]
     for name in ROWS + ("bw_code", "gain_code"):
         assert found[name] == middle[name], name
-    assert found["ac_runs"] == 6
+    assert found["ac_runs"] == 5
 
 
 @pytest.mark.parametrize("start", [(32, 3), (-1, 3), (15, 8), (14.5, 3)], ids=["bw_above", "bw_below", "gain_above", "half_code"])
@@ -212,7 +237,8 @@ def test_gain_lands_on_hand_code(tmp_path, nominal, middle, expected):
     assert found["bw_code"] == 14
     assert found["gain_runs"] <= 4
     runs = codes_run(log)
-    assert {expected - 1, expected, expected + 1} <= {gain for bw, gain in runs if bw == 14}
+    near = expected + 1 if found["gain_db"] < 36 else expected - 1
+    assert {expected, near} <= {gain for bw, gain in runs if bw == 14}
 
 
 # 32.5 dB at code 3 leaves 35.5 dB at code 7, and 39.5 dB leaves 37.25 dB at code 0.
@@ -224,8 +250,9 @@ def test_gain_beyond_the_range_fails(tmp_path, nominal, middle):
 
 
 # A true step of 0.15 dB from 35.55 dB puts 36.0 dB at code 6, reached in exactly 4 runs
-# (4, 5, 6, 7). A step of 0.1 dB from 35.72 dB puts it at code 6 too (36.02 dB), but the
-# prediction stays at 3, so the walk would need a fifth run.
+# (4, 5, 6, 7), where 7 is the neighbour on the target's side of 36.00 dB. A step of 0.1 dB
+# from 35.42 dB at gain code 0 puts 36.02 dB at code 6, and the prediction stays at 1, so the
+# walk from a start at code 0 would need a fifth and sixth run (1 to 6).
 def test_gain_settles_in_four_runs(tmp_path, nominal):
     found, log = bench(tmp_path, r_gain=r_gain(35.55, nominal[1]), gain_step=0.15)
     assert found["gain_code"] == 6, log
@@ -233,7 +260,7 @@ def test_gain_settles_in_four_runs(tmp_path, nominal):
 
 
 def test_gain_fails_past_four_runs(tmp_path, nominal):
-    found, log = bench(tmp_path, r_gain=r_gain(35.72, nominal[1]), gain_step=0.1)
+    found, log = bench(tmp_path, start=(15, 0), r_gain=r_gain(35.72, nominal[1]), gain_step=0.1)
     assert_failed(found, log, "gain search failed, no settled code in 4 ac runs")
     assert found["gain_runs"] == 4
 

@@ -19,7 +19,10 @@ Eoutn outn 0 inn mid 5
 
 .control
 set num_threads=1
+setplot const
+let input_offset_out = 0
 op
+let const.input_offset_out = v(outp) - v(outn)
 .include $ROOT/benches/input_referred.ctl
 .endc
 
