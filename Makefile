@@ -1,20 +1,38 @@
-PYTHON ?= python3
+# Every Python step runs in the project's own virtual environment, which the
+# system's python3 creates, so that an externally managed Python (PEP 668) is never
+# installed into. Its bin folder leads PATH, so the benches that signoff starts as
+# python3 run in it too.
+SYSTEM_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := klayout numpy pytest
 SIGNOFF ?= signoff
 CONFIG := signoff/elliptic_lpf.toml
 VIEWS := build/views
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all install views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table picture clean
+.PHONY: all install tools views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table picture clean
 
 all: install update
 
 # TOOLS
-install:
+install: $(VENV)/installed
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "no ihp-sg13g2 under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
+
+# Debian's python3 has no ensurepip until python3-venv is installed.
+$(VENV)/installed:
+	@$(SYSTEM_PYTHON) -c "import ensurepip" 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
+	@$(PYTHON) -c "import klayout.db, numpy, pytest"
+	@touch $@
+
+tools:
 	@command -v $(SIGNOFF) >/dev/null || { echo "the signoff command is not installed on this machine" >&2; exit 1; }
-	@$(PYTHON) -c "import klayout.db, numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout numpy pytest
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed on this machine" >&2; exit 1; }
 
 # VIEWS
 # build/views holds fresh SPICE and LEF views; sign-off holds the committed ones in cells/ and lef/ equal to them.
@@ -32,7 +50,7 @@ update: views
 	cp $(VIEWS)/lef/*.lef lef/
 
 # CHECKS
-test: install views check-guard-ring pytest signoff
+test: install tools views check-guard-ring pytest signoff
 
 # every built layout that holds an npn13G2 needs a contacted p+ ring tied to VSS
 check-guard-ring:
@@ -70,4 +88,4 @@ picture:
 	$(PYTHON) benches/layout_picture.py "$(GDS)" "$(CELL)" "$(OUT)" --width $(WIDTH)
 
 clean:
-	rm -rf build spec
+	rm -rf build spec $(VENV)
