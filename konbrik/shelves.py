@@ -1,9 +1,10 @@
 """Parts placed in shelves and joined by net through local channels, lanes and side channels."""
 
+import collections
 import dataclasses
 
 from . import route, tech
-from .canvas import Canvas, Placed
+from .canvas import Canvas
 
 GAP = 1.0  # between a local channel and the next part
 WIRE = 0.3
@@ -114,6 +115,8 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
     Each part's pins go across on Metal2 to local Metal3 tracks at its right, which rise to Metal2 lanes
     above the shelf. A net whose lanes or pins lie in more than one shelf, or that is a port, takes a
     Metal3 track in a side channel: on the left for the nets in left, on the right for the others.
+    A net with one local track in a shelf and no side track takes no lane there, and its track only
+    joins its own pins.
     Ports are labelled on their side tracks. The lanes and side tracks of the nets in space keep their own
     pitch to their neighbours, so that sensitive nets couple little to others along their length.
     """
@@ -135,17 +138,17 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
             start = -width / 2
         starts.append((tech.snap(start), tech.snap(start + width)))
     half = max(max(-start, end) for start, end in starts)
+    shelves_of = collections.Counter(net for shelf in shelves for net in {net for part in shelf for net in part.nets})
+    shared = {net for net, count in shelves_of.items() if count > 1}
 
     placed = {}
     lanes = {}  # net: [(lane y, x of each local track)]
-    locals_by_net = {}
     y = 0.0
     for shelf, (start, _) in zip(shelves, starts):
         x = start
         tracks_here = []  # (net, x, lowest pin y)
         top = y
         for part in shelf:
-            box = outline(canvas, part.cell)
             item = canvas.place(part.cell, x, tech.snap(y + FLOOR))
             placed[part.name] = item
             top = max(top, item.outline.top)
@@ -175,7 +178,12 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
         for net, xt, level in tracks_here:
             low, high, xs_net = spans.get(net, (level, level, set()))
             spans[net] = (min(low, level), max(high, level), xs_net | {xt})
-        order = apart(list(spans), space)
+        alone = [net for net, (_, _, xs_net) in spans.items() if len(xs_net) == 1 and net not in shared and net not in ports]
+        for net in alone:
+            low, high, xs_net = spans[net]
+            if high > low:
+                route.vwire(canvas, route.ALONG, min(xs_net), low, high, route.TRACK_WIRE)
+        order = apart([net for net in spans if net not in alone], space)
         levels = spaced(order, space, tech.snap(top + LANE_GAP))
         for net in order:
             lane = levels[net]
@@ -184,11 +192,10 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
                 route.vwire(canvas, route.ALONG, xt, low, lane, route.TRACK_WIRE)
                 route.via(canvas, xt, lane, route.ACROSS, route.ALONG)
             lanes.setdefault(net, []).append((lane, sorted(xs_net)))
-            locals_by_net.setdefault(net, set()).update(xs_net)
         y = tech.snap(max(levels.values(), default=top) + LANE_GAP + 1.0)
 
     # side channels
-    sided = [net for net in lanes if len(lanes[net]) > 1 or net in ports]
+    sided = [net for net in lanes if net in shared or net in ports]
     for net in ports:
         if net not in lanes:
             raise ValueError(f"port {net} has no pin in any part")

@@ -7,7 +7,7 @@ from konbrik import tech
 from konbrik.canvas import Canvas
 from konbrik.cell import Cell
 from konbrik.primitives import HbtPair, MosMirror
-from konbrik.shelves import Part, draw_shelves, footprint, pack
+from konbrik.shelves import CHANNEL, Part, draw_shelves, footprint, local_tracks, pack
 
 MIRROR = MosMirror(kind="n", ratios=(1, 2))
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -34,8 +34,8 @@ class Shelved(Cell):
         draw_shelves(canvas, pack(canvas, list(self.parts), self.width), self.ports, self.left)
 
 
-def flat_nets(top: db.Cell) -> list[set]:
-    """Label sets of the metal nets of the flattened cell, child labels included."""
+def extraction(top: db.Cell) -> tuple:
+    """The metal nets of the flattened cell, child labels included, and the metal layers."""
     layout = top.layout()
     flat = db.Layout()
     flat.dbu = layout.dbu
@@ -55,6 +55,12 @@ def flat_nets(top: db.Cell) -> list[set]:
         l2n.connect(metals[below], layer)
         l2n.connect(layer, metals[above])
     l2n.extract_netlist()
+    return l2n, metals
+
+
+def flat_nets(top: db.Cell) -> list[set]:
+    """Label sets of the metal nets of the flattened cell."""
+    l2n, _ = extraction(top)
     circuit = next(l2n.netlist().each_circuit_top_down())
     return [set(net.name.split(",")) for net in circuit.each_net() if net.name]
 
@@ -63,6 +69,17 @@ def net_of(nets: list[set], label: str) -> set:
     found = [names for names in nets if label in names]
     assert len(found) == 1, f"{label} is on {len(found)} nets"
     return found[0]
+
+
+def reach(top: db.Cell, x: float, y: float) -> db.DBox:
+    """Bounding box of every metal shape of the net through the Metal3 at (x, y)."""
+    l2n, metals = extraction(top)
+    net = l2n.probe_net(metals["Metal3"], db.DPoint(x, y))
+    assert net is not None, f"no Metal3 at ({x}, {y})"
+    box = db.Box()
+    for layer in metals.values():
+        box += l2n.shapes_of_net(net, layer, True).bbox()
+    return box.to_dtype(top.layout().dbu)
 
 
 # PACKING
@@ -97,6 +114,41 @@ def test_left_ports_face_left(kit, layout):
     xs = {shape.text.string: shape.text.trans.disp.x * layout.dbu for shape in top.shapes(layout.layer(number, tech.TEXT_DATATYPE)).each()}
     child = top.dbbox()
     assert xs["a"] < child.center().x < min(xs["b"], xs["g"], xs["VSS"])
+
+
+# LANES
+def test_net_on_one_track_takes_no_lane(kit, layout):
+    part = Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS"))
+    canvas = Canvas(layout.create_cell("host"), kit)
+    item = draw_shelves(canvas, [[part]], ("a", "b", "g"))["X"]
+    xs = local_tracks(part, tech.snap(item.outline.right + CHANNEL))
+    assert reach(canvas.cell, xs["VSS"], item.pin("S").centre[1]).top <= item.outline.top
+    assert reach(canvas.cell, xs["a"], item.pin("D1").centre[1]).top > item.outline.top
+    assert net_of(flat_nets(canvas.cell), "S") == {"S", "B"}
+
+
+def test_net_on_two_parts_keeps_its_lane(kit, layout):
+    parts = [Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS"))]
+    canvas = Canvas(layout.create_cell("host"), kit)
+    placed = draw_shelves(canvas, [parts], ())
+    x_tracks, y_tracks = (local_tracks(part, tech.snap(placed[part.name].outline.right + CHANNEL)) for part in parts)
+    top = max(item.outline.top for item in placed.values())
+    lane = reach(canvas.cell, x_tracks["b"], placed["X"].pin("D2").centre[1])
+    assert lane.top > top
+    assert lane.right >= y_tracks["b"]
+    assert reach(canvas.cell, x_tracks["a"], placed["X"].pin("D1").centre[1]).top <= top
+    assert reach(canvas.cell, y_tracks["c"], placed["Y"].pin("D2").centre[1]).top <= top
+    nets = flat_nets(canvas.cell)
+    assert {"D1", "D2"} in nets
+    assert net_of(nets, "G") == {"G"}
+
+
+def test_net_on_one_track_in_two_shelves_keeps_its_lanes(kit, layout):
+    parts = [Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS"))]
+    canvas = Canvas(layout.create_cell("host"), kit)
+    draw_shelves(canvas, [[parts[0]], [parts[1]]], ())
+    nets = flat_nets(canvas.cell)
+    assert sorted(map(sorted, nets)) == [["B", "S"], ["D1"], ["D1", "D2"], ["D2"], ["G"]]
 
 
 # REFUSALS
