@@ -2,6 +2,7 @@
 
 import collections
 import dataclasses
+import math
 
 from . import route, tech
 from .canvas import Canvas
@@ -12,6 +13,7 @@ CHANNEL = 0.6  # part outline to its first local track
 LANE_GAP = 0.8  # shelf top to its first lane, and last lane to the next shelf
 PORT = 0.6  # length of a port's pin on its side track
 FLOOR = 1.2  # shelf bottom to its parts, for the ring taps' wires below them
+SHORTEST = math.ceil(round(tech.RULES["Mn.d"] / route.TRACK_WIRE / tech.GRID, 6)) * tech.GRID  # a track of Mn.d alone
 
 
 @dataclasses.dataclass(frozen=True)
@@ -179,10 +181,10 @@ def draw_shelves(canvas: Canvas, shelves: list[list], ports: tuple, left: tuple 
             low, high, xs_net = spans.get(net, (level, level, set()))
             spans[net] = (min(low, level), max(high, level), xs_net | {xt})
         alone = [net for net, (_, _, xs_net) in spans.items() if len(xs_net) == 1 and net not in shared and net not in ports]
+        # A lone pin's via pad is under Mn.d on its own, so its track keeps a length that meets it.
         for net in alone:
             low, high, xs_net = spans[net]
-            if high > low:
-                route.vwire(canvas, route.ALONG, min(xs_net), low, high, route.TRACK_WIRE)
+            route.vwire(canvas, route.ALONG, min(xs_net), low, max(high, tech.snap(low + SHORTEST)), route.TRACK_WIRE)
         order = apart([net for net in spans if net not in alone], space)
         levels = spaced(order, space, tech.snap(top + LANE_GAP))
         for net in order:

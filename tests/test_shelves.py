@@ -143,6 +143,21 @@ def test_net_on_two_parts_keeps_its_lane(kit, layout):
     assert net_of(nets, "G") == {"G"}
 
 
+# The nets a and c each hold one pin, so their tracks are no longer than the Mn.d area needs.
+def test_track_of_a_lone_pin_meets_the_least_area(kit, layout):
+    parts = [Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS"))]
+    canvas = Canvas(layout.create_cell("host"), kit)
+    placed = draw_shelves(canvas, [parts], ())
+    l2n, metals = extraction(canvas.cell)
+    for name, net, pin in (("X", "a", "D1"), ("Y", "c", "D2")):
+        xs = local_tracks(parts[0 if name == "X" else 1], tech.snap(placed[name].outline.right + CHANNEL))
+        found = l2n.probe_net(metals["Metal3"], db.DPoint(xs[net], placed[name].pin(pin).centre[1]))
+        shapes = l2n.shapes_of_net(found, metals["Metal3"], True)
+        area = sum(polygon.area() for polygon in shapes.each_merged()) * canvas.cell.layout().dbu ** 2
+        assert area >= tech.RULES["Mn.d"], f"{net}: {area:.4f} um2"
+        assert area < 2 * tech.RULES["Mn.d"]
+
+
 def test_net_on_one_track_in_two_shelves_keeps_its_lanes(kit, layout):
     parts = [Part("X", MIRROR, ("a", "b", "g", "VSS", "VSS")), Part("Y", MIRROR, ("b", "c", "g", "VSS", "VSS"))]
     canvas = Canvas(layout.create_cell("host"), kit)
