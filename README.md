@@ -8,20 +8,20 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages that are missing, builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
+| `make` | Creates the project's virtual environment .venv with the system's python3 and installs klayout, numpy and pytest into it (and Debian's python3-venv through apt-get where python3 has no ensurepip), builds every layout into build/gds, writes the SPICE and LEF views into cells/ and lef/ and prints a line per cell |
 | `make test` | Builds every view afresh into build/, runs the guard-ring check and pytest, and then `signoff run signoff/elliptic_lpf.toml` whole |
 | `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run. `ONLY=mos_row_cell` draws from one sampler |
 | `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
 | `make lpf-table RUN=text` | Writes the tables of doc/elliptic_lpf.md from the filter's bench runs that `make test` leaves in build/signoff/, naming the run by the given text |
 | `make picture GDS=file CELL=name OUT=file.png` | Renders a cell of a GDS file into a small PNG with a fixed colour per layer (benches/layout_picture.py), as the op-amp note's pictures are made |
 
-CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints signoff/pending.
+Every Python step of the Makefile runs from .venv, whose bin folder leads PATH, so the benches that sign-off starts as python3 run in it too. CI runs `.ci/run`, which runs `make` once with nothing but /usr/sbin, /usr/bin, /sbin and /bin on PATH, so that Debian's own python3 sets up the project, then runs `make test` and prints signoff/pending.
 
 ## Tools that must be on the machine
 
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCells and ngspice models.
 - `signoff`, the sign-off command. It runs the kit's DRC and LVS, extracts parasitics and holds every figure of the specification to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- Python 3.10 or newer with pip. The packages klayout, numpy and pytest are installed by `make` when missing.
+- Python 3.11 or newer as python3, with its venv module. The packages klayout, numpy and pytest are installed into .venv by `make`.
 
 ## Cells
 
