@@ -205,3 +205,68 @@ Three attempts to make the operating point itself faster were made on copies of 
 - KLU (`.option klu`) halved a tt operating point (about 2.5 s against 6.5 s), but its gmin and source stepping failed on mismatch sample 3 at codes 15 and 3, with and without noopiter and rshunt, and in the tran bench's first AC run at tt. ngspice reports such a failure as an error, which voids the run. KLU also has no noise analysis.
 - Nodesets of the tt operating point on 44 or 482 nodes, with Newton first, converged without gmin stepping but took longer than gmin stepping from zero at tt, on sample 3 and at fast_hot.
 - An operating point by transient (`optran`) ended 2% off in supply current at tt, so it does not reach the operating point. Other gmin factors and a larger gmin gave no consistent gain.
+
+## Operating point on the extracted filter
+
+We timed one operating point of the whole filter in two forms, the schematic and the schematic with its three op-amps replaced by their extracted netlists (`signoff extract`). Each deck is the ac bench's netlist at bandwidth code 15, gain code 3 and 0.90 V input, with the corner's model libraries as sign-off writes them, and holds a single `op`. Every deck ran in its own folder with sign-off's .spiceinit settings, one thread each, two at a time on cores 6 and 7. The time is the processor time of the ngspice child, user plus system, so it includes reading the deck and the kit's models (about 4 to 5 s).
+
+The option sets are:
+- A: `.option noopiter reltol=1e-4 rshunt=1e12`, as the ac bench today
+- B: A with `gminfactor=2 itl1=100 itl2=50 srcsteps=0`
+- C: `.option reltol=1e-4 rshunt=1e12` (Newton first) with nodesets
+- D: C with `gminfactor=2 itl1=100 itl2=50 srcsteps=0`
+- E: B with nodesets, noopiter kept
+
+The nodesets are the schematic's node voltages at the same corner, from its run under A for C and D and under B for E. A nodeset is written for every named net of the schematic that the extracted deck has too. The named nets are those that the bench and the project's cells name, 1,224 in the schematic, of which the extracted deck has 916. The 308 left out are the inner nodes of the op-amps' resistor arrays, which extraction names afresh. Nodes inside the kit's own devices (the rppd's thermal node, the MIM's inner node) get no nodeset. The ratio is the extracted deck's time over the schematic's at the same corner, under A for A and C and under B for B, D and E. The last column is the largest change of the supply current and of either output against A on the same netlist.
+
+The table below is from `taskset -c 6,7 python3 benches/op_cost.py --workers 2` at commit d3196c3. Every run converged.
+
+| Corner | Netlist | Options | Processor time (s) | Iterations | Against the schematic | Steps | Nodesets (left out) | Supply (uA) | Against A: supply (nA), outputs (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | A | 7.6 | 659 |  | gmin |  | 153.575 | reference |
+| tt | schematic | B | 4.4 | 469 |  | gmin |  | 153.575 | 0.0007, 0.00841 |
+| tt | extracted | A | 25.1 | 1012 | 3.3x | gmin |  | 153.573 | reference |
+| tt | extracted | B | 17.8 | 863 | 4.1x | gmin |  | 153.573 | 0.0001, 0.00412 |
+| tt | extracted | C | 6.7 | 10 | 0.9x | Newton | 916 (308) | 153.573 | 0.0137, 0.00186 |
+| tt | extracted | D | 6.7 | 10 | 1.5x | Newton | 916 (308) | 153.573 | 0.0137, 0.00186 |
+| tt | extracted | E | 32.7 | 866 | 7.4x | gmin | 916 (308) | 153.573 | 0.007, 0.011 |
+| slow_cold | schematic | A | 6.6 | 564 |  | gmin |  | 101.589 | reference |
+| slow_cold | schematic | B | 7.5 | 629 |  | gmin |  | 101.589 | 0.0004, 0.0538 |
+| slow_cold | extracted | A | 20.9 | 1067 | 3.2x | gmin |  | 101.587 | reference |
+| slow_cold | extracted | B | 61.4 | 1696 | 8.1x | gmin |  | 101.587 | 0.0013, 0.00287 |
+| slow_cold | extracted | C | 4.9 | 6 | 0.7x | Newton | 916 (308) | 101.587 | 0.0012, 0.00506 |
+| slow_cold | extracted | D | 5.2 | 6 | 0.7x | Newton | 916 (308) | 101.587 | 0.0012, 0.00506 |
+| slow_cold | extracted | E | 25.3 | 1016 | 3.4x | gmin | 916 (308) | 101.587 | 0.002, 0.0042 |
+| fast_hot | schematic | A | 7.8 | 547 |  | gmin |  | 225.931 | reference |
+| fast_hot | schematic | B | 4.7 | 484 |  | gmin |  | 225.931 | 0.0003, 0.0217 |
+| fast_hot | extracted | A | 20.4 | 768 | 2.6x | gmin |  | 225.920 | reference |
+| fast_hot | extracted | B | 11.7 | 379 | 2.5x | gmin |  | 225.920 | 0.0004, 0.0116 |
+| fast_hot | extracted | C | 122.2 | 873 | 15.7x | gmin | 916 (308) | 225.920 | 0.0004, 0.00963 |
+| fast_hot | extracted | D | 120.3 | 483 | 25.7x | gmin | 916 (308) | 225.920 | 0.0007, 0.0207 |
+| fast_hot | extracted | E | 74.2 | 382 | 15.9x | gmin | 916 (308) | 225.920 | 0.001, 0.0114 |
+| slow_hot | schematic | A | 15.4 | 748 |  | gmin |  | 161.301 | reference |
+| slow_hot | schematic | B | 4.1 | 374 |  | gmin |  | 161.301 | 0.0007, 0.00893 |
+| slow_hot | extracted | A | 20.2 | 783 | 1.3x | gmin |  | 161.300 | reference |
+| slow_hot | extracted | B | 26.2 | 1075 | 6.4x | gmin |  | 161.300 | 0.0129, 0.00486 |
+| slow_hot | extracted | C | 84.1 | 808 | 5.5x | gmin | 916 (308) | 161.300 | 0.014, 0.00643 |
+| slow_hot | extracted | D | 125.4 | 1179 | 30.7x | gmin | 916 (308) | 161.300 | 0.0129, 0.00931 |
+| slow_hot | extracted | E | 81.7 | 1078 | 20.0x | gmin | 916 (308) | 161.300 | 0.0134, 0.0042 |
+| fast_cold | schematic | A | 6.4 | 775 |  | gmin |  | 138.491 | reference |
+| fast_cold | schematic | B | 5.1 | 413 |  | gmin |  | 138.491 | 0.0002, 0.00127 |
+| fast_cold | extracted | A | 29.6 | 1010 | 4.7x | gmin |  | 138.487 | reference |
+| fast_cold | extracted | B | 19.0 | 982 | 3.7x | gmin |  | 138.487 | 0.0011, 0.0118 |
+| fast_cold | extracted | C | 5.1 | 6 | 0.8x | Newton | 916 (308) | 138.487 | 0.0045, 0.00407 |
+| fast_cold | extracted | D | 5.9 | 6 | 1.1x | Newton | 916 (308) | 138.487 | 0.0045, 0.00407 |
+| fast_cold | extracted | E | 30.2 | 894 | 5.9x | gmin | 916 (308) | 138.487 | 0.0001, 0.00178 |
+
+No option set keeps the extracted filter within three times the schematic at every corner.
+- A is the nearest. It takes 20 to 30 s on the extracted filter, 1.3 to 4.7 times the schematic. It misses at fast_cold (4.7) and is at the limit at tt (3.3) and slow_cold (3.2).
+- B saves iterations on the schematic at four corners of five, but not on the extracted filter, which needs 1,696 iterations and 61 s at slow_cold (8.1 times).
+- C and D solve by Newton from the nodesets in 6 to 10 iterations at tt, slow_cold and fast_cold, in 5 to 7 s, less than the schematic takes under A. At fast_hot and slow_hot Newton does not converge from the nodesets, and the gmin stepping that follows takes 84 to 125 s, slower than A from zero.
+- E needs as many iterations as B at tt and at both hot corners and fewer at both cold ones, but each iteration costs two to six times as much, so it is slower than B at every corner but slow_cold.
+
+With nodesets each gmin iteration of the extracted deck costs more, about five times as much at fast_hot (C, 873 iterations in 122 s, against A, 768 in 20 s). We have not found why.
+
+Note that C, D and E need the schematic's operating point first, so their cost is the schematic run plus the extracted one. Every variant ends within 0.014 nA of supply current and 0.06 uV at the outputs of A on the same netlist.
+
+A second run of the same command gave the same iteration counts in every row, and processor times up to 50% apart on the short schematic runs, with other jobs on the machine's remaining cores. Its ratios move accordingly (A at tt 3.6, at fast_cold 3.9, at slow_cold 2.2), and they lead to the same finding. The earlier figures of 282 to 342 s for A on the extracted filter were not reproduced on this extraction and netlist.
