@@ -6,17 +6,17 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 
 * The operating point starts from gmin stepping at once, because plain
 * Newton iterations never converge on this network and cost a third of the time.
-* gmin falls by a factor of 2 a step instead of 10, which takes about a third
-* fewer iterations with the same node voltages to 1e-7.
+* gmin keeps ngspice's factor of 10 a step. A factor of 2 took more iterations
+* at slow_cold, and more still on the filter with its extracted op-amps.
 * reltol of 1e-4 moves no printed figure in its fifth digit and saves a fifth more.
 * The shunt of 1e12 ohm on every node lets the operating point converge where the
 * op-amps' CMFB integrators left it failing (fast_hot at 0.85 V input); it moves
 * the supply current by 3 nA at tt. KLU is not used, because its gmin stepping
 * fails on some mismatch samples, where the sparse solver converges.
 * Every solve is bounded by count (itl1 for Newton, itl2 for each gmin step).
-* Source stepping is off, because its adaptive ramp ran 35,448 iterations on a
-* filter deck that could not converge, and no deck of the sign-off run needs it.
-.option noopiter reltol=1e-4 rshunt=1e12 gminfactor=2 itl1=100 itl2=50 srcsteps=0
+* Source stepping is off, because its adaptive ramp ran for minutes on a filter
+* deck that could not converge, and no deck of the sign-off run needed it.
+.option noopiter reltol=1e-4 rshunt=1e12 itl1=100 itl2=50 srcsteps=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}

@@ -33,7 +33,7 @@ foreach n 1 2 3 4 5
   circbyline .lib $reslib $rescorners[$n]
   circbyline .include $cell
   circbyline .temp $celsius
-  circbyline .option gmin=1e-15 gminfactor=2 itl1=100 itl2=50 srcsteps=0
+  circbyline .option gmin=1e-15 itl1=100 itl2=50 srcsteps=0
   circbyline Vdda vdda 0 1.2
   circbyline Xa vdda 0 vdda a1 a2 a3 bias
   circbyline Vla1 a1 0 0.7

@@ -22,7 +22,7 @@ Vbb4 bb4 0 dc {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
 Xbank s o b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd cmim_bank_u6p4_f26
 
 * counted solves, as in the filter's benches
-.option gminfactor=2 itl1=100 itl2=50 srcsteps=0
+.option itl1=100 itl2=50 srcsteps=0
 
 .control
 * The capacitance is read from the current that reaches O, so that the

@@ -4,7 +4,7 @@ Channel filter start-up from an en edge and from a supply ramp
 .param ramp = 0  ; 0: en rises at 5 us on a settled supply, 1: the supply and en ramp from 0 to 1.2 V in 10 us
 .param bwcode = 15
 .param gaincode = 3
-.option noopiter reltol=1e-4 rshunt=1e12 gminfactor=2 itl1=100 itl2=50 srcsteps=0  ; as the ac bench
+.option noopiter reltol=1e-4 rshunt=1e12 itl1=100 itl2=50 srcsteps=0  ; as the ac bench
 
 * SUPPLY AND ENABLE
 * The operating point takes the dc values, so it is the settled filter with en high.

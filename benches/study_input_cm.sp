@@ -17,7 +17,7 @@ R2 sum out2 {rcross}
 Rlift vdd sum {rlift}
 
 * counted solves, as in the filter's benches
-.option gminfactor=2 itl1=100 itl2=50 srcsteps=0
+.option itl1=100 itl2=50 srcsteps=0
 
 .control
 set num_threads=1
@@ -46,7 +46,7 @@ foreach n 1 2 3
   circbyline Vsub sub 0 0
   circbyline Ie e 0 4u
   circbyline XQ1 c b e sub npn13G2 Nx=4
-  circbyline .option gminfactor=2 itl1=100 itl2=50 srcsteps=0
+  circbyline .option itl1=100 itl2=50 srcsteps=0
   circbyline .end
   op
   let vbe = v(b) - v(e)

@@ -7,9 +7,9 @@ Channel filter 1 dB compression at 100 kHz after trim
 
 * Newton iterations come first, unlike the ac bench. With noopiter and reltol
 * 1e-4 the operating point at slow_hot and bandwidth code 5 failed every kind
-* of stepping and the transient op ran past the time-out. The shunt, the gmin
-* steps and the iteration counts are the ac bench's.
-.option reltol=1e-4 rshunt=1e12 gminfactor=2 itl1=100 itl2=50 srcsteps=0
+* of stepping and the transient op ran past the time-out. The shunt and the
+* iteration counts are the ac bench's.
+.option reltol=1e-4 rshunt=1e12 itl1=100 itl2=50 srcsteps=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 dc {vdd}

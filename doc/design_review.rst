@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16), its third round on the layout plan (DR-17 to DR-21) and one later review case (R2-1), each with the test or run that covers it or will cover it.
+The table below lists the findings of the design review of the channel-filter plan (DR-1 to DR-11), its second round on the op-amp and bias in the filter network (DR-12 to DR-16), its third round on the layout plan (DR-17 to DR-21), its fourth round on the cost cut, the op-amps' redraw and the area (DR-22 to DR-26) and one later review case (R2-1), each with the test or run that covers it or will cover it.
 Row names, fault names and figures are those of the plan (Channel filter on SG13G2: architecture, sections Specification, Trim, Common-mode levels, Layout and Verification).
 Most covering runs are at schematic level. The repository holds the primitives with their views and sign-off, the guard-ring check, the three op-amps laid out and signed off as cells, and the filter block (Bias, op-amps, banks, gain banks, trim logic and reference) as a schematic, which sign-off holds to the specification with the ac, tran and startup benches. The op-amps' own rows run on their extracted netlists. The filter itself is not laid out, so its rows are judged on the schematic only.
 
@@ -172,3 +172,30 @@ Most covering runs are at schematic level. The repository holds the primitives w
        Nodesets are not used: those of the tt operating point took longer than gmin stepping, and KLU, which halves an operating point, fails on a mismatch sample.
        The op-amps' own rows run on their extracted netlists through benches/seat.py, 15 runs a sign-off (three op-amps at five corners, both gain-code ends for op-amps 2 and 3). At commit 8905fc7 they took 740 processor-seconds with six runs at a time on eight cores (op-amp 1 at tt 29.4 s), against 613 s for the same runs on the schematic, so the extracted netlists add little. Each run solves one operating point for both loops, with Newton iterations first, because gmin stepping ran for more than 5 minutes on op-amp 3's extracted netlist at slow_hot.
        Not built yet: the timed extracted ac deck of the filter, because the filter is not laid out.
+   * - DR-22 The crossover has no room for the Miller nodes' wiring
+     - high
+     - By double injection op-amp 1 crosses over at 20.2 MHz at slow_cold on the schematic, against 20 MHz, and the wiring on ca and cb costs about 0.2% of crossover per fF. Even the rows-by-kind estimate of 32 to 52 fF leaves about 18 to 19 MHz.
+     - The op-amps are sized again on the schematic with the parasitic budgets as explicit capacitors (50 fF on ca and cb, 150 fF on each output, the other blocks' share on the summing nodes) until every op-amp row holds by double injection at the five corners, and the redraw then meets the budgets.
+     - The op-amp rows are now read by double injection (benches/seat.py, doc/opamp.md), so the margin that this finding names is the one that sign-off judges.
+       Not built yet: the sizing with the budget capacitors and the redraw.
+   * - DR-23 A Metal4 shield under the MIMs loads the nodes it protects
+     - high
+     - Metal5 over Metal4 carries 67.2 aF/µm² and 49.5 aF/µm of edge, so a blanket shield adds about 25 fF to an output under a 0.42 pF Miller plate and doubles the wiring of a ca or cb track under a shielded plate.
+     - No blanket shield. Each plate stands over its own side's devices, its own node's or supply wiring, or dummies, and ca, cb, vsense and the summing nodes run outside every MIM's footprint.
+     - Not built yet: the op-amps still have a shelf of their own for the MIMs, with no Metal4 under them.
+   * - DR-24 The summing-node budget was given to the op-amp whole
+     - medium
+     - The op-amp's table gave it the whole 30 fF, and the drawn op-amps carry 26.3 to 29.3 fF, while the bank's switches, the offset DAC, the network arrays and their wiring add to the same node.
+     - The 30 fF is the filter's and is split: op-amp 18 fF, bank at code 31 6 fF, offset DAC 2 fF, network and wiring 4 fF. The seat bench puts the other shares on inp and inn as capacitors.
+     - Not built yet: the seat bench does not yet place the other blocks' shares on the summing nodes, and no block's share is checked.
+   * - DR-25 The cost cut is measured before the steps that add the most cost
+     - high
+     - About 680 operating points took about 113 of the 151 processor-minutes at commit 9dfa880. The later steps add about 285 operating points and each MSB fault's rebuild and extraction of the flat filter, and the case for gminfactor 2 rested on iteration counts.
+     - The filter note keeps a processor-time table by bench, remeasured at the end of every step, and every option is chosen on the extracted filter too.
+     - COST_COVERED
+       Not built yet: the offset search, the temperature residuals and the extracted filter, whose costs the table will gain as they are built, and the timed extracted fault run.
+   * - DR-26 Figures from the last search run are not at the chosen codes
+     - medium
+     - With one-sided confirmation the last AC run is usually the rejected neighbour, so the supply current, the headroom minima and the offset would be read one code away.
+     - Every search run copies the supply current, the headroom minima, the output common modes and the differential output into the search log, and the deck prints the log's row whose codes equal the chosen ones or fails.
+     - benches/trim.ctl keeps each AC run's operating point (keepopinfo) and logs these figures, and benches/ac.sp prints the row at the chosen codes. The tests in ``tests/test_trim.py`` read the figures of a run that is not the last one, and fail a search that returns a code it never ran (the planted patch ``tests/faults/trim_unlogged_code.patch``, applied to a copy). The offset is referred by a tf analysis at the chosen codes, as before.

@@ -7,9 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "no_dc_solution.sp"
 BENCHES = ("ac.sp", "tran.sp", "startup.sp", "cmim_bank.sp")
-COUNTS = ("itl1=100", "itl2=50", "srcsteps=0", "gminfactor=2")
+COUNTS = ("itl1=100", "itl2=50", "srcsteps=0")
 
-# The deck without a solution takes 37,168 iterations under the ac bench's options: dynamic
+# The deck without a solution takes 37,370 iterations under the ac bench's options: dynamic
 # gmin stepping, ngspice's true gmin stepping and its transient operating point, each ending
 # on its own count. The bound below leaves room for another ngspice version's accounting.
 MOST_ITERATIONS = 50_000

@@ -65,13 +65,11 @@ def test_known_offset_in_both_signs(tmp_path, volts):
     assert found["offset_in_mv"] == pytest.approx(volts * 1e3, abs=1e-6), log
 
 
-# The outputs sit at 0.70 V and converge to reltol 1e-4, so the 32 mV differential output of
-# 0.5 mV at the input is known to about 0.1 mV, and the input offset to about 0.5%.
 @pytest.mark.parametrize("volts", [0.5e-3, -0.3e-3])
 def test_bench_offset_on_the_stand_in(tmp_path, volts):
     found, log = bench(tmp_path, input_offset=volts)
     assert found["bw_code"] == 14, log
-    assert found["offset_in_mv"] == pytest.approx(volts * 1e3, rel=0.01)
+    assert found["offset_in_mv"] == pytest.approx(volts * 1e3, abs=1e-6)
     assert "noise_in_dbm" in found
 
 
