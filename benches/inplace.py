@@ -10,6 +10,7 @@ import sys
 import tempfile
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -150,7 +151,7 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, he
         for line, broken in dict(breaks).items():
             if text.count(line) != [pair[0] for pair in breaks].count(line):
                 raise BenchError(f"the row of the CMFB sense devices ({line.split()[0]}) was not found once in each op-amp")
-            text = text.replace(line, "VCMPROBE vsg vsense dc 0 ac {cmac}\n" + broken)
+            text = text.replace(line, "VCMPROBE vsg vsense dc 0 ac {cmac}\nICMPROBE 0 vsense dc 0 ac 0\n" + broken)
         text = text.replace(f"{PORTS}\n", f"{PORTS} params: cmac=0\n")
     lines.append(text)
 
@@ -164,12 +165,14 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, he
     lines += [f"EBW{bit} bw{bit} 0 vdd 0 {(BW_CODE >> bit) & 1}" for bit in range(BW_BITS)]
     lines += [f"EGAIN{bit} gain{bit} 0 vdd 0 {(gain >> bit) & 1}" for bit in range(GAIN_BITS)]
     if mode == "seat":
-        lines.append("VCMPROBE cmg cms dc 0 ac 1")
+        lines += ["VCMPROBE cmg cms dc 0 ac 1", "ICMPROBE 0 cms dc 0 ac 0"]
     for k in (1, 2, 3):
         dm = 0.5 if (mode in ("dm", "seat") and probe == k) else 0.0
         p, n = OUTPUTS[k]
-        lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0 ac {dm}", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0 ac {-dm}",
-                  f"VDD{k} vdd{k} vdd dc 0", f"VOUP{k} {p}_pin {p} dc 0", f"VOUN{k} {n}_pin {n} dc 0"]
+        lines += [f"VPRP{k} {y[k]['p']} {x[k]['p']} dc 0", f"VPRN{k} {y[k]['n']} {x[k]['n']} dc 0", f"VDD{k} vdd{k} vdd dc 0",
+                  f"VOUP{k} {p}_pin {p} dc 0 ac {dm}", f"VOUN{k} {n}_pin {n} dc 0 ac {-dm}"]
+        if dm:
+            lines += [f"IOUP{k} 0 {p}_pin dc 0 ac 0", f"IOUN{k} 0 {n}_pin dc 0 ac 0"]
     lines += ["CLP outp 0 1p", "CLN outn 0 1p", *block(mode, probe, seat[0] if seat else "")]
     if mode in STARTUP:
         lines += startup_control(mode)
@@ -286,12 +289,11 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
     elif mode == "step":
         analysis = "\n".join(["tran 5n 6u"] + [f"let cm{k} = (v({OUTPUTS[k][0]}) + v({OUTPUTS[k][1]})) / 2" for k in (1, 2, 3)]
                               + [f"wrdata step{k}.txt cm{k}" for k in (1, 2, 3)])
+    elif mode == "ol":
+        analysis = "ac dec 40 10 2g\nlet curve = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nwrdata curve.txt curve"
     else:
-        # Voltage injection in series with a high-impedance input: the op-amp pins, or the CMFB gate.
-        k = probe
-        expression = {"dm": f"-(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))", "cm": f"-v(xop{k}.vsense) / v(xop{k}.vsg)",
-                      "ol": "(v(o1p) - v(o1n)) / (v(y1p) - v(y1n))"}[mode]
-        analysis = f"ac dec 40 10 2g\nlet curve = {expression}\nwrdata curve.txt curve"
+        loop = output_break(probe) if mode == "dm" else cmfb_break(probe)
+        analysis = injection([[loop]], "ac dec 40 10 2g")
     with tempfile.TemporaryDirectory(prefix="inplace_") as folder:
         text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
         stdout = simulate(Path(folder), text, analysis, f"{corner['name']} {mode} opamp{probe}")
@@ -301,7 +303,97 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
             return parse_figures(stdout, [f"startup_{mode}_us"] + (["idd_off_ua"] if mode == "en" else []))
         if mode == "step":
             return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
-        return {"gain" if mode == "ol" else "loop": read_complex(Path(folder, "curve.txt"))}
+        if mode == "ol":
+            return {"gain": read_complex(Path(folder, "curve.txt"))}
+        return {"loop": read_injection(Path(folder), "loop")[0]}
+
+
+# LOOP GAIN
+@dataclass(frozen=True)
+class Break:
+    """A loop opened by series voltage sources, with the shunt current sources that drive the same node.
+
+    The returned side is the one the loop drives (the op-amp's output pin, the sense node), the forward side the one
+    that carries the signal on into the loop. Both currents are taken out of the injection node.
+    """
+    name: str
+    series: tuple  # (device, ac magnitude) of the voltage run
+    shunt: tuple  # (device, ac magnitude) of the current run
+    forward: str
+    returned: str
+    into_forward: str
+    into_returned: str
+
+
+def output_break(k: int) -> Break:
+    """Op-amp k's differential loop at its output pins, driven +0.5 and -0.5 on the two sides.
+
+    VOUP runs from the pin to the network, so its current leaves the pin towards the forward side.
+    """
+    p, n = OUTPUTS[k]
+    into_forward = f"(i(voup{k}) - i(voun{k}))"
+    return Break("loop", ((f"voup{k}", 0.5), (f"voun{k}", -0.5)), ((f"ioup{k}", 0.5), (f"ioun{k}", -0.5)),
+                 f"v({p}) - v({n})", f"v({p}_pin) - v({n}_pin)", into_forward, f"1 - {into_forward}")
+
+
+def cmfb_break(k: int) -> Break:
+    """Op-amp k's CMFB loop in the cm mode, between the sense node and the gates that it drives."""
+    return probe_break(f"v.xop{k}.vcmprobe", f"i.xop{k}.icmprobe", f"xop{k}.vsg", f"xop{k}.vsense")
+
+
+def probe_break(source: str, current: str, gates: str, sense: str) -> Break:
+    """A CMFB break whose series source runs from the gates to the sense node, with the current driven into the sense node."""
+    return Break("cmfb", ((source, 1.0),), ((current, 1.0),), f"v({gates})", f"v({sense})", f"(-i({source}))",
+                 f"1 + i({source})")
+
+
+def injection(groups: list[list[Break]], sweep: str) -> str:
+    """ngspice lines for a series-voltage and a shunt-current sweep of each group of breaks, every source set before each
+    sweep. Each break leaves NAME_series.txt (returned and forward voltages) and NAME_shunt.txt (currents into the
+    returned and the forward side), for read_injection."""
+    every = [item for group in groups for item in group]
+    lines = ["set wr_singlescale"]
+    for group in groups:
+        for run in ("series", "shunt"):
+            for item in every:
+                for kind in ("series", "shunt"):
+                    for device, magnitude in getattr(item, kind):
+                        lines.append(f"alter @{device}[acmag] = {magnitude if (item in group and kind == run) else 0}")
+            lines.append(sweep)
+            for item in group:
+                returned, forward = (item.returned, item.forward) if run == "series" else (item.into_returned, item.into_forward)
+                lines += [f"let {item.name}_returned = {returned}", f"let {item.name}_forward = {forward}",
+                          f"wrdata {item.name}_{run}.txt {item.name}_returned {item.name}_forward"]
+    return "\n".join(lines)
+
+
+def read_injection(folder: Path, name: str) -> tuple[list, list]:
+    """The loop gain of a break by double injection, and its reading by voltage injection alone.
+
+    With Tv = -v(returned)/v(forward) and Ti = i(returned)/i(forward), T = (Tv Ti - 1)/(Tv + Ti + 2) (R. D. Middlebrook,
+    Measurement of loop gain in feedback systems, 1975).
+    """
+    series = read_columns(folder / f"{name}_series.txt", 5)
+    shunt = read_columns(folder / f"{name}_shunt.txt", 5)
+    if len(series) != len(shunt):
+        raise BenchError(f"{name}: the series run holds {len(series)} points and the shunt run {len(shunt)}")
+    loop, alone = [], []
+    for first, second in zip(series, shunt):
+        frequency = first[0]
+        if not all(math.isfinite(value) for value in first + second):
+            raise BenchError(f"{name}: a reading at {frequency:g} Hz is not finite")
+        if not math.isclose(frequency, second[0], rel_tol=1e-9):
+            raise BenchError(f"{name}: the series run is at {frequency:g} Hz where the shunt run is at {second[0]:g} Hz")
+        returned, forward = complex(first[1], first[2]), complex(first[3], first[4])
+        into_returned, into_forward = complex(second[1], second[2]), complex(second[3], second[4])
+        if forward == 0 or into_forward == 0:
+            raise BenchError(f"{name}: no signal on the forward side at {frequency:g} Hz")
+        voltage, current = -returned / forward, into_returned / into_forward
+        if voltage + current + 2 == 0:
+            raise BenchError(f"{name}: the two readings cancel at {frequency:g} Hz")
+        loop.append((frequency, (voltage * current - 1) / (voltage + current + 2)))
+        alone.append((frequency, voltage))
+    return loop, alone
 
 
 # MEASUREMENT
@@ -528,7 +620,9 @@ def report(table: dict, starts: dict, command: str, commit: str) -> str:
     lines = [f"<!-- generated by {command}; edit benches/inplace.py, not this file -->",
              "# Op-amps in place: figures per corner", "",
              f"Run: `{command}` at commit {commit}, on the schematic netlists, in the filter network of kit rppd and cap_cmim devices, "
-             "driven by the Bias block, at both ends of the gain code and at 0.85, 0.90 and 0.95 V input common mode.", "",
+             "driven by the Bias block, at both ends of the gain code and at 0.85, 0.90 and 0.95 V input common mode. "
+             "Both loops are read by double injection (a series-voltage and a shunt-current sweep), the differential loop at the "
+             "op-amp's output pins and the CMFB loop between the sense node and the gates that it drives.", "",
              "| Corner | Op-amp | Open-loop gain (dB) | Crossover (MHz) | Margin (deg) | CMFB crossover (MHz) | CMFB margin (deg) | CM step overshoot | "
              "Output CM (V) | Summing node (V) | Tail (mV) | At 0.85 V input: node (V), tail (mV) | Current (uA) | Returned (uA) | Missed |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import inplace  # noqa: E402
 from konbrik.write.spice import statements  # noqa: E402
-from inplace import OUTPUTS, SUMMING, BenchError, crossover, db, parse_op, read_complex  # noqa: E402
+from inplace import OUTPUTS, SUMMING, BenchError, crossover, db, parse_op, read_complex, read_injection  # noqa: E402
 
 DEFAULT_GAIN_END = "high"
 FIGURES = ("gain_db", "ugb_mhz", "pm_deg", "cmfb_ugb_mhz", "cmfb_pm_deg", "output_cm_mv", "current_ua")
@@ -143,27 +143,26 @@ def seat_netlist(path: Path, cell: str) -> tuple[str, str]:
 
 
 # RUN
-# Ten points a decade move the crossovers by under 0.1% and the margins by under 0.05 degree against the forty of
-# benches/inplace.py (op-amp 1 at tt).
+# Ten points a decade read the crossover 0.1% lower and the margins within 0.01 degree of the forty of
+# benches/inplace.py (op-amp 1's schematic at tt).
 SWEEP = "ac dec 10 10 2g"
 
 
-def analysis(k: int) -> str:
-    """Both loops from one sweep, and the operating point that keepopinfo leaves in op1.
+def breaks(k: int) -> list:
+    """The differential loop at op-amp k's output pins and the CMFB loop at the sense node."""
+    return [inplace.output_break(k), inplace.probe_break("vcmprobe", "icmprobe", SENSE[1], SENSE[0])]
 
-    The differential injection at the pins and the common-mode one at the sense node run at once, because each ac
-    sweep solves its own operating point, which is most of the bench's time. In a symmetric netlist neither reaches the
-    other's reading. With 30 fF on one output, 10 fF on one collector and 5 fF inside one sense resistor, the margins
-    moved by 0.1 and 0.25 degree against two sweeps (op-amp 1 at fast_cold).
+
+def analysis(k: int) -> str:
+    """Both loops by double injection, and the operating point that keepopinfo leaves in op1.
+
+    Each loop takes a series and a shunt sweep of its own. With both loops in one pair of sweeps, op-amp 1's extracted
+    netlist at fast_cold read 0.6% more crossover, 0.7 degree less margin and 2% more CMFB crossover, because its outputs
+    and sense node are not symmetric.
     """
     p, n = OUTPUTS[k]
-    return "\n".join([
-        "option keepopinfo",
-        SWEEP,
-        f"let loop = -(v(s{k}p) - v(s{k}n)) / (v(y{k}p) - v(y{k}n))",
-        f"let cmfb = -v({SENSE[0]}) / v({SENSE[1]})",
-        "wrdata loop.txt loop", "wrdata cmfb.txt cmfb",
-        "setplot op1", f"print v({p}) v({n}) i(vdd{k})"])
+    groups = [[item] for item in breaks(k)]
+    return "\n".join(["option keepopinfo", inplace.injection(groups, SWEEP), "setplot op1", f"print v({p}) v({n}) i(vdd{k})"])
 
 
 OPEN_LOOP = "ac lin 1 10 10\nlet gain = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nwrdata gain.txt gain"
@@ -208,8 +207,8 @@ def measure(k: int, header: Path, netlist: Path, folder: Path, corner: str, end:
     alone.mkdir(exist_ok=True)
     inplace.simulate(alone, inplace.open_loop_deck({"name": corner}, k, end, header=str(header), seat=seat), OPEN_LOOP,
                      f"{corner} open-loop opamp{k}")
-    return figures(k, parse_op(stdout), read_complex(alone / "gain.txt", 1), read_complex(folder / "loop.txt"),
-                   read_complex(folder / "cmfb.txt"))
+    return figures(k, parse_op(stdout), read_complex(alone / "gain.txt", 1), read_injection(folder, "loop")[0],
+                   read_injection(folder, "cmfb")[0])
 
 
 def environment(name: str) -> str:
