@@ -292,8 +292,8 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
     elif mode == "ol":
         analysis = "ac dec 40 10 2g\nlet curve = (v(o1p) - v(o1n)) / (v(y1p) - v(y1n))\nwrdata curve.txt curve"
     else:
-        loop = output_break(probe) if mode == "dm" else cmfb_break(probe)
-        analysis = injection([[loop]], "ac dec 40 10 2g")
+        opened = output_break(probe) if mode == "dm" else cmfb_break(probe)
+        analysis = injection([[opened]], "ac dec 40 10 2g")
     with tempfile.TemporaryDirectory(prefix="inplace_") as folder:
         text = open_loop_deck(corner, probe, gain_end) if mode == "ol" else deck(corner, probe, mode, gain_end, input_cm)
         stdout = simulate(Path(folder), text, analysis, f"{corner['name']} {mode} opamp{probe}")
@@ -305,7 +305,7 @@ def run(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float) -> 
             return {k: read_real(Path(folder, f"step{k}.txt")) for k in (1, 2, 3)}
         if mode == "ol":
             return {"gain": read_complex(Path(folder, "curve.txt"))}
-        return {"loop": read_injection(Path(folder), "loop")[0]}
+        return {"loop": read_injection(Path(folder), opened.name)[0]}
 
 
 # LOOP GAIN

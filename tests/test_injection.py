@@ -119,6 +119,18 @@ def test_the_decks_hold_every_injection_source():
     assert cm.count("ICMPROBE 0 vsense dc 0 ac 0") == len(inplace.opamps())
 
 
+@pytest.mark.parametrize("mode, name", [("dm", "loop"), ("cm", "cmfb")])
+def test_the_in_place_loop_modes_read_their_own_break(monkeypatch, mode, name):
+    def fake(folder, text, analysis, label):
+        assert f"wrdata {name}_series.txt" in analysis and f"wrdata {name}_shunt.txt" in analysis
+        write(folder, name, GOOD_SERIES, GOOD_SHUNT)
+        return ""
+
+    monkeypatch.setattr(inplace, "simulate", fake)
+    result = inplace.run(inplace.corners()[0], 2, mode, "high", inplace.SUMMING)
+    assert [point[0] for point in result["loop"]] == [10.0, 20.0]
+
+
 # READINGS
 def write(folder, name, series, shunt):
     for run, rows in (("series", series), ("shunt", shunt)):
