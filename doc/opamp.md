@@ -61,10 +61,13 @@ We kept the divider rather than a reference that does not follow VDD. The supply
 
 ## Bench
 
-benches/inplace.py places the three op-amps in the filter at every corner. It now runs on the filter block's own netlist (EllipticLpf, doc/elliptic_lpf.md), opened at each op-amp's pins, supply and outputs, with the banks at bandwidth code 14 and the gain code at its ends. The Bias block feeds the op-amps, and the block's gated divider makes vcm. The bench runs on schematic netlists, not extracted ones. The figures of doc/opamp_figures.md come from this form of the bench, run on the block at commit edfb340.
+benches/inplace.py places the three op-amps in the filter at every corner. It now runs on the filter block's own netlist (EllipticLpf, doc/elliptic_lpf.md), opened at each op-amp's pins, supply and outputs, with the banks at bandwidth code 14 and the gain code at its ends. The Bias block feeds the op-amps, and the block's gated divider makes vcm. The bench runs on schematic netlists, not extracted ones.
 
-- The differential loop of each op-amp is opened by a voltage source in series with its input pins. The crossover and phase margin are read at the last 0 dB crossing, because op-amp 1's loop contains the biquad's own integrator loop.
-- The CMFB loop is opened at vsense, in front of the gates of both the proportional and the sensing pair, which draw no current.
+- Both loops are read by double injection. A series voltage and then a shunt current are injected at the break, each in an ac sweep of its own, and the two readings give the loop gain as T = (Tv·Ti - 1)/(Tv + Ti + 2), with Tv = -v(returned)/v(forward) and Ti = i(returned)/i(forward).
+- The differential loop of each op-amp is opened at its output pins, by the zero-volt sources between each pin and the network, driven +0.5 and -0.5. The crossover and phase margin are read at the last 0 dB crossing, because op-amp 1's loop contains the biquad's own integrator loop.
+- The CMFB loop is opened at vsense, in front of the gates of both the proportional and the sensing pair.
+- Voltage injection alone reads the loop correctly only where the forward side of the break is of much higher impedance than the returned side. Both benches used it at the input pins before commit 7c9c4b3, where the lift resistor (about 104 kΩ in op-amp 1) and the base capacitance sit on the op-amp's side against a network of about 9 kΩ. In the in-place run of commit 35b49a3 against that of commit d5f561d it read the crossovers of op-amps 1 and 2 3.7 to 5.2% high and their margins 3.0 to 3.8 degrees high, and the crossovers of op-amp 3, whose lift has 10 units against 20 and 32, 8.5 to 11.4% high. The CMFB margins moved by 0.6 to 1.0 degree. A second simulation of op-amp 1 by double injection at the input pins gave the same loop gain as at the outputs.
+- The hand deck of the injection tests (tests/cases/injection_loops.sp) holds a differential loop and a CMFB loop whose breaks see a finite impedance on both sides. Double injection reads both within 1% of the hand calculation, and voltage injection alone reads their crossovers 29% and 38% high, as the hand calculation gives.
 - The open-loop gain is taken with the op-amp alone, its pins at 0.90 V and each output loaded by exactly what it drives in the filter.
 - The operating point is read at both ends of the gain code and at 0.85, 0.90 and 0.95 V input common mode. The output common-mode column gives the level farthest from 0.70 V over all six.
 - A 20 mV step on vcm gives the overshoot of each output common mode.
@@ -83,30 +86,34 @@ The supply current of op-amp 1 is 32% above the sum of its designed branch curre
 | MAT and MRT, not in the test's sum | 0.10 µA | probes on both devices |
 | Foot switch | none | a copy with the switch shorted draws 46.43 µA |
 
-The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_hot, where the diode at 85 mV is below its saturation voltage). The excess is not waste. A stacked cascode that holds the sinks within 12 mV of the diode brings the ratio to 1.00 to 1.04, but with today's sink counts op-amp 1 then falls to 18.8 MHz and op-amp 2 to 17.1 MHz at slow_cold, and op-amp 2's gain to 56.3 dB. With the cascode and sinks of 14 and 16 units on op-amps 1 and 2 the current is today's and the targets checked at slow_cold and fast_hot hold. It is not made in the op-amps' first layout either, because it changes the sink counts and with them every filter row, so the excess stays a listed miss. Op-amp 3's outputs swing down to 0.13 V, so it must keep plain sinks.
+The sinks run at 1.35 to 1.49 times their ratio over the corners (1.49 at fast_hot, where the diode at 85 mV is below its saturation voltage). The excess is not waste. A stacked cascode that holds the sinks within 12 mV of the diode brings the ratio to 1.00 to 1.04, but with today's sink counts op-amp 1 then falls to 18.8 MHz and op-amp 2 to 17.1 MHz at slow_cold (voltage injection at the pins, which reads about 5% high), and op-amp 2's gain to 56.3 dB. With the cascode and sinks of 14 and 16 units on op-amps 1 and 2 the current is today's and the targets checked at slow_cold and fast_hot hold. It is not made in the op-amps' first layout either, because it changes the sink counts and with them every filter row, so the excess stays a listed miss. Op-amp 3's outputs swing down to 0.13 V, so it must keep plain sinks.
 
 ## Results
 
-The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2 --out figures.md` at commit 35b49a3 on a clean clone and copied here, in 2,907 s of processor time (25 minutes on two cores). That commit holds the netlist that the layout draws (section Layout). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner. Against the netlist of commit edfb340, which gave one line per device, the figures moved by 1% or less, and the en start-up at slow_cold by 1.2 µs.
+The table per corner is doc/opamp_figures.md, written by `python3 benches/inplace.py --workers 2` at commit d5f561d on a clean tree, in 4,110 s of processor time (35 minutes on two cores). That commit holds the netlist that the layout draws (section Layout). Every op-amp meets every target at every corner, and the start-up and en-low figures are met at every corner. Only the loop figures differ from the voltage-injection run of commit 35b49a3 (section Bench).
 
 | Target | Result over the five corners |
 |---|---|
 | Output common mode within 10 mV of 0.70 V | met, 0.6981 to 0.6992 V |
 | Open-loop gain at least 60 dB | met, 62.9 to 75.5 dB |
-| Crossover at least 20 MHz | met, 21.2 MHz and more |
-| Differential margin at least 55 degrees | met, 63.9 degrees and more |
-| CMFB margin at least 55 degrees | met, 55.9 degrees and more (op-amp 2 at fast_hot) |
+| Crossover at least 20 MHz | met, 20.2 MHz and more (op-amp 1 at slow_cold) |
+| Differential margin at least 55 degrees | met, 62.0 degrees and more (op-amp 2 at fast_cold) |
+| CMFB margin at least 55 degrees | met, 55.2 degrees and more (op-amp 2 at fast_hot) |
 | Summing nodes 0.87 to 0.93 V | met, 0.876 to 0.917 V |
 | Tail at least 120 mV at 0.90 V input, 90 mV at 0.85 V | met, 140 mV and 122 mV |
 | At most 75 µA per op-amp | met, 70.3 µA at most (op-amp 3 at fast_hot) |
 | Start-up within 10 µs from en and from the supply | met, 7.07 µs at most (from en at slow_cold) |
 | en low at most 1 µA from VDD | met, 0.558 µA at fast_hot |
 
-Sign-off holds each op-amp to the same targets in rows of the project's own, opamp1_gain_db to opamp3_current_ua (gain_db, ugb_mhz, pm_deg, cmfb_pm_deg, output_cm_mv and current_ua for each op-amp). The benches opamp1 to opamp3 (`python3 benches/seat.py K`) name the op-amp as their cell, so sign-off hands them its extracted netlist, while the rest of the filter comes from the filter's own schematic. The bench uses only the op-amp's ports, except that it opens the CMFB loop at the one net that a MIM joins to each output and moves every MOS gate on that net to a pin of its own. One ac sweep reads both loops, and the gain is read on the op-amp alone with its loads. Op-amps 2 and 3 run at both ends of the gain code, because each end is the worse one for some of their rows. The `signoff sim --schematic` runs at each corner at commit b59b8cc met every row and agreed with doc/opamp_figures.md within 0.3%. They took 613 s of processor time (90 to 177 s a corner) on two cores shared with other work. The rows after extraction are in section Parasitics after extraction.
+Sign-off holds each op-amp to the same targets in rows of the project's own, opamp1_gain_db to opamp3_current_ua (gain_db, ugb_mhz, pm_deg, cmfb_pm_deg, output_cm_mv and current_ua for each op-amp). The benches opamp1 to opamp3 (`python3 benches/seat.py K`) name the op-amp as their cell, so sign-off hands them its extracted netlist, while the rest of the filter comes from the filter's own schematic. The bench uses only the op-amp's ports, except that it opens the CMFB loop at the one net that a MIM joins to each output and moves every MOS gate on that net to a pin of its own. Both loops are read by double injection as in the in-place bench, at ten points a decade, and the gain is read on the op-amp alone with its loads. Op-amps 2 and 3 run at both ends of the gain code, because each end is the worse one for some of their rows.
+
+Each loop takes a series and a shunt sweep of its own, four ac sweeps in one ngspice run. The extracted netlists are not symmetric, so one loop's injection reaches the other's reading. With both loops in one pair of sweeps, op-amp 1's extracted netlist at fast_cold read 25.34 against 25.19 MHz, 73.5 against 74.2 degrees and a CMFB crossover of 4.10 against 4.01 MHz, and op-amp 2's at fast_cold and gain code 0 read 52.5 against 52.8 degrees and 5.27 against 5.17 MHz (`signoff sim` on a working tree just before commit 7c9c4b3 that shared the sweeps, against the runs of commit d5f561d). On op-amp 1's schematic at tt the two forms agreed to five digits.
+
+The `signoff sim --schematic` runs of op-amp 1 at commit d5f561d read 28.77 MHz and 82.6 degrees at tt and 20.23 MHz and 86.3 degrees at slow_cold. They agree with doc/opamp_figures.md to its last digit, and with a second simulation by double injection in the whole filter (28.80 and 20.24 MHz, 82.6 and 86.3 degrees). They took 36 and 38 s of processor time. The rows after extraction are in section Parasitics after extraction.
 
 ## Design attempts
 
-Every attempt ran in the in-place bench on the schematic netlists.
+Every attempt ran in the in-place bench on the schematic netlists, with the loops read by voltage injection at the pins (section Bench). That reads the crossovers of op-amps 1 and 2 about 5% high and op-amp 3's about 10% high, and the margins of op-amps 1 and 2 about 3 degrees high, so the figures below compare attempts with one another and not with the targets.
 
 Output common mode, run over all five corners:
 1. PI CMFB with the integral pair referenced to the sensing pair's own diode (ad), sensing tail 1 µm wide and 0.5 pF. The outputs held within 3.1 mV of 0.70 V at every corner, gain end and input common mode, but the CMFB margins fell to 39.1 to 47.1 degrees at fast_hot and fast_cold (44.4 to 59.8 degrees with a 0.3 µm tail).
@@ -115,7 +122,7 @@ Output common mode, run over all five corners:
 4. Faster integrators (1 µm with 0.5 pF, 3 µm with 1 pF) gave 12.9 and 7.9 µs at slow_cold. A strong-inversion integral pair (1/10 µm) with a 6 µm tail and 1 pF gave 0.8 to 5.2 µs over the corners, but op-amp 2's CMFB margin fell to 51.8 degrees at fast_hot, because ar followed the pair's source through its gate capacitance. With the 4/1 µm pair, 8/1 µm PMOS devices in the sensing mirror and replica and a 2.5 µm tail, the margins held but the supply start-up took 14.2 µs at slow_cold with CI to VSS, and never settled with CI to VDD.
 5. CI floating between hold and ar and shorted while en is low. Start-up 0.5 to 3.5 µs at every corner, and every target met except op-amp 2's CMFB margin at fast_hot (51.7 degrees).
 
-Op-amp 2's CMFB margin at fast_hot, with the 2.5 µm sensing tail: 53.4, 52.6 and 49.1 degrees at 8, 10 and 14 units of degeneration, so the integral path sets it. A 1.2 µm tail gave 55.0 degrees at 10 units and 7.5 µs at slow_cold, and the final 1.5 µm tail with 8 units gives 55.9 degrees and 6.05 µs.
+Op-amp 2's CMFB margin at fast_hot, with the 2.5 µm sensing tail: 53.4, 52.6 and 49.1 degrees at 8, 10 and 14 units of degeneration, so the integral path sets it. A 1.2 µm tail gave 55.0 degrees at 10 units and 7.5 µs at slow_cold, and the final 1.5 µm tail with 8 units gives 55.9 degrees (55.2 by double injection) and 6.05 µs.
 
 Op-amp 3's current at fast_hot (80.0 µA), run at slow_cold, fast_hot and fast_cold:
 1. 8 sink units: 70.4 µA, but 19.1 MHz at slow_cold.
@@ -212,26 +219,34 @@ Two figures of op-amp 1 were checked by other means. An awk sum of the C lines t
 
 ### Rows after extraction
 
-Sign-off runs the op-amps' own rows (section Results) on these netlists. The figures below come from `signoff sim signoff/elliptic_lpf.toml opampK --corner X` at commit 8905fc7 with the seat's Newton-first operating point, and the sign-off run repeats them.
+Sign-off runs the op-amps' own rows (section Results) on these netlists. The figures below come from `signoff sim signoff/elliptic_lpf.toml opampK --corner X` at commit d5f561d, after `make views` and `signoff run signoff/elliptic_lpf.toml --only drc,lvs,pex,lef`, with both loops read by double injection. The layout code has not changed since commit 8905fc7. The 15 runs took 1,923 s of processor time (348 s for op-amp 1, 767 s and 807 s for op-amps 2 and 3 at both ends of the gain code). A whole sign-off run was not made.
 
 | Figure | Op-amp 1 | Op-amp 2 | Op-amp 3 | Target |
 |---|---|---|---|---|
 | Open-loop gain (dB), worst | 69.2 (fast_hot) | 62.9 (fast_cold) | 71.3 (fast_hot) | at least 60 |
-| Crossover (MHz), worst | 16.5 (slow_cold) | 16.7 (slow_cold) | 17.7 (slow_cold) | at least 20 |
-| Margin (deg), worst | 75.6 (fast_hot) | 57.2 (fast_cold) | 53.5 (fast_hot) | at least 55 |
-| CMFB margin (deg), worst | 60.8 (fast_cold) | 52.8 (fast_cold) | 69.0 (fast_cold) | at least 55 |
+| Crossover (MHz), worst | 15.8 (slow_cold) | 16.1 (slow_cold) | 16.0 (slow_cold) | at least 20 |
+| Margin (deg), worst | 71.1 (fast_hot) | 52.8 (fast_cold) | 52.0 (fast_hot) | at least 55 |
+| CMFB margin (deg), worst | 63.4 (fast_cold) | 52.3 (fast_cold) | 69.3 (fast_cold) | at least 55 |
 | Current with the lift (uA), worst | 69.0 (fast_hot) | 69.9 (fast_hot) | 70.3 (fast_hot) | at most 75 |
 | Output common mode (mV) | 698.3 to 699.2 | 698.2 to 698.7 | 698.3 to 700.3 | 690 to 710 |
 
-The crossover is the figure that extraction moves most. A run of op-amp 1's tt deck with every wiring capacitor removed gave 25 to 32 MHz against 30.3 MHz on the schematic, and removing only those on ca and cb gave the same, so the 105 to 112 fF on the Miller nodes sets it. The second pole falls with the capacitance at ca and cb against the 360 to 420 fF Miller capacitors, and the slow corners, which had 6% in hand on the schematic (21.3 MHz), lose it first. The Miller nodes join parts in two shelves (the pair, the load row, the second stage, the nulling array and the pull-ups), so a floorplan that puts all of them in the pair's shelf is the next step, together with a review of the compensation against the extracted netlist.
+These rows are missed.
+- Op-amp 1's crossover at slow_cold (15.83 MHz) and slow_hot (19.04 MHz).
+- Op-amp 2's crossover at slow_cold (16.11 MHz at gain code 7, 18.15 MHz at 0), its margin at fast_cold (52.81 and 52.89 degrees) and fast_hot (53.36 and 54.41 degrees), and its CMFB margin at fast_cold (52.33 degrees at gain code 0, 54.45 at 7).
+- Op-amp 3's crossover at slow_cold (16.01 and 17.55 MHz) and at slow_hot, gain code 7 (18.64 MHz), and its margin at gain code 0 at fast_hot (51.98 degrees) and fast_cold (54.96 degrees).
+
+Against voltage injection at the input pins (commit 8905fc7), the worst crossovers fell by 4.3, 3.5 and 9.5% and the worst margins by 4.5, 4.4 and 1.5 degrees. Op-amp 2's margin, met before with 57.2 degrees, is now a miss, op-amp 1's worst CMFB margin rose from 60.8 to 63.4 degrees, and op-amp 1's crossover at tt reads 21.93 against 22.8 MHz. A second simulation by double injection gave 21.97 MHz at tt and 15.83 MHz at slow_cold for op-amp 1.
+
+The crossover is the figure that extraction moves most. A run of op-amp 1's tt deck with every wiring capacitor removed gave 25 to 32 MHz against 30.3 MHz on the schematic (both by voltage injection at the pins), and removing only those on ca and cb gave the same, so the 105 to 112 fF on the Miller nodes sets it. The second pole falls with the capacitance at ca and cb against the 360 to 420 fF Miller capacitors. The slow corners, which have only 1% in hand on the schematic (20.2 MHz for op-amp 1 at slow_cold), lose it first. The Miller nodes join parts in two shelves (the pair, the load row, the second stage, the nulling array and the pull-ups), so a floorplan that puts all of them in the pair's shelf is the next step, together with a review of the compensation against the extracted netlist.
 
 ## Weaknesses
 
-- Op-amp 2's CMFB margin is 55.9 degrees at fast_hot, within one degree of its target, and the integral path sets it.
+- Op-amp 2's CMFB margin on the schematic is 55.2 degrees at fast_hot, within one degree of its target, and the integral path sets it. After extraction it is 52.3 degrees at fast_cold.
 - The sinks carry about 1.3 times their ratio, so op-amp 1 draws 32% more than its designed branches (listed miss).
 - The output common mode follows VDD through the divider, as described under Reference.
 - Op-amp 3's summing node spans 38 mV over the gain code, because its lift is fixed while the gain bank switches RX. A lift that switches with the gain code belongs to the gain bank of the filter.
 - The CM loop of op-amps 1 and 3 sits at -180 degrees at low frequency, because the output common mode reaches the summing nodes through the network and the tail current rises with its drain voltage. The closed loop is stable in every corner, as the step overshoot (at most 11%) shows.
 - The bias is PTAT over R, so the fast_hot currents are about 2 times the slow_cold ones, and op-amp 3 has 4.6 µA left to its 75 µA at fast_hot.
-- All figures are schematic figures. Layout parasitics at hold, ar and vcmfb will move the CMFB margins and the start-up, and no bench has run the extracted netlists yet.
+- The in-place figures are schematic figures. The seat rows place one extracted op-amp at a time in the schematic filter, so the network's own wiring is not in them.
+- Each seat run takes four ac sweeps, each with its own operating point, because the extracted op-amps are not symmetric enough for the two loops to share their sweeps (section Results).
 - Each summing node carries 115 to 131 fF of wiring against the 30 fF budget, most of it from inp to inn along their adjacent lanes, and op-amp 3's outputs couple 59 to 63 fF to both first-stage outputs (see Parasitics after extraction).
