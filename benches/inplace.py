@@ -35,6 +35,9 @@ VDD = 1.2
 PORTS = " ".join(HbtOpamp.ports)
 
 
+COUNTS = "itl1=100 itl2=50 srcsteps=0"  # every solve bounded by count, as in the filter's benches
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -140,7 +143,7 @@ def deck(corner: dict, probe: int, mode: str, gain_end: str, input_cm: float, he
     models = [f".include {header}"] if header else corner_lines(corner)
     # The seat takes Newton iterations first: with noopiter, gmin stepping ran for more than 5 minutes on
     # op-amp 3's extracted netlist at slow_hot, which Newton solves at once.
-    options = ".option rshunt=1e12" if mode == "seat" else ".option noopiter rshunt=1e12"  # as the ac bench
+    options = f".option rshunt=1e12 {COUNTS}" if mode == "seat" else f".option noopiter rshunt=1e12 {COUNTS}"  # as the ac bench
     lines = [f"In-place bench {corner['name']} {mode} opamp{probe} gain {gain_end}", *models, options]
     text = subcircuits(FILTER.children())
     if seat:
@@ -226,7 +229,7 @@ def open_loop_deck(corner: dict, k: int, gain_end: str, header: str = "", seat: 
     cell = opamps()[k - 1]
     models = [f".include {header}"] if header else corner_lines(corner)
     text = subcircuits([Bias()] if seat else [Bias(), cell]) + ("\n" + seat[1] if seat else "")
-    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *models, text,
+    lines = [f"Open-loop bench {corner['name']} opamp{k} gain {gain_end}", *models, f".option {COUNTS}", text,
              "VSUP vdd 0 dc 1.2", "VEN en 0 dc 1.2", "VENB enb 0 dc 0", f"VSUM sum 0 dc {SUMMING}",
              "VINP y1p sum dc 0 ac 0.5", "VINN y1n sum dc 0 ac -0.5",
              "XBIAS vdd 0 en ib1 ib2 ib3 bias", *reference("ol"), "VDD1 vdd1 0 dc 1.2"]

@@ -1,10 +1,14 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import inplace  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "no_dc_solution.sp"
 BENCHES = ("ac.sp", "tran.sp", "startup.sp", "cmim_bank.sp")
 COUNTS = ("itl1=100", "itl2=50", "srcsteps=0")
@@ -63,3 +67,27 @@ def test_solvable_deck_passes_under_the_same_counts(tmp_path):
 def test_missing_iteration_count_fails():
     with pytest.raises(AssertionError):
         iterations("v(x) = 1\n")
+
+
+# SEAT AND IN-PLACE BENCHES
+@pytest.mark.parametrize("mode", ["seat", "dm", "op"])
+def test_in_place_decks_bound_their_solves_by_count(mode):
+    corner = inplace.corners()[0]
+    text = inplace.deck(corner, 1, mode, "high", inplace.SUMMING)
+    lines = [line for line in text.splitlines() if line.startswith(".option")]
+    assert len(lines) == 1
+    for word in COUNTS:
+        assert word in lines[0].split()
+
+
+def test_open_loop_deck_bounds_its_solves_by_count():
+    text = inplace.open_loop_deck(inplace.corners()[0], 1, "high")
+    lines = [line for line in text.splitlines() if line.startswith(".option")]
+    assert len(lines) == 1 and all(word in lines[0].split() for word in COUNTS)
+
+
+def test_seat_bench_fails_a_deck_without_solution(tmp_path):
+    text = CASE.read_text().replace("* OPTIONS\n", f"* OPTIONS\n.option rshunt=1e12 {inplace.COUNTS}\n")
+    netlist = text.split(".control")[0] + ".end\n"
+    with pytest.raises(inplace.BenchError, match="ngspice failed"):
+        inplace.simulate(tmp_path, netlist, "op\nprint v(x)", "no solution")

@@ -42,11 +42,13 @@ The synthesis (konbrik/filters/synthesis.py) computes the values from the scaled
 ## Trim
 
 Both codes are set by the trim search in benches/trim.ctl, which the ac and tran benches include.
-- The bandwidth code switches the same binary units into all six banks, so every pole and both zeros scale together and the notch stays where the poles put it. The -3 dB frequency goes as 1/(26 + code). The search measures at a start code, predicts the code from the measured ratio, and then measures that code and its neighbours until the code closest to 600 kHz has both neighbours measured, in at most 6 AC runs.
-- The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at the start gain code and takes at most 4 more runs.
+- The bandwidth code switches the same binary units into all six banks, so every pole and both zeros scale together and the notch stays where the poles put it. The -3 dB frequency goes as 1/(26 + code). The search measures at a start code, predicts the code from the measured ratio, and then measures that code and its neighbour on the target's side until the code closest to 600 kHz has that neighbour measured, in at most 6 AC runs. The bandwidth falls as the code rises, so the neighbour on the other side lies farther from the target. A bank that breaks this order still fails its row, because the chosen code's own figures are judged.
+- The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at the start gain code and takes at most 4 more runs, confirming only the neighbour on the target's side, since the gain rises with the code.
 - A chosen code at either end of its range fails the search, and the bench then prints no figure.
 
-The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the tt runs land there, and so do the 30 mismatch samples but for the 11 whose gain code is 5. A run that starts on its answer measures it and its four neighbours in 5 AC runs, one fewer than from the middle codes (15 and 3), and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
+The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the tt runs land there, and so do the 30 mismatch samples but for the 11 whose gain code is 5. A run that starts on its answer measures it and one neighbour of each code in 3 AC runs, and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
+
+Every AC run keeps its operating point (ngspice's keepopinfo) and copies the supply current, the lowest summing node and tail, the output common mode, the common mode farthest from 0.70 V and the differential output into the search log beside its bandwidth, gain, attenuation and peaking. The bench prints the log's row at the chosen codes, which is usually not the last run, and a search with no such row prints no figure. So no operating point is solved again for the figures.
 
 Each gain switch is sg13_lv_pmos 8/0.13 µm. Its on-resistance, from a single device with its source at 0.9 V, its gate at 0 V and its well at VDD, is 443 Ω at tt, 540 Ω at slow_cold, 351 Ω at fast_hot, 563 Ω at slow_hot and 332 Ω at fast_cold. At gain code 7 the three switches add 1.0 to 1.7 kΩ to the 29 kΩ string, about 0.3 to 0.5 dB, and the search trims it out with the rest.
 
@@ -56,7 +58,7 @@ The op-amps hold their summing nodes near 0.90 V with their lift resistors and t
 
 ## Results
 
-The ac bench (benches/ac.sp) trims each corner and then prints the figures of the locked rows at the chosen codes, the codes and their distance to the ends of the range, and the headroom figures from one operating point. The figures below are schematic figures.
+The ac bench (benches/ac.sp) trims each corner and then prints the figures of the locked rows at the chosen codes, the codes and their distance to the ends of the range, and the headroom figures, all from the search run at the chosen codes. The figures below are schematic figures.
 
 <!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
@@ -150,7 +152,7 @@ The startup bench (benches/startup.sp) runs the filter at bandwidth code 15 and 
 
 ### Input noise and offset
 
-Both are stretch rows and gate nothing. The ac bench integrates the input-referred noise density of a noise analysis from 1 kHz to 1 MHz at the trimmed codes with the trapezoid rule (benches/input_referred.ctl), and gives it as the power of that voltage into 50 Ω. ngspice's own integral read 1.2 dB above the converged value at 20 points a decade, so it is not used. The offset is the differential output at the operating point, divided by the signed DC gain of a tf analysis.
+Both are stretch rows and gate nothing. The ac bench integrates the input-referred noise density of a noise analysis from 1 kHz to 1 MHz at the trimmed codes with the trapezoid rule (benches/input_referred.ctl), and gives it as the power of that voltage into 50 Ω. ngspice's own integral read 1.2 dB above the converged value at 20 points a decade, so it is not used. The offset is the differential output of the search run at the chosen codes, divided by the signed DC gain of a tf analysis. Only the rows at 0.90 V input read the noise and the offset, so the ac bench skips both analyses, and the two operating points that they solve, at 0.85 and 0.95 V.
 
 The noise is -78.22 dBm at fast_cold, -76.78 dBm at tt and -75.66 dBm at slow_hot, so slow_hot misses the -76 dBm row by 0.34 dB. The plan's estimate was -78 dBm at tt and -76.7 dBm at slow_hot. The offset over the 30 samples has a mean of -0.73 mV and a sigma of 3.0 mV, so mean ±3 sigma spans -9.76 to +8.29 mV against ±1 mV. Op-amp 1's npn13G2 pair sets most of it, as the plan's section Offset trim says.
 
