@@ -249,4 +249,4 @@ The crossover is the figure that extraction moves most. A run of op-amp 1's tt d
 - The bias is PTAT over R, so the fast_hot currents are about 2 times the slow_cold ones, and op-amp 3 has 4.6 µA left to its 75 µA at fast_hot.
 - The in-place figures are schematic figures. The seat rows place one extracted op-amp at a time in the schematic filter, so the network's own wiring is not in them.
 - Each seat run takes four ac sweeps, each with its own operating point, because the extracted op-amps are not symmetric enough for the two loops to share their sweeps (section Results).
-- Each summing node carries 115 to 131 fF of wiring against the 30 fF budget, most of it from inp to inn along their adjacent lanes, and op-amp 3's outputs couple 59 to 63 fF to both first-stage outputs (see Parasitics after extraction).
+- Each summing node carries 26.3 to 29.3 fF of wiring in the op-amp alone (section Parasitics after extraction). That meets the whole filter's 30 fF, but the plan now gives the op-amp 18 fF of it (DR-24), and the Miller nodes ca and cb carry 105 to 112 fF, which costs the slow corners their crossover.
