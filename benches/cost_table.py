@@ -95,9 +95,25 @@ def by_bench(found: dict) -> dict:
     return table
 
 
-def equal_count(before: dict, differing: list) -> int:
-    figures_in_all = sum(len(set(figures(log)) - COUNTS) for log in before.values())
-    return figures_in_all - len(differing)
+def by_figure(before: dict, after: dict, benches: set) -> list[tuple]:
+    """(bench, figure, runs, runs equal to the fourth digit, the largest change as (size, run, before, after)) of every
+    figure that the named benches print, leaving out the run counts. A figure missing on one side counts as a change."""
+    table = {}
+    for key in sorted(before):
+        if key[0] not in benches:
+            continue
+        old, new = figures(before[key]), figures(after[key])
+        for name in sorted((set(old) | set(new)) - COUNTS):
+            runs, equal, largest = table.get((key[0], name), (0, 0, None))
+            first, second = old.get(name), new.get(name)
+            if first is not None and second is not None and same(first, second):
+                equal += 1
+            else:
+                size = math.inf if first is None or second is None else abs(second - first) / max(abs(first), abs(second))
+                if largest is None or size > largest[0]:
+                    largest = (size, key[1], first, second)
+            table[(key[0], name)] = (runs + 1, equal, largest)
+    return [(*key, *value) for key, value in sorted(table.items())]
 
 
 # REPORT
@@ -105,9 +121,9 @@ def number(value) -> str:
     return "missing" if value is None else f"{value:.6g}"
 
 
-def report(before_folder: Path, after_folder: Path, source: str) -> str:
+def report(before_folder: Path, after_folder: Path, source: str, benches: set | None = None) -> str:
     before, after = logs(before_folder), logs(after_folder)
-    differing = compare(before, after)
+    compare(before, after)
     old, new = by_bench(before), by_bench(after)
     lines = [f"<!-- table written by python3 benches/cost_table.py from {source} -->",
              "| Bench | Runs | Before (s) | After (s) | After / before |", "|---|---|---|---|---|"]
@@ -117,11 +133,10 @@ def report(before_folder: Path, after_folder: Path, source: str) -> str:
         lines.append(f"| {bench} | {count} | {first:.0f} | {second:.0f} | {second / first:.2f} |")
     first, second = sum(item[1] for item in old.values()), sum(item[1] for item in new.values())
     lines += [f"| all | {sum(item[0] for item in old.values())} | {first:.0f} | {second:.0f} | {second / first:.2f} |", "",
-              f"{equal_count(before, differing)} figures are equal to their fourth digit. "
-              f"{len(differing)} differ, leaving out the run counts:", "",
-              "| Bench | Run | Figure | Before | After |", "|---|---|---|---|---|"]
-    lines += [f"| {bench} | {run} | {name} | {number(old_value)} | {number(new_value)} |"
-              for bench, run, name, old_value, new_value in differing]
+              "| Bench | Figure | Runs | Equal to the fourth digit | Largest change: run, before, after |", "|---|---|---|---|---|"]
+    for bench, name, runs, equal, largest in by_figure(before, after, benches or {key[0] for key in before}):
+        change = "none" if largest is None else f"{largest[1]}, {number(largest[2])}, {number(largest[3])}"
+        lines.append(f"| {bench} | {name} | {runs} | {equal} | {change} |")
     return "\n".join(lines) + "\n"
 
 
@@ -130,9 +145,10 @@ def main(argv=None) -> int:
     parser.add_argument("before", type=Path, help="build/signoff/elliptic_lpf of the earlier run")
     parser.add_argument("after", type=Path, help="the same folder of the later run")
     parser.add_argument("--source", required=True, help="the runs, as the table names them")
+    parser.add_argument("--benches", default="", help="comma-separated benches of the figure table; default every bench")
     args = parser.parse_args(argv)
     try:
-        print(report(args.before, args.after, args.source), end="")
+        print(report(args.before, args.after, args.source, set(filter(None, args.benches.split(","))) or None), end="")
     except (TableError, OSError) as error:
         print(f"cost table: {error}", file=sys.stderr)
         return 1

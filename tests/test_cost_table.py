@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from cost_table import TableError, by_bench, compare, logs, main, report, same  # noqa: E402
+from cost_table import TableError, by_bench, by_figure, compare, logs, main, report, same  # noqa: E402
 
 
 def run(folder: Path, bench: str, name: str, text: str, start: float, end: float, log: str = "run.log") -> None:
@@ -84,13 +84,33 @@ def test_garbled_figure_fails(tmp_path, text, words):
         compare(before, after)
 
 
+# The larger of two changes is named whichever run holds it.
+@pytest.mark.parametrize("texts, run", [(("f3db_khz = 598.3\n", "f3db_khz = 611.3\n"), "slow_cold"),
+                                        (("f3db_khz = 610.3\n", "f3db_khz = 602.3\n"), "tt")])
+def test_largest_change_in_both_orders(tmp_path, texts, run):
+    before = logs(two_runs(tmp_path / "before"))
+    after = logs(two_runs(tmp_path / "after", first=texts[0], second=texts[1]))
+    rows = by_figure(before, after, {"ac"})
+    assert [row[:4] for row in rows] == [("ac", "f3db_khz", 2, 0)]
+    assert rows[0][4][1] == run
+
+
+def test_missing_figure_is_the_largest_change(tmp_path):
+    before = logs(two_runs(tmp_path / "before", second="f3db_khz = 601.3\ngain_db = 35.97\n"))
+    after = logs(two_runs(tmp_path / "after", first="f3db_khz = 697.3\n"))
+    rows = {row[1]: row for row in by_figure(before, after, {"ac", "opamp1"})}
+    assert rows["gain_db"][2:4] == (1, 0) and rows["gain_db"][4][1:] == ("slow_cold", 35.97, None)
+    assert rows["f3db_khz"][2:4] == (2, 1) and rows["ugb_mhz"][2:] == (1, 1, None)
+
+
 def test_report_and_command_line(tmp_path, capsys):
     before = two_runs(tmp_path / "before")
     after = two_runs(tmp_path / "after", first="f3db_khz = 598.3\n", spans=(20.0, 35.0))
-    text = report(before, after, "two test runs")
+    text = report(before, after, "two test runs", {"ac"})
     assert "| ac | 2 | 110 | 55 | 0.50 |" in text
-    assert "| ac | tt | f3db_khz | 597.3 | 598.3 |" in text
-    assert "2 figures are equal to their fourth digit. 1 differ" in text
+    assert "| ac | f3db_khz | 2 | 1 | tt, 597.3, 598.3 |" in text
+    assert "ugb_mhz" not in text
     assert main([str(before), str(after), "--source", "x"]) == 0
+    assert "| opamp1 | ugb_mhz | 1 | 1 | none |" in capsys.readouterr().out
     assert main([str(before), str(tmp_path / "none"), "--source", "x"]) == 1
     assert "no spec folder" in capsys.readouterr().err
