@@ -85,7 +85,7 @@ Most covering runs are at schematic level. The repository holds the primitives w
        The planned 70 trim searches (up to 24 sweeps each), the compression benches and the repeated fault runs exceed 60 minutes on 2 cores.
      - A complete signoff run must take less than 100 core-minutes.
        The bandwidth search is limited to 6 AC runs (middle code, predicted code, neighbours) and the gain search to 4, and CI is timed once on two cores.
-     - ``.ci/run`` on a clean clone of commit 6b2a3c1, pinned to two cores with the other six idle, took 6,958 s of processor time (116 minutes, user plus system) and 61 minutes 30 s of wall time (doc/elliptic_lpf.md, section Cost). The sign-off run took about 6,860 s of it, so the 100 minutes that the fix asks for are missed by 14 minutes on the schematic alone, before any extraction.
+     - ``.ci/run`` on a clean clone of commit 81b1c9b, pinned to two cores with the other six idle, took 7,338 s of processor time (122 minutes, user plus system) and 66 minutes of wall time (doc/elliptic_lpf.md, section Cost). The plan now asks for 80 minutes on the schematic and 100 with the extracted filter, so the schematic limit is missed by 42 minutes, with three attempts recorded there.
    * - DR-10 Noise estimate √2 too optimistic
      - low (stretch row)
      - The pair of 9.2 kΩ input resistors contributes 17.4 nV/√Hz differential, not 12.
@@ -170,7 +170,7 @@ Most covering runs are at schematic level. The repository holds the primitives w
      - Cost is counted as processor time. A mismatch sample starts its search at its corner's codes, operating points start from nodesets where that is faster, and one extracted ac deck is timed before rows move to the extracted netlist.
      - The record of DR-9 gives the processor time and the two-core wall time. The search starts at the typical corner's codes and alters the code sources instead of parsing the deck again, which takes a tt ac deck from 87.7 to 67.0 s and a mismatch sample from 106.0 to 88.5 s (doc/elliptic_lpf.md, section Cost, runs side by side on one core each).
        Nodesets are not used: those of the tt operating point took longer than gmin stepping, and KLU, which halves an operating point, fails on a mismatch sample.
-       The op-amps' own rows run on their extracted netlists through benches/seat.py, 15 runs a sign-off (three op-amps at five corners, both gain-code ends for op-amps 2 and 3). At commit 8905fc7 they took 740 processor-seconds with six runs at a time on eight cores (op-amp 1 at tt 29.4 s), against 613 s for the same runs on the schematic, so the extracted netlists add little. Each run solves one operating point for both loops, with Newton iterations first, because gmin stepping ran for more than 5 minutes on op-amp 3's extracted netlist at slow_hot.
+       The op-amps' own rows run on their extracted netlists through benches/seat.py, 15 runs a sign-off (three op-amps at five corners, both gain-code ends for op-amps 2 and 3). At commit 8905fc7 they took 740 processor-seconds with six runs at a time on eight cores (op-amp 1 at tt 29.4 s), against 613 s for the same runs on the schematic, so the extracted netlists add little. Each run now reads both loops by double injection in four AC sweeps, each with its own operating point, with Newton iterations first, because gmin stepping ran for more than 5 minutes on op-amp 3's extracted netlist at slow_hot. The 25 seat runs took 1,860 s in the run of commit 81b1c9b.
        Not built yet: the timed extracted ac deck of the filter, because the filter is not laid out.
    * - DR-22 The crossover has no room for the Miller nodes' wiring
      - high
@@ -192,7 +192,7 @@ Most covering runs are at schematic level. The repository holds the primitives w
      - high
      - About 680 operating points took about 113 of the 151 processor-minutes at commit 9dfa880. The later steps add about 285 operating points and each MSB fault's rebuild and extraction of the flat filter, and the case for gminfactor 2 rested on iteration counts.
      - The filter note keeps a processor-time table by bench, remeasured at the end of every step, and every option is chosen on the extracted filter too.
-     - COST_COVERED
+     - doc/elliptic_lpf.md, section Cost, gives the processor time of ``.ci/run`` before and after this step (9,754 s on four shared cores at commit 9dfa880, 7,338 s on two idle cores at commit 81b1c9b, against 4,800 s), the time by bench and every figure of the ac, tran and startup decks before and after (``benches/cost_table.py``), all equal to their fourth digit. gminfactor 2 is not used, because it took more iterations at slow_cold on the schematic and at slow_cold and slow_hot on the filter with its extracted op-amps, timed at every corner with and without nodesets (section Operating point on the extracted filter, ``benches/op_cost.py``). Nodesets from the schematic's solution solve the extracted filter by Newton in 6 to 10 iterations at tt and the cold corners, and not at the hot corners.
        Not built yet: the offset search, the temperature residuals and the extracted filter, whose costs the table will gain as they are built, and the timed extracted fault run.
    * - DR-26 Figures from the last search run are not at the chosen codes
      - medium

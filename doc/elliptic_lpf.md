@@ -46,7 +46,7 @@ Both codes are set by the trim search in benches/trim.ctl, which the ac and tran
 - The gain code shorts binary segments of each RX with a PMOS switch, which moves only RF/RX. The segments sit at the summing-node end, where the switches see about 0.9 V of gate drive. The search starts from the bandwidth run at the start gain code and takes at most 4 more runs, confirming only the neighbour on the target's side, since the gain rises with the code.
 - A chosen code at either end of its range fails the search, and the bench then prints no figure.
 
-The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the tt runs land there, and so do the 30 mismatch samples but for the 11 whose gain code is 5. A run that starts on its answer measures it and one neighbour of each code in 3 AC runs, and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
+The ac and tran benches start at the typical corner's codes, bandwidth 11 and gain 4, because the tt runs land there, and the 30 mismatch samples land on bandwidth code 11 with gain code 4 or 5 (19 of them at 5). A run that starts on its answer measures it and one neighbour of each code in 3 AC runs, and a corner whose answer lies elsewhere is predicted from the first run as before. The start changes which runs are made, never the run that the figures come from. Each run sets the codes by altering the code sources, because a reset would parse the whole deck again.
 
 Every AC run keeps its operating point (ngspice's keepopinfo) and copies the supply current, the lowest summing node and tail, the output common mode, the common mode farthest from 0.70 V and the differential output into the search log beside its bandwidth, gain, attenuation and peaking. The bench prints the log's row at the chosen codes, which is usually not the last run, and a search with no such row prints no figure. So no operating point is solved again for the figures.
 
@@ -60,101 +60,101 @@ The op-amps hold their summing nodes near 0.90 V with their lift resistors and t
 
 The ac bench (benches/ac.sp) trims each corner and then prints the figures of the locked rows at the chosen codes, the codes and their distance to the ends of the range, and the headroom figures, all from the search run at the chosen codes. The figures below are schematic figures.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 81b1c9b -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | Bandwidth code (of 0 to 31) | 11 | 4 | 20 | 4 | 20 |
 | Codes left below, above | 11, 20 | 4, 27 | 20, 11 | 4, 27 | 20, 11 |
-| -3 dB bandwidth (kHz) | 597.4 | 601.3 | 594.9 | 598.7 | 600.2 |
+| -3 dB bandwidth (kHz) | 597.3 | 601.1 | 594.8 | 598.6 | 600.1 |
 | Gain code (of 0 to 7) | 4 | 4 | 4 | 3 | 5 |
 | Codes left below, above | 4, 3 | 4, 3 | 4, 3 | 3, 4 | 5, 2 |
 | Gain at 10 kHz (dB) | 35.89 | 35.97 | 35.75 | 35.75 | 35.84 |
-| Attenuation at 2 MHz (dB) | 54.7 | 51.7 | 57.9 | 53.4 | 55.6 |
+| Attenuation at 2 MHz (dB) | 54.6 | 51.7 | 57.8 | 53.3 | 55.5 |
 | Attenuation at 3 MHz (dB) | 46.0 | 45.8 | 46.1 | 46.4 | 45.5 |
-| Passband peaking (dB) | 0.20 | 0.50 | 0.00 | 0.40 | 0.04 |
-| Supply current (uA) | 153.4 | 101.4 | 225.6 | 161.4 | 137.9 |
+| Passband peaking (dB) | 0.20 | 0.50 | 0.00 | 0.41 | 0.04 |
+| Supply current (uA) | 153.2 | 101.3 | 225.6 | 161.3 | 137.8 |
 | Lowest summing node (V) | 0.894 | 0.894 | 0.895 | 0.898 | 0.892 |
 | Lowest tail (mV) | 248 | 156 | 329 | 326 | 158 |
-| Worst output common mode (mV from 0.70 V) | 1.9 | 1.7 | 1.7 | 1.6 | 1.8 |
-| AC runs (bandwidth, gain) | 5 (3, 2) | 6 (4, 2) | 7 (5, 2) | 6 (4, 2) | 6 (4, 2) |
-| Input noise, 1 kHz to 1 MHz (dBm) | -76.78 | -77.13 | -76.77 | -75.66 | -78.22 |
+| Worst output common mode (mV from 0.70 V) | 1.8 | 1.7 | 1.3 | 1.5 | 1.8 |
+| AC runs (bandwidth, gain) | 3 (2, 1) | 4 (3, 1) | 4 (3, 1) | 4 (3, 1) | 5 (3, 2) |
+| Input noise, 1 kHz to 1 MHz (dBm) | -76.77 | -77.12 | -76.76 | -75.66 | -78.21 |
 
 ### Input common mode
 
 Own rows of signoff/elliptic_lpf.toml repeat the bandwidth, attenuation, gain and peaking rows at 0.85 and 0.95 V input common mode.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 81b1c9b -->
 | Run | Bandwidth code | f3db (kHz) | Gain (dB) | 2 MHz (dB) | 3 MHz (dB) | Peaking (dB) | Lowest summing node (V) | Lowest tail (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.85 V | 11 | 596.8 | 35.89 | 54.6 | 46.0 | 0.22 | 0.859 | 214 |
-| tt, 0.95 V | 11 | 598.0 | 35.90 | 54.7 | 46.0 | 0.18 | 0.911 | 265 |
-| slow_cold, 0.85 V | 4 | 600.2 | 35.96 | 51.7 | 45.8 | 0.53 | 0.859 | 122 |
-| slow_cold, 0.95 V | 4 | 602.3 | 35.98 | 51.8 | 45.8 | 0.47 | 0.911 | 173 |
-| fast_hot, 0.85 V | 20 | 594.7 | 35.74 | 57.8 | 46.1 | 0.00 | 0.859 | 294 |
-| fast_hot, 0.95 V | 20 | 595.2 | 35.75 | 57.9 | 46.1 | 0.00 | 0.912 | 346 |
-| slow_hot, 0.85 V | 4 | 598.0 | 35.74 | 53.3 | 46.4 | 0.42 | 0.859 | 288 |
-| slow_hot, 0.95 V | 4 | 599.4 | 35.76 | 53.4 | 46.4 | 0.38 | 0.914 | 342 |
-| fast_cold, 0.85 V | 20 | 599.7 | 35.83 | 55.5 | 45.5 | 0.05 | 0.859 | 126 |
-| fast_cold, 0.95 V | 20 | 600.7 | 35.85 | 55.6 | 45.5 | 0.02 | 0.909 | 175 |
+| tt, 0.85 V | 11 | 596.7 | 35.89 | 54.6 | 46.0 | 0.22 | 0.859 | 214 |
+| tt, 0.95 V | 11 | 597.9 | 35.90 | 54.7 | 46.0 | 0.18 | 0.911 | 265 |
+| slow_cold, 0.85 V | 4 | 600.0 | 35.96 | 51.7 | 45.8 | 0.54 | 0.859 | 122 |
+| slow_cold, 0.95 V | 4 | 602.2 | 35.98 | 51.7 | 45.8 | 0.48 | 0.911 | 173 |
+| fast_hot, 0.85 V | 20 | 594.6 | 35.74 | 57.8 | 46.1 | 0.00 | 0.859 | 294 |
+| fast_hot, 0.95 V | 20 | 595.1 | 35.75 | 57.9 | 46.1 | 0.00 | 0.912 | 346 |
+| slow_hot, 0.85 V | 4 | 597.9 | 35.74 | 53.3 | 46.4 | 0.43 | 0.859 | 288 |
+| slow_hot, 0.95 V | 4 | 599.2 | 35.76 | 53.3 | 46.4 | 0.38 | 0.914 | 343 |
+| fast_cold, 0.85 V | 20 | 599.6 | 35.83 | 55.4 | 45.5 | 0.06 | 0.859 | 126 |
+| fast_cold, 0.95 V | 20 | 600.6 | 35.85 | 55.6 | 45.5 | 0.03 | 0.909 | 175 |
 
 ### Mismatch
 
 The mismatch rows run the ac bench on 30 samples at tt, each trimmed by the search.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 81b1c9b -->
 | Figure | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|
-| -3 dB bandwidth (kHz) | 593.52 | 595.73 | 598.20 | 1.11 |
-| Attenuation at 2 MHz (dB) | 54.01 | 54.49 | 54.99 | 0.23 |
-| Attenuation at 3 MHz (dB) | 45.68 | 45.81 | 45.96 | 0.07 |
-| Gain at 10 kHz (dB) | 35.65 | 35.91 | 36.35 | 0.31 |
-| Passband peaking (dB) | 0.13 | 0.18 | 0.22 | 0.03 |
+| -3 dB bandwidth (kHz) | 593.17 | 595.41 | 597.68 | 1.01 |
+| Attenuation at 2 MHz (dB) | 54.01 | 54.44 | 54.86 | 0.19 |
+| Attenuation at 3 MHz (dB) | 45.61 | 45.80 | 45.95 | 0.07 |
+| Gain at 10 kHz (dB) | 35.65 | 36.08 | 36.35 | 0.31 |
+| Passband peaking (dB) | 0.11 | 0.17 | 0.24 | 0.03 |
 | Bandwidth code | 11.00 | 11.00 | 11.00 | 0.00 |
-| Gain code | 4.00 | 4.37 | 5.00 | 0.49 |
-| Input offset (mV) | -8.08 | -0.73 | 6.30 | 3.01 |
-| Input noise (dBm) | -76.83 | -76.68 | -76.57 | 0.06 |
+| Gain code | 4.00 | 4.63 | 5.00 | 0.49 |
+| Input offset (mV) | -7.39 | -0.73 | 4.11 | 2.97 |
+| Input noise (dBm) | -76.81 | -76.68 | -76.58 | 0.05 |
 
 ### Compression
 
 The tran bench (benches/tran.sp) trims with the same search, then drives a 100 kHz differential tone and takes the output's fundamental by Fourier over one period from 3 to 13 µs. The gain at each amplitude is compared with a 4 mVpp run, and the amplitude search stops once the 1 dB point is bracketed within 0.1 dB or 3%, in at most six transient runs. The swing of each op-amp is interpolated at the 1 dB point between the two bracketing runs.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 81b1c9b -->
 | Run | 1 dB compression, output (mVpp) | 1 dB compression, input (mVpp) | Op-amp 3 outputs, lowest and highest (V) | Op-amp 2 outputs, lowest and highest (V) | Peak differential swing of op-amps 1, 2, 3 (mV) | Transient runs |
 |---|---|---|---|---|---|---|
-| tt, 0.90 V | 2197 | 40.2 | 0.134, 1.189 | 0.570, 0.827 | 47, 256, 1054 | 4 |
-| tt, 0.85 V | 2199 | 40.3 | 0.131, 1.189 | 0.570, 0.827 | 47, 256, 1058 | 4 |
-| tt, 0.95 V | 2196 | 40.2 | 0.138, 1.189 | 0.571, 0.826 | 47, 256, 1050 | 4 |
-| slow_cold, 0.90 V | 1976 | 35.8 | 0.229, 1.193 | 0.583, 0.813 | 42, 230, 899 | 5 |
-| slow_cold, 0.85 V | 1993 | 36.2 | 0.225, 1.194 | 0.582, 0.814 | 42, 232, 905 | 5 |
-| slow_cold, 0.95 V | 1959 | 35.5 | 0.232, 1.193 | 0.585, 0.812 | 42, 227, 893 | 5 |
-| fast_hot, 0.90 V | 2137 | 39.8 | 0.131, 1.184 | 0.573, 0.824 | 47, 250, 1050 | 5 |
-| fast_hot, 0.85 V | 2140 | 39.9 | 0.131, 1.184 | 0.572, 0.824 | 47, 251, 1051 | 5 |
-| fast_hot, 0.95 V | 2134 | 39.7 | 0.131, 1.183 | 0.574, 0.824 | 47, 250, 1050 | 5 |
-| slow_hot, 0.90 V | 2152 | 40.0 | 0.130, 1.185 | 0.566, 0.831 | 49, 265, 1053 | 5 |
-| slow_hot, 0.85 V | 2155 | 40.1 | 0.128, 1.185 | 0.566, 0.831 | 49, 266, 1056 | 5 |
-| slow_hot, 0.95 V | 2148 | 39.9 | 0.133, 1.184 | 0.567, 0.831 | 49, 264, 1050 | 5 |
-| fast_cold, 0.90 V | 2128 | 39.2 | 0.198, 1.193 | 0.580, 0.817 | 44, 237, 962 | 5 |
-| fast_cold, 0.85 V | 2145 | 39.5 | 0.205, 1.193 | 0.578, 0.818 | 45, 239, 969 | 5 |
-| fast_cold, 0.95 V | 2110 | 38.8 | 0.198, 1.193 | 0.581, 0.816 | 44, 235, 956 | 5 |
+| tt, 0.90 V | 2199 | 40.2 | 0.134, 1.189 | 0.571, 0.827 | 47, 256, 1055 | 4 |
+| tt, 0.85 V | 2201 | 40.3 | 0.130, 1.189 | 0.570, 0.827 | 48, 256, 1059 | 4 |
+| tt, 0.95 V | 2198 | 40.2 | 0.138, 1.189 | 0.571, 0.827 | 47, 256, 1050 | 4 |
+| slow_cold, 0.90 V | 1987 | 36.0 | 0.234, 1.193 | 0.583, 0.814 | 42, 231, 899 | 5 |
+| slow_cold, 0.85 V | 2003 | 36.4 | 0.231, 1.194 | 0.582, 0.815 | 43, 233, 905 | 5 |
+| slow_cold, 0.95 V | 1970 | 35.7 | 0.238, 1.193 | 0.584, 0.813 | 42, 229, 893 | 5 |
+| fast_hot, 0.90 V | 2136 | 39.8 | 0.131, 1.184 | 0.573, 0.824 | 47, 250, 1050 | 5 |
+| fast_hot, 0.85 V | 2139 | 39.8 | 0.132, 1.184 | 0.573, 0.824 | 47, 251, 1050 | 5 |
+| fast_hot, 0.95 V | 2133 | 39.7 | 0.132, 1.183 | 0.574, 0.824 | 47, 250, 1049 | 5 |
+| slow_hot, 0.90 V | 2157 | 40.1 | 0.128, 1.185 | 0.566, 0.832 | 49, 266, 1056 | 5 |
+| slow_hot, 0.85 V | 2161 | 40.2 | 0.125, 1.185 | 0.565, 0.832 | 49, 266, 1059 | 5 |
+| slow_hot, 0.95 V | 2153 | 40.0 | 0.131, 1.184 | 0.566, 0.831 | 49, 265, 1052 | 5 |
+| fast_cold, 0.90 V | 2130 | 39.2 | 0.204, 1.193 | 0.580, 0.817 | 44, 237, 963 | 5 |
+| fast_cold, 0.85 V | 2147 | 39.6 | 0.211, 1.193 | 0.578, 0.818 | 45, 239, 969 | 5 |
+| fast_cold, 0.95 V | 2113 | 38.9 | 0.201, 1.193 | 0.581, 0.816 | 44, 235, 956 | 5 |
 
-The filter compresses at op-amp 3's outputs at every corner and input common mode. Their high side reaches 1.18 to 1.19 V, within 20 mV of VDD, while op-amp 2 swings about 12 dB and op-amp 1 about 27 dB below the output. The 1 dB point lies at 1959 to 2199 mVpp, about three times the 700 mV row.
+The filter compresses at op-amp 3's outputs at every corner and input common mode. Their high side reaches 1.18 to 1.19 V, within 20 mV of VDD, while op-amp 2 swings about 12 dB and op-amp 1 about 27 dB below the output. The 1 dB point lies at 1970 to 2201 mVpp, about three times the 700 mV row.
 
 ### Start-up and en
 
 The startup bench (benches/startup.sp) runs the filter at bandwidth code 15 and gain code 3, first with en rising at 5 µs on a settled supply and then with the supply and en ramping together from 0 to 1.2 V in 10 µs. The input common mode follows the supply. Each time runs from the en edge, or from the moment the supply reaches 1.2 V, until the three op-amps' output common modes are within 10 mV of 0.70 V and the voltage across the Bias block's reference resistor is within 10% of its operating-point value, for good (benches/startup.ctl). The en-low current is the draw from VDD 10 ns before the en edge.
 
-<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 71debb4 -->
+<!-- table written by python3 benches/lpf_table.py from the sign-off run of .ci/run on a clean clone of commit 81b1c9b -->
 | Figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Start-up from the en edge (us) | 2.60 | 5.95 | 2.47 | 1.98 | 3.22 |
-| Start-up from the supply reaching 1.2 V (us) | 1.00 | 2.01 | 0.89 | 0.98 | 1.96 |
-| Supply current with en low (uA) | 0.022 | 0.001 | 0.556 | 0.075 | 0.004 |
+| Start-up from the en edge (us) | 2.53 | 7.10 | 2.02 | 2.24 | 2.95 |
+| Start-up from the supply reaching 1.2 V (us) | 1.19 | 2.26 | 0.92 | 1.29 | 2.02 |
+| Supply current with en low (uA) | 0.022 | 0.001 | 0.555 | 0.075 | 0.004 |
 
 ### Input noise and offset
 
 Both are stretch rows and gate nothing. The ac bench integrates the input-referred noise density of a noise analysis from 1 kHz to 1 MHz at the trimmed codes with the trapezoid rule (benches/input_referred.ctl), and gives it as the power of that voltage into 50 Ω. ngspice's own integral read 1.2 dB above the converged value at 20 points a decade, so it is not used. The offset is the differential output of the search run at the chosen codes, divided by the signed DC gain of a tf analysis. Only the rows at 0.90 V input read the noise and the offset, so the ac bench skips both analyses, and the two operating points that they solve, at 0.85 and 0.95 V.
 
-The noise is -78.22 dBm at fast_cold, -76.78 dBm at tt and -75.66 dBm at slow_hot, so slow_hot misses the -76 dBm row by 0.34 dB. The plan's estimate was -78 dBm at tt and -76.7 dBm at slow_hot. The offset over the 30 samples has a mean of -0.73 mV and a sigma of 3.0 mV, so mean ±3 sigma spans -9.76 to +8.29 mV against ±1 mV. Op-amp 1's npn13G2 pair sets most of it, as the plan's section Offset trim says.
+The noise is -78.21 dBm at fast_cold, -76.77 dBm at tt and -75.66 dBm at slow_hot, so slow_hot misses the -76 dBm row by 0.34 dB. The plan's estimate was -78 dBm at tt and -76.7 dBm at slow_hot. The offset over the 30 samples has a mean of -0.73 mV and a sigma of 2.97 mV, so mean ±3 sigma spans -9.63 to +8.17 mV against ±1 mV. Op-amp 1's npn13G2 pair sets most of it, as the plan's section Offset trim says.
 
 ## Pre-distortion
 
@@ -175,38 +175,107 @@ The planted faults change the shared bank design, or one bank, and must fail the
 - msb_half_bandwidth draws the MSB with 8 units in all six banks. The code then no longer adds units in order (code 16 holds 8 units, code 15 holds 15), and the search does not settle within its 6 runs at the fast corners. A search that scanned every code would have found code 28 (46 units), so this catch comes from the search's budget, not from the bank's range.
 - msb_one_bank draws the MSB of the p-side C1 bank alone with 8 units. The search trims it out, so it is a listed miss.
 
-In the sign-off run of commit 71debb4 both msb_bandwidth and msb_half_bandwidth end without a settled code at fast_hot and fast_cold (the runs from code 11 walk through 680 to 753 kHz), the bench prints no bandwidth, and sign-off counts both as caught. With msb_one_bank fast_hot settles on code 20 at 603.6 kHz and fast_cold on code 21 at 596.5 kHz, with 35.8 dB of gain, 56.8 dB at 2 MHz and 46.0 dB at 3 MHz, so every row holds.
+In the sign-off run of commit 81b1c9b, with the one-sided search, both msb_bandwidth and msb_half_bandwidth end without a settled code in 6 AC runs at fast_hot and fast_cold (the runs after the prediction walk through 655 to 721 kHz), the bench prints no bandwidth, and sign-off counts both as caught. With msb_one_bank fast_hot settles on code 20 at 603.5 kHz and fast_cold on code 21 at 596.4 kHz, with 35.7 and 35.8 dB of gain, at least 55.8 dB at 2 MHz and 46.0 dB at 3 MHz, so every row holds.
 
 ## Cost
 
-The cost of a run is its processor time, user plus system, because sign-off spreads its simulations over every core it has. `.ci/run` on a clean clone of commit 6b2a3c1, pinned to two cores (`taskset -c 0,1`) with the other six cores idle and an empty HOME, took 6,958 s of processor time (116 minutes) and 61 minutes 30 s of wall time. The views, the guard-ring check and pytest took 91 s of that, so the sign-off run took about 6,860 s (114 minutes), against the 60 minutes that the schematic run must stay under and the plan's 100 for the extracted filter. Both are missed.
+The cost of a run is its processor time, user plus system, because sign-off spreads its simulations over every core it has. CI must end within 120 minutes on a machine that may have two cores, so the whole `.ci/run` must stay under 80 processor-minutes while the filter is judged on its schematic, and under 100 once it is judged after extraction.
 
-| Check | Wall time on two cores (s) |
-|---|---|
-| drc, 34 cells | 95 |
-| lvs and pex, 34 cells | 295 |
-| spec: 45 ac, 15 tran, 5 startup and 5 bank decks | 2,854 |
-| faults: three MSB patches of 5 ac decks each, and no_guard_ring | 702 |
+| Run of `.ci/run`, clean clone, empty HOME | Cores | Processor time | Wall time |
+|---|---|---|---|
+| commit 9dfa880, before this step | 4 (`taskset -c 0-3`), the other four running two studies | 9,754 s (163 min) | 52 min 50 s |
+| commit d769672, the bench cuts with gminfactor 2, seats by voltage injection | 4, the same load | 5,918 s (99 min) | 29 min 57 s |
+| commit 81b1c9b, this step | 2 (`taskset -c 0,1`), the other six idle | 7,338 s (122 min) | 66 min 0 s |
 
-An ac deck makes 5 to 7 AC runs of the search and three more operating points (the figures, the offset's tf and the noise analysis). Each operating point of the whole filter needs gmin stepping, about 6.5 s at tt and 14 s at fast_hot on this machine, and that is most of a deck's time. In the run above an ac deck took 51 s (a mismatch sample) to 112 s (fast_hot), a tran deck about 134 s and a startup deck about 92 s.
+The run of commit 81b1c9b misses the 80-minute limit by 42 minutes. Its checks took 148 s (drc), 424 s (lvs and pex, which run together), 3,014 s (spec) and 723 s (faults) of wall time on its two cores, and pytest 196 s on one.
 
-Two changes cut the deck's time without changing a printed figure.
-- The trim search alters the code sources in place. A reset parsed the whole deck again, about 1.5 s a run.
-- The ac and tran benches start the search at the typical corner's codes, where the tt runs and most mismatch samples land, so those decks need 5 AC runs instead of 6.
+### By bench
 
-| Deck, run side by side on one core each at commit 6b2a3c1's netlist | Before (s) | After (s) |
+The first table gives, for each bench, the time from the start of each run to its last output, added up over the runs. With one run per core this is close to the run's processor time, but the run of commit 9dfa880 shared its cores with other jobs, so its column reads high. The second table compares every figure that the ac, tran and startup decks print, at every corner, sample and input common mode, leaving out the run counts.
+
+<!-- table written by python3 benches/cost_table.py from the sign-off runs of .ci/run on clean clones of commits 9dfa880 (before) and 81b1c9b (after) -->
+| Bench | Runs | Before (s) | After (s) | After / before |
+|---|---|---|---|---|
+| ac | 45 | 5558 | 1828 | 0.33 |
+| bank | 5 | 10 | 6 | 0.61 |
+| opamp1 | 5 | 113 | 332 | 2.93 |
+| opamp2 | 10 | 265 | 733 | 2.77 |
+| opamp3 | 10 | 273 | 795 | 2.91 |
+| startup | 5 | 495 | 361 | 0.73 |
+| tran | 15 | 3058 | 1918 | 0.63 |
+| all | 95 | 9772 | 5973 | 0.61 |
+
+| Bench | Figure | Runs | Equal to the fourth digit | Largest change: run, before, after |
+|---|---|---|---|---|
+| ac | att_2mhz_db | 45 | 45 | none |
+| ac | att_3mhz_db | 45 | 45 | none |
+| ac | bw_code | 45 | 45 | none |
+| ac | bw_left_high | 45 | 45 | none |
+| ac | bw_left_low | 45 | 45 | none |
+| ac | f3db_khz | 45 | 45 | none |
+| ac | gain_code | 45 | 45 | none |
+| ac | gain_db | 45 | 45 | none |
+| ac | gain_left_high | 45 | 45 | none |
+| ac | gain_left_low | 45 | 45 | none |
+| ac | idd_ua | 45 | 45 | none |
+| ac | noise_in_dbm | 45 | 35 | fast_cold_vicm_0.85, -78.1376, missing |
+| ac | offset_in_mv | 45 | 35 | fast_cold_vicm_0.85, -1.70675e-08, missing |
+| ac | output_cm_v | 45 | 45 | none |
+| ac | output_cm_worst_mv | 45 | 45 | none |
+| ac | peaking_db | 45 | 45 | none |
+| ac | summing_min_v | 45 | 45 | none |
+| ac | tail_min_v | 45 | 45 | none |
+| startup | idd_off_ua | 5 | 5 | none |
+| startup | startup_en_us | 5 | 5 | none |
+| startup | startup_supply_us | 5 | 5 | none |
+| tran | opamp1_high_v | 15 | 15 | none |
+| tran | opamp1_low_v | 15 | 15 | none |
+| tran | opamp1_peak_mv | 15 | 15 | none |
+| tran | opamp2_high_v | 15 | 15 | none |
+| tran | opamp2_low_v | 15 | 15 | none |
+| tran | opamp2_peak_mv | 15 | 15 | none |
+| tran | opamp3_high_v | 15 | 15 | none |
+| tran | opamp3_low_v | 15 | 15 | none |
+| tran | opamp3_peak_mv | 15 | 15 | none |
+| tran | p1db_in_mvpp | 15 | 15 | none |
+| tran | p1db_out_mvpp | 15 | 15 | none |
+| tran | tran_gain_db | 15 | 15 | none |
+
+Every printed figure of the ac, tran and startup decks is equal to its fourth digit in every run, but for the noise and offset at 0.85 and 0.95 V input, which the ac bench no longer prints because no row reads them there. The op-amp benches changed their method (doc/opamp.md), so their figures are compared there.
+
+The same decks of both commits, run side by side on one core each on an otherwise idle machine (`ngspice -b run.sp` in a copy of each run folder), took:
+
+| Deck | 9dfa880 (s) | 81b1c9b (s) |
 |---|---|---|
-| ac, tt | 87.7 | 67.0 |
-| ac, fast_hot | 162.3 | 165.6 |
-| ac, mismatch sample 3 at tt | 106.0 | 88.5 |
-| tran, tt | 137.9 | 115.9 |
+| ac, tt | 103.6 | 60.1 |
+| ac, mismatch sample 3 | 103.1 | 68.6 |
+| ac, fast_hot | 120.5 | 69.5 |
+| ac, tt at 0.85 V input | 78.9 | 34.7 |
+| tran, tt | 131.1 | 113.2 |
+| startup, tt | 96.3 | 99.3 |
 
-Each figure is processor time from one run, and runs of one deck on different cores of this machine differ by up to 15%, so the fast_hot pair shows no change. Every printed figure of each pair is equal to its last digit, but for the counts of AC runs.
+### What changed
 
-Three attempts to make the operating point itself faster were made on copies of the tt, fast_hot and sample-3 decks, and none is used.
-- KLU (`.option klu`) halved a tt operating point (about 2.5 s against 6.5 s), but its gmin and source stepping failed on mismatch sample 3 at codes 15 and 3, with and without noopiter and rshunt, and in the tran bench's first AC run at tt. ngspice reports such a failure as an error, which voids the run. KLU also has no noise analysis.
-- Nodesets of the tt operating point on 44 or 482 nodes, with Newton first, converged without gmin stepping but took longer than gmin stepping from zero at tt, on sample 3 and at fast_hot.
-- An operating point by transient (`optran`) ended 2% off in supply current at tt, so it does not reach the operating point. Other gmin factors and a larger gmin gave no consistent gain.
+Each operating point of the whole filter needs gmin stepping, and the operating points are most of every deck's time, so this step cuts their count.
+- The search confirms only the neighbour on the target's side of each chosen code (section Trim). The five corners make 3 to 5 AC runs instead of 5 to 7.
+- Every AC run keeps its operating point, and the ac bench prints the supply current, headroom and output common modes from the search run at the chosen codes instead of solving the operating point again.
+- tf and noise, each with an operating point of its own, run only at 0.90 V input, where the noise and offset rows read them.
+- The tran bench shares the search, so it makes fewer AC runs too. Its transients still solve one operating point each, because ngspice can start a transient from a stored operating point only through .ic lines of the netlist, and changing those needs the deck parsed again. This was not tried.
+
+Every solve of every bench is bounded by count: 100 Newton iterations (itl1), 50 for each gmin step (itl2), and no source stepping (srcsteps=0), whose adaptive ramp is the one part of ngspice's ladder with no count of its own. No deck of the run of commit 9dfa880 used source stepping. The step count of ngspice's dynamic gmin stepping has no option of its own. It ends once seven steps in a row fail, after which ngspice's true gmin stepping and its transient operating point run with their own counts. A deck with no DC solution (tests/cases/no_dc_solution.sp) ends as a failed run after 37,370 iterations under the ac bench's options, which is about 7 minutes on the filter, and tests/test_counts.py holds every bench's option line and that failure.
+
+gminfactor 2 was tried and is not used. On the schematic it took 28% fewer iterations over the five corners' operating points but 12% more at slow_cold, and on the filter with its extracted op-amps it took more at slow_cold (1,696 against 1,067) and slow_hot (section Operating point on the extracted filter). The run of commit d769672 used it on every bench.
+
+The op-amps' rows now read both loops by double injection (doc/opamp.md), four AC sweeps a run, each with its own operating point, against one before. The seat benches took 1,860 s of run time against 651 s, the largest single increase of the step. Sharing the sweeps between the two loops moved op-amp 1's extracted crossover by 0.6% and its margin by 0.7 degree, so they are kept apart.
+
+### Attempts at the limit
+
+The 80-minute limit is missed by 42 minutes. Three attempts are recorded.
+- The bench cuts of this step take the ac benches from 5,558 to 1,828 s of run time and the tran benches from 3,058 to 1,918 s, while the double injection adds about 1,200 s to the seats.
+- gminfactor 2 on every bench, with the seats by voltage injection, took 5,918 s on four shared cores (commit d769672). It is not used, as above.
+- KLU, nodesets of the tt operating point and an operating point by transient were tried on the schematic before (commit 6b2a3c1). KLU fails on a mismatch sample, nodesets were slower than gmin stepping, and the transient operating point ended 2% off in supply current. Nodesets on the extracted filter are timed in the next section.
+
+What is left is set by the number of decks. Counted from the runs' logs, the run of commit 81b1c9b solved 581 operating points of the whole filter by gmin stepping (ac 220, tran 132, startup 15, seats 125, faults 89), against 729 in the run of commit 9dfa880 (ac 380, tran 162, startup 15, seats 50, faults 122).
 
 ## Operating point on the extracted filter
 
