@@ -13,7 +13,7 @@ VIEWS := build/views
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all install tools views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table picture clean
+.PHONY: all install tools views gds schematics update test check-guard-ring pytest signoff draw bank-table lpf-table cost-table picture clean
 
 all: install update
 
@@ -80,6 +80,13 @@ bank-table:
 RUN ?= the last sign-off run
 lpf-table:
 	$(PYTHON) benches/lpf_table.py --source "$(RUN)"
+
+# run time by bench and the figures of two sign-off runs, such as BEFORE=../old/build/signoff/elliptic_lpf
+AFTER ?= build/signoff/elliptic_lpf
+BENCHES ?= ac,tran,startup
+cost-table:
+	@test -n "$(BEFORE)" || { echo "make cost-table needs BEFORE=, the build/signoff/elliptic_lpf folder of the earlier run" >&2; exit 1; }
+	$(PYTHON) benches/cost_table.py "$(BEFORE)" "$(AFTER)" --benches $(BENCHES) --source "$(RUN)"
 
 # one cell's layout as a PNG, such as GDS=build/gds/hbt_pair_nx4.gds CELL=hbt_pair_nx4 OUT=build/hbt_pair_nx4.png
 WIDTH ?= 800

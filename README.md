@@ -13,6 +13,7 @@ We use it to build the blocks of a zero-IF FSK wake-up receiver. The first block
 | `make draw SEED=N` | Draws 25 random legal sizes over every primitive, builds them into build/draw and prints how many are clean in signoff's DRC, LVS and LEF checks; a score, which `make test` does not run. `ONLY=mos_row_cell` draws from one sampler |
 | `make bank-table` | Writes the tables of doc/cmim_bank.md from the bank runs that `make test` leaves in build/signoff/ |
 | `make lpf-table RUN=text` | Writes the tables of doc/elliptic_lpf.md from the filter's bench runs that `make test` leaves in build/signoff/, naming the run by the given text |
+| `make cost-table BEFORE=folder RUN=text` | Prints the run time by bench of two sign-off runs (the build/signoff/elliptic_lpf folders of an earlier run and of this one) and, for the ac, tran and startup benches, how many runs of each figure are equal to their fourth digit, as the filter note's section Cost gives them |
 | `make picture GDS=file CELL=name OUT=file.png` | Renders a cell of a GDS file into a small PNG with a fixed colour per layer (benches/layout_picture.py), as the op-amp note's pictures are made |
 
 Every Python step of the Makefile runs from .venv, whose bin folder leads PATH, so the benches that sign-off starts as python3 run in it too. CI runs `.ci/run`, which runs `make` once with nothing but /usr/sbin, /usr/bin, /sbin and /bin on PATH, so that Debian's own python3 sets up the project, then runs `make test` and prints signoff/pending.
