@@ -14,8 +14,8 @@ Channel filter frequency response at the trimmed bandwidth and gain codes
 * the supply current by 3 nA at tt. KLU is not used, because its gmin stepping
 * fails on some mismatch samples, where the sparse solver converges.
 * Every solve is bounded by count (itl1 for Newton, itl2 for each gmin step).
-* Source stepping is off, because its adaptive ramp ran for minutes on a filter
-* deck that could not converge, and no deck of the sign-off run needed it.
+* Source stepping is off, because its adaptive ramp has no count of its own and
+* no deck of the sign-off run needed it.
 .option noopiter reltol=1e-4 rshunt=1e12 itl1=100 itl2=50 srcsteps=0
 
 * SUPPLY AND ENABLE
