@@ -262,7 +262,7 @@ Each operating point of the whole filter needs gmin stepping, and the operating 
 - tf and noise, each with an operating point of its own, run only at 0.90 V input, where the noise and offset rows read them.
 - The tran bench shares the search, so it makes fewer AC runs too. Its transients still solve one operating point each, because ngspice can start a transient from a stored operating point only through .ic lines of the netlist, and changing those needs the deck parsed again. This was not tried.
 
-Every solve of every bench is bounded by count: 100 Newton iterations (itl1), 50 for each gmin step (itl2), and no source stepping (srcsteps=0), whose adaptive ramp has no count of its own. No deck of the run of commit 9dfa880 used source stepping. The step count of ngspice's dynamic gmin stepping has no option of its own. It ends once seven steps in a row fail, after which ngspice's true gmin stepping and its transient operating point run with their own counts. A deck with no DC solution (tests/cases/no_dc_solution.sp) ends as a failed run after 37,370 iterations under the ac bench's options, which is about 7 minutes on the filter, and tests/test_counts.py holds every bench's option line and that failure.
+Every solve of every bench is bounded by count: 100 Newton iterations (itl1), 50 for each gmin step (itl2), and no source stepping (srcsteps=0), whose adaptive ramp has no count of its own. No deck of the run of commit 9dfa880 used source stepping. The step count of ngspice's dynamic gmin stepping has no option of its own. It ends once seven steps in a row fail, after which ngspice's true gmin stepping and its transient operating point run with their own counts. A deck with no DC solution (tests/cases/no_dc_solution.sp) ends as a failed run after 37,370 iterations under the ac bench's options, an estimated 7 minutes on the filter at about 11 ms an iteration, and tests/test_counts.py holds every bench's option line and that failure.
 
 gminfactor 2 was tried and is not used. On the schematic it took 28% fewer iterations over the five corners' operating points but 12% more at slow_cold, and on the filter with its extracted op-amps it took more at slow_cold (1,696 against 1,067) and slow_hot (section Operating point on the extracted filter). The run of commit d769672 used it on every bench.
 
